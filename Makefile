@@ -1,13 +1,17 @@
 # Sescap: capacitor-less LDO for IHP SG13G2.
 #
-#   make            the regulator's sign-off at every corner, and its table
-#   make test       everything CI runs: Python packages, pytest, netlists, sign-off,
-#                   the pending list; fails on SIGNOFF FAIL or SIGNOFF ERROR
-#   make netlist    build/netlist/<cell>.spice from the xschem schematics
-#   make schematics regenerate xschem/ from cells/ (see mk/netlist.mk)
+#   make            the sign-off of the drawn core (signoff/core.toml) and of the
+#                   regulator at every corner (signoff/sescap.toml), and their tables
+#   make test       everything CI runs: Python packages, pytest, netlists, layouts,
+#                   both sign-offs, the pending list; fails on SIGNOFF FAIL or ERROR
+#   make netlist    build/netlist/<cell>.spice from the xschem schematics (see mk/netlist.mk)
+#   make layout     build/gds/<cell>.gds from the Magic scripts layout/<cell>.tcl (mk/layout.mk)
+#   make schematic-png  docs/<cell>-schematic.png, the schematics drawn for the docs
+#   make layout-png docs/<cell>-layout.png, the drawn blocks for the docs
 #   make sim BENCH=load_step CORNER=tt   one bench at one corner, while designing
 #
-# Needs on PATH: ngspice, xschem, signoff; the IHP SG13G2 kit under $PDK_ROOT.
+# Needs on PATH: ngspice, xschem, magic, signoff, rsvg-convert (schematic-png only);
+# the IHP SG13G2 kit under $PDK_ROOT; $PYTHON_EXE or python3 with the klayout module.
 
 SHELL := bash
 PYTHON_BOOT ?= python3
@@ -20,6 +24,7 @@ export PDK_ROOT ?= /opt/pdk
 all: signoff
 
 include mk/netlist.mk
+include mk/layout.mk
 
 # One virtual environment with the pinned packages of requirements.txt.
 $(VENV)/.installed: requirements.txt
@@ -32,29 +37,37 @@ venv: $(VENV)/.installed
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# The sign-off run; its table is build/signoff/sescap/spec/table.md.
-signoff: venv netlist
+# The sign-off runs: the drawn core alone, then the regulator with the drawn core
+# extracted; their tables are build/signoff/<name>/spec/table.md.
+signoff: venv netlist layout
+	@set -o pipefail; signoff run signoff/core.toml | tee build/signoff-core.log
 	@set -o pipefail; signoff run signoff/sescap.toml | tee build/signoff.log
-	@echo; cat build/signoff/sescap/spec/table.md
+	@echo; cat build/signoff/core/spec/table.md; echo; cat build/signoff/sescap/spec/table.md
 
 pending:
 	@echo "== signoff/pending: what is not met, drawn or built yet"
 	@cat signoff/pending
 
-# CI: pytest, the netlists, the sign-off run and the pending list. signoff exits 0
-# on SIGNOFF PASS, OPEN or PARTIAL and non-zero on FAIL or ERROR; the verdict line
-# is checked as well, so a run that printed neither PASS nor OPEN fails.
+# CI: pytest, the netlists, the layouts, both sign-off runs and the pending list.
+# signoff exits 0 on SIGNOFF PASS, OPEN or PARTIAL and non-zero on FAIL or ERROR; the
+# verdict line of each run is checked as well, so a run that printed neither PASS nor
+# OPEN fails. Both runs go ahead before the verdicts are judged.
 test: venv
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory netlist
-	@set -o pipefail; signoff run signoff/sescap.toml 2>&1 | tee build/signoff.log
-	@echo; cat build/signoff/sescap/spec/table.md; echo
-	@$(MAKE) --no-print-directory pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make test: the sign-off did not end in PASS or OPEN"; exit 1; }
+	$(MAKE) --no-print-directory netlist layout
+	@status=0; \
+	signoff run signoff/core.toml > build/signoff-core.log 2>&1 || status=1; cat build/signoff-core.log; \
+	signoff run signoff/sescap.toml > build/signoff.log 2>&1 || status=1; cat build/signoff.log; \
+	echo; cat build/signoff/core/spec/table.md; echo; cat build/signoff/sescap/spec/table.md; echo; \
+	$(MAKE) --no-print-directory pending; \
+	for log in build/signoff-core.log build/signoff.log; do \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make test: $$log did not end in SIGNOFF PASS or OPEN"; status=1; }; \
+	done; \
+	exit $$status
 
 BENCH ?= dc
 CORNER ?= tt
-sim: venv netlist
+sim: venv netlist layout
 	signoff sim signoff/sescap.toml $(BENCH) --corner $(CORNER)
 
 clean:

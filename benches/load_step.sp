@@ -3,6 +3,10 @@
 * and falls back from 40 us to 40.5 us; the run ends at 60 us. Each excursion is taken
 * against the level settled in the 2 us before its own edge; the post step prints nothing
 * unless vout is quiet within 1 mV there and in the last 2 us, and regulating (1.164-1.236 V).
+* ring_mv (review D1): after each edge, the largest swing of vout between successive
+* turning points after the first recovery (the swing from the first extreme back);
+* turns under 1 mV are ignored and a settled end is no turning point. ring_up_mv is
+* read over 20-40 us, ring_down_mv over 40-60 us, ring_mv is the larger.
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 .param iload=50u

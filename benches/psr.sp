@@ -1,6 +1,9 @@
 * psr: rejection from the input to the output at the load {iload}
 * Operating point first (with .nodeset), written for the post step to assert; then AC 1
-* on the input; psr_db = -20 log10 |vout / vin| at 10 kHz.
+* on the input, swept from 10 Hz to 100 MHz at 20 points a decade. The post step prints
+* psr_db = -20 log10 |vout / vin| at 10 kHz, and psr_min_db, the least rejection over the
+* whole sweep, with psr_min_hz, where it falls (review D1); it refuses a sweep that does
+* not cover 10 Hz to 100 MHz.
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 Visink isink 0 {iload}

@@ -9,13 +9,14 @@ SIGNOFF_DIR when it is set, else against the current folder)::
     python -m sescap.measure loop      --ib-design A [--op op.raw]
                                        [--tian-v tian_v.raw] [--tian-i tian_i.raw]
     python -m sescap.measure psr       --ib-design A [--freq 10e3] [--op op.raw] [--ac ac.raw]
+    python -m sescap.measure zout      --ib-design A [--op op.raw] [--ac ac.raw]
     python -m sescap.measure load_step --t-up S --t-down S [--edge 500e-9] [--tran tran.raw]
     python -m sescap.measure line      --t-ramp-start S --t-ramp-end S
                                        [--vin-high 2.0] [--vin-low 1.5] [--tran tran.raw]
     python -m sescap.measure startup   --t-ramp-start S [--ramp 10e-6] [--tran tran.raw]
 
 Each figure is printed as ``name = number`` on stdout, in SI base units
-unless its name ends in _mv, _us, _ua, _db, _deg or _hz. On a bad input or a
+unless its name ends in _mv, _us, _ua, _db, _deg, _hz or _ohm. On a bad input or a
 failed check the command prints ``error: FILE: what is wrong`` on stderr,
 prints no figure of that bench and exits 1.
 
@@ -26,7 +27,8 @@ ends interpolated), since ngspice's time steps are not uniform; a
 peak-to-peak value is taken over the samples in the window and its
 interpolated ends. A window must hold at least `MIN_WINDOW_POINTS` samples of
 the run: a transient step too coarse to show a ripple is refused, not read
-as quiet.
+as quiet. A figure over a whole AC band (psr_min_db, and zout's figures)
+needs a sweep from 10 Hz to 100 MHz or wider: a shorter sweep is refused.
 """
 
 from __future__ import annotations
@@ -50,6 +52,7 @@ QUIET_STEP_V = 1e-3         # V p-p: load_step, before each edge and at the end 
 VIN_STEADY_V = 1e-3         # V p-p: the input in the dc window has stopped ramping
 STEP_WINDOW = 2e-6          # s: pre-edge level, final level and quiet windows of load_step and line
 STEP_SETTLE_BAND = 1e-3     # V: load_step settling band
+RING_HYSTERESIS_V = 1e-3    # V: a turn of vout smaller than this is no turning point (ring_mv)
 STARTUP_FINAL_WINDOW = 5e-6     # s
 STARTUP_BAND = 0.02             # of final: startup settling band
 STARTUP_FINAL_MIN, STARTUP_FINAL_MAX = 1.164, 1.236   # V: final level a startup must reach
@@ -58,6 +61,8 @@ LINE_VIN_TOLERANCE = 0.010  # V: the input is at its high and low levels where l
 MIN_WINDOW_POINTS = 10      # samples a window must hold
 MIN_TRAN_POINTS = 20        # points a transient raw file must hold
 MIN_AC_POINTS = 10          # points an AC raw file must hold
+SWEEP_LOW_HZ, SWEEP_HIGH_HZ = 10.0, 100e6   # Hz: the band that psr_min_db and zout cover (review D1)
+SWEEP_END_RTOL = 1e-6       # relative slack on the sweep's ends (ngspice's last frequency is rounded)
 
 
 class FigureError(Exception):
@@ -305,6 +310,72 @@ def psr_db(f: np.ndarray, vout: np.ndarray, vin: np.ndarray, freq: float = 10e3)
     return _log_interp_y(f, rej, freq)
 
 
+def sweep_covers(f: np.ndarray, low: float = SWEEP_LOW_HZ, high: float = SWEEP_HIGH_HZ) -> None:
+    """FigureError unless the sweep f starts at or below low and ends at or above high.
+
+    A figure over the whole band (psr_min_db, zout_peak_ohm) cannot be given
+    from a sweep that leaves part of it out: a peak beyond the sweep's end
+    would go unseen. ngspice's end frequencies carry rounding, allowed for by
+    SWEEP_END_RTOL.
+    """
+    f = np.asarray(f, dtype=float)
+    if f[0] > low * (1 + SWEEP_END_RTOL) or f[-1] < high * (1 - SWEEP_END_RTOL):
+        raise FigureError(f"the sweep {f[0]:.6g} to {f[-1]:.6g} Hz does not cover {low:.6g} to "
+                          f"{high:.6g} Hz (run ac from {low:.6g} Hz to {high:.6g} Hz or wider)")
+
+
+def psr_floor(f: np.ndarray, vout: np.ndarray, vin: np.ndarray) -> dict[str, float]:
+    """psr_min_db: the least rejection -20 log10 |vout/vin| over the sweep; psr_min_hz: where (review D1).
+
+    The sweep must cover 10 Hz to 100 MHz (`sweep_covers`); every point of it
+    is read, also any beyond that band. The figure is the least value at the
+    sweep's points, and psr_min_hz the frequency of that point; no value
+    between points is estimated (at 20 points a decade, a band-pass peak of
+    Q = 1 halfway between two points reads 0.06 dB too much rejection). A
+    negative psr_min_db means that the output carries more ripple than the
+    input at that frequency.
+    """
+    f = np.asarray(f, dtype=float)
+    vout = np.asarray(vout, dtype=complex)
+    vin = np.asarray(vin, dtype=complex)
+    sweep_covers(f)
+    if np.any(vin == 0):
+        raise FigureError("vin is zero at a frequency of the sweep: no AC source on the input")
+    if np.any(vout == 0):
+        raise FigureError("vout is zero at a frequency of the sweep: no path from the input")
+    rej = -20 * np.log10(np.abs(vout / vin))
+    k = int(np.argmin(rej))
+    return {"psr_min_db": float(rej[k]), "psr_min_hz": float(f[k])}
+
+
+# --------------------------------------------------------------------------
+# Output impedance
+
+
+def zout_figures(f: np.ndarray, vout: np.ndarray, iz: np.ndarray) -> dict[str, float]:
+    """|Zout| = |vout / iz| of an AC current iz pushed into the output: peak and low-frequency value.
+
+    - zout_peak_ohm: the largest |Zout| at the sweep's points; zout_peak_hz:
+      the frequency of that point.
+    - zout_dc_ohm: |Zout| at 10 Hz (interpolated linearly in log f), the
+      regulator's load regulation as a small-signal resistance.
+
+    The sweep must cover 10 Hz to 100 MHz (`sweep_covers`). iz is the
+    injected current as an ammeter in series with the source reads it (1 A
+    in the bench); a zero current is no injection, FigureError.
+    """
+    f = np.asarray(f, dtype=float)
+    vout = np.asarray(vout, dtype=complex)
+    iz = np.asarray(iz, dtype=complex)
+    sweep_covers(f)
+    if np.any(iz == 0):
+        raise FigureError("the injected current is zero at a frequency of the sweep: no AC source on the output")
+    z = np.abs(vout / iz)
+    k = int(np.argmax(z))
+    return {"zout_peak_ohm": float(z[k]), "zout_peak_hz": float(f[k]),
+            "zout_dc_ohm": _log_interp_y(f, z, SWEEP_LOW_HZ)}
+
+
 # --------------------------------------------------------------------------
 # Transient figures
 
@@ -396,6 +467,83 @@ def settling_time(t: np.ndarray, v: np.ndarray, t_start: float, t_stop: float,
     return float(t[k] + frac * (t[k + 1] - t[k]) - t_start)
 
 
+def turning_points(v: np.ndarray, h: float = RING_HYSTERESIS_V) -> list[int]:
+    """Indices of the confirmed turning points of v, a zig-zag with hysteresis h.
+
+    A turning point is a sample where v's slope changes sign, and only a turn
+    of more than h counts: a maximum is confirmed once v has fallen more than
+    h below it, a minimum once v has risen more than h above it. Smaller
+    turns (noise, the simulator's steps) are passed over.
+
+    - Until the first turn the direction is unknown: the running highest and
+      lowest samples are tracked, and whichever of them v first leaves by
+      more than h is the first turning point, unless it is the first sample
+      (the window's start is no turning point).
+    - After that, the extreme in the current direction is tracked and
+      confirmed when v turns back by more than h.
+    - The last extreme is never confirmed unless v turns back from it: a
+      waveform that settles monotonically after its last turn adds no
+      turning point (a settled end is no turning point).
+
+    Only the samples are read, in order; their times are not, so ngspice's
+    uneven steps need no resampling. Returns the indices in order; the values
+    alternate between maxima and minima.
+    """
+    v = np.asarray(v, dtype=float)
+    tps: list[int] = []
+    if v.size == 0:
+        return tps
+    state = 0                      # 0: no direction yet; 1: rising; -1: falling
+    hi = lo = float(v[0])
+    hi_i = lo_i = 0
+    ext, ext_i = hi, 0             # extreme of the current direction
+    for i in range(1, v.size):
+        x = float(v[i])
+        if state == 0:
+            if x > hi:
+                hi, hi_i = x, i
+            if x < lo:
+                lo, lo_i = x, i
+            if x < hi - h:                 # fell from the highest sample so far
+                if hi_i > 0:
+                    tps.append(hi_i)
+                state, ext, ext_i = -1, x, i
+            elif x > lo + h:               # rose from the lowest sample so far
+                if lo_i > 0:
+                    tps.append(lo_i)
+                state, ext, ext_i = 1, x, i
+        elif state == 1:
+            if x > ext:
+                ext, ext_i = x, i
+            elif x < ext - h:              # a maximum, confirmed
+                tps.append(ext_i)
+                state, ext, ext_i = -1, x, i
+        else:
+            if x < ext:
+                ext, ext_i = x, i
+            elif x > ext + h:              # a minimum, confirmed
+                tps.append(ext_i)
+                state, ext, ext_i = 1, x, i
+    return tps
+
+
+def ring_after_recovery(v: np.ndarray, h: float = RING_HYSTERESIS_V) -> float:
+    """Ringing of one edge's response: the largest swing after the first recovery (V).
+
+    With tp0, tp1, ... the confirmed turning points of v (`turning_points`),
+    tp0 is the first extreme after the edge and tp0 -> tp1 the first
+    recovery; the ring is the largest |v(tp_k+1) - v(tp_k)| for k >= 1, and 0
+    when v turns fewer than three times. v holds the samples of the window
+    that starts at the edge, in time order.
+    """
+    v = np.asarray(v, dtype=float)
+    tps = turning_points(v, h)
+    if len(tps) < 3:
+        return 0.0
+    values = v[np.asarray(tps[1:])]
+    return float(np.max(np.abs(np.diff(values))))
+
+
 def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
                       edge: float = 500e-9) -> dict[str, float]:
     """Load-step figures, mV and us: 50 uA -> 5 mA from t_up, back from t_down.
@@ -405,10 +553,17 @@ def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
     [t_up, t_down]: dip_up, rise_up; after the release, over [t_down, end]:
     dip_down, rise_down. undershoot_mv = max(dip_up, dip_down) and
     overshoot_mv = max(rise_up, rise_down): the largest excursion below and
-    above its pre-edge level after either edge (the opposite-direction
-    excursion after each edge is its ringing, R12). settle_up_us and
+    above its pre-edge level after either edge (R12). settle_up_us and
     settle_down_us: from the edge's start until vout stays within 1 mV of the
     mean of the last 2 us before the next edge (or the run's end).
+
+    Ringing (review D1): ring_up_mv over [t_up, t_down] and ring_down_mv over
+    [t_down, end], each the largest swing of vout between successive turning
+    points after the edge's first recovery (`ring_after_recovery`: turns
+    under 1 mV ignored, the window's start and a settled end are no turning
+    points); ring_mv is the larger. The opposite-direction excursions
+    (rise_up, dip_down) read 0 for a ring that stays on one side of the
+    pre-edge level; ring_mv reads its swings.
 
     No figure if vout moves more than 1 mV p-p in the 2 us before either edge
     or in the last 2 us of the run (R6; a limit cycle started by the release
@@ -428,6 +583,10 @@ def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
     final_down = time_mean(t, v, t_end - STEP_WINDOW, t_end)
     settle_up = settling_time(t, v, t_up, t_down, final_up, STEP_SETTLE_BAND)
     settle_down = settling_time(t, v, t_down, t_end, final_down, STEP_SETTLE_BAND)
+    _, v_up = window(t, v, t_up, t_down, label="the interval after the load edge")
+    _, v_down = window(t, v, t_down, t_end, label="the interval after the release")
+    ring_up = ring_after_recovery(v_up)
+    ring_down = ring_after_recovery(v_down)
     return {
         "undershoot_mv": max(up["dip"], down["dip"]) * 1e3,
         "overshoot_mv": max(up["rise"], down["rise"]) * 1e3,
@@ -437,6 +596,9 @@ def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
         "rise_down_mv": down["rise"] * 1e3,
         "settle_up_us": settle_up * 1e6,
         "settle_down_us": settle_down * 1e6,
+        "ring_up_mv": ring_up * 1e3,
+        "ring_down_mv": ring_down * 1e3,
+        "ring_mv": max(ring_up, ring_down) * 1e3,
     }
 
 
@@ -546,11 +708,16 @@ def _parser() -> _Parser:
     p.add_argument("--tian-v", default="tian_v.raw", help="raw file of the voltage run: frequency, vx, vy, ix")
     p.add_argument("--tian-i", default="tian_i.raw", help="raw file of the current run: frequency, vx, vy, ix")
 
-    p = sub.add_parser("psr", help="psr_db: -20 log |vout/vin| at --freq")
+    p = sub.add_parser("psr", help="psr_db: -20 log |vout/vin| at --freq; psr_min_db, psr_min_hz over the sweep")
     p.add_argument("--ib-design", type=float, required=True, help="design bias branch current, A")
     p.add_argument("--freq", type=float, default=10e3, help="frequency, Hz (10e3)")
     p.add_argument("--op", default="op.raw", help="raw file: vout, ib")
     p.add_argument("--ac", default="ac.raw", help="raw file: frequency, vout, vin")
+
+    p = sub.add_parser("zout", help="zout_peak_ohm, zout_peak_hz, zout_dc_ohm: output impedance")
+    p.add_argument("--ib-design", type=float, required=True, help="design bias branch current, A")
+    p.add_argument("--op", default="op.raw", help="raw file: vout, ib")
+    p.add_argument("--ac", default="ac.raw", help="raw file: frequency, vout, iz")
 
     p = sub.add_parser("load_step", help="undershoot_mv, overshoot_mv and ringing of a load step")
     p.add_argument("--t-up", type=float, required=True, help="start of the 50 uA to 5 mA edge, s")
@@ -638,7 +805,18 @@ def _figures(args) -> dict[str, float]:
         raw = _ac(ac, ["vout", "vin"])
         _op(op, args.ib_design)
         try:
-            return {"psr_db": psr_db(raw["frequency"], raw["vout"], raw["vin"], args.freq)}
+            figures = {"psr_db": psr_db(raw["frequency"], raw["vout"], raw["vin"], args.freq)}
+            figures.update(psr_floor(raw["frequency"], raw["vout"], raw["vin"]))
+            return figures
+        except FigureError as exc:
+            raise RawFileError(ac, str(exc)) from None
+
+    if bench == "zout":
+        op, ac = _resolve(args.op), _resolve(args.ac)
+        raw = _ac(ac, ["vout", "iz"])
+        _op(op, args.ib_design)
+        try:
+            return zout_figures(raw["frequency"], raw["vout"], raw["iz"])
         except FigureError as exc:
             raise RawFileError(ac, str(exc)) from None
     raise _ArgumentError(f"unknown bench {bench}")

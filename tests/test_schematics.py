@@ -1,10 +1,12 @@
-"""Schematics generated from the leaf SPICE sources, and their xschem netlists.
+"""The leaf schematics (xschem/<cell>.sch, the design source) and their netlists.
 
-The test cell tests/cases/cell_demo.spice is generated into a temporary folder,
-netlisted with xschem and the kit's xschemrc under an empty HOME, compared
-with its source, and loaded in ngspice with the kit's models.  Planted
-differences (tests/cases/planted_*.patch, applied to a copy of the source
-after the netlist is made) must be reported by tools/compare_netlist.py.
+Each schematic is netlisted here with tools/netlist.sh under an empty HOME, as
+`make netlist` does, and the netlist is checked: one .subckt whose ports are the
+symbol's in order, HV devices only, every MOS with w, l, ng and m, every passive
+with w, l and m. The schematic itself is checked for what a reader needs: beside
+each device a text that starts with its name and gives the reason for its size,
+and no device left off a wire or a label. One netlist is loaded in ngspice with
+the kit's models.
 
 xschem, ngspice and the kit (PDK_ROOT/ihp-sg13g2) are required: where one is
 missing the tests fail, they are not skipped.
@@ -15,21 +17,29 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
-CASES = REPO / "tests" / "cases"
+XSCHEM = REPO / "xschem"
 TOOLS = REPO / "tools"
-DEMO = CASES / "cell_demo.spice"
-PLANTED = sorted(CASES.glob("planted_*.patch"))
-
-sys.dont_write_bytecode = True   # no __pycache__ in tools/
-sys.path.insert(0, str(TOOLS))
-import spice2sch  # noqa: E402
-from spice2sch import CellError, parse_cell  # noqa: E402
+CELLS = {
+    "sescap_bias": ["vdd", "vss", "ib_ea", "ib_hp"],
+    "sescap_ea": ["vdd", "vss", "ref", "fb", "out", "vhp", "ib"],
+    "sescap_hpf": ["vss", "vout", "vhp", "ib"],
+    "sescap_pass": ["vdd", "vss", "gate", "vout", "fb"],
+}
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
+# Pin offsets of the kit's symbols at rotation 0, no flip (sg13g2_pr/*.sym).
+PINS = {
+    "sg13_hv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "sg13_hv_pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "rppd": {"P": (0, -30), "M": (0, 30)},
+    "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
+}
+# A reason text starts within this distance (schematic units) of its device.
+BESIDE = 500
 
 
 def kit() -> Path:
@@ -40,259 +50,175 @@ def kit() -> Path:
     return k
 
 
-def need(tool: str) -> str:
-    path = shutil.which(tool)
-    assert path, f"{tool} not found on PATH: this test needs it"
-    return path
-
-
 def run(cmd, **kw):
-    return subprocess.run([str(c) for c in cmd], capture_output=True, text=True, timeout=600, **kw)
-
-
-def netlist(sch: Path, outdir: Path, home: Path) -> Path:
-    """Netlist a schematic with tools/netlist.sh under the given HOME."""
-    need("xschem")
-    kit()
-    env = dict(os.environ, HOME=str(home))
-    r = run(["bash", TOOLS / "netlist.sh", sch, outdir], env=env)
-    assert r.returncode == 0, f"netlist.sh failed:\n{r.stdout}\n{r.stderr}"
-    out = outdir / f"{sch.stem}.spice"
-    assert out.is_file()
-    return out
-
-
-def apply_patch(text: str, patch: str) -> str:
-    """Apply a one-file unified diff; every context and removed line must match."""
-    lines = text.splitlines()
-    plines = patch.splitlines()
-    out, pos, i = [], 0, 0
-    while i < len(plines) and not plines[i].startswith("@@"):
-        i += 1
-    assert i < len(plines), "patch has no hunk"
-    while i < len(plines):
-        m = re.match(r"@@ -(\d+)(?:,\d+)? \+\d+(?:,\d+)? @@", plines[i])
-        assert m, f"bad hunk header: {plines[i]}"
-        start = int(m.group(1)) - 1
-        out.extend(lines[pos:start])
-        pos = start
-        i += 1
-        while i < len(plines) and not plines[i].startswith("@@"):
-            tag, body = plines[i][:1], plines[i][1:]
-            if tag in (" ", "-"):
-                assert lines[pos] == body, f"patch does not apply at line {pos + 1}: {lines[pos]!r}"
-                pos += 1
-                if tag == " ":
-                    out.append(body)
-            elif tag == "+":
-                out.append(body)
-            else:
-                raise AssertionError(f"bad patch line: {plines[i]!r}")
-            i += 1
-    out.extend(lines[pos:])
-    return "\n".join(out) + "\n"
+    return subprocess.run([str(c) for c in cmd], capture_output=True, text=True, timeout=600,
+                          stdin=subprocess.DEVNULL, **kw)
 
 
 @pytest.fixture(scope="module")
-def demo(tmp_path_factory):
-    """The demo cell generated, and netlisted by xschem under an empty HOME."""
-    base = tmp_path_factory.mktemp("demo")
+def netlists(tmp_path_factory):
+    """Every leaf netlisted by tools/netlist.sh under an empty HOME."""
+    assert shutil.which("xschem"), "xschem not found on PATH: this test needs it"
+    kit()
+    base = tmp_path_factory.mktemp("netlist")
     home = base / "home"
     home.mkdir()
-    sch_dir = base / "xschem"
-    r = run([sys.executable, TOOLS / "spice2sch.py", "-o", sch_dir, DEMO])
-    assert r.returncode == 0, r.stderr
-    net = netlist(sch_dir / "cell_demo.sch", base / "netlist", home)
-    return {"base": base, "sch": sch_dir / "cell_demo.sch", "sym": sch_dir / "cell_demo.sym",
-            "net": net, "home": home}
+    out = {}
+    for cell in CELLS:
+        r = run(["bash", TOOLS / "netlist.sh", XSCHEM / f"{cell}.sch", base / "out"],
+                env=dict(os.environ, HOME=str(home)))
+        assert r.returncode == 0, f"netlist.sh failed on {cell}:\n{r.stdout}\n{r.stderr}"
+        out[cell] = (base / "out" / f"{cell}.spice").read_text()
+    return out
 
 
-# ---------------------------------------------------------------- generation
-
-def test_schematic_header_and_reasons(demo):
-    sch = demo["sch"].read_text()
-    assert sch.startswith("v {xschem version=3.4.7 file_version=1.3}")
-    assert "generated by tools/spice2sch.py from tests/cases/cell_demo.spice" in sch
-    assert "run `make schematics`" in sch
-    cell = parse_cell(DEMO.read_text(), str(DEMO))
-    for dev in cell.devices:
-        assert f"{dev.name}: " in sch, f"no reason text for {dev.name}"
-    flat = " ".join(sch.split())   # reason texts are wrapped
-    assert "pmos diode load of the mirror, reason continued on the '+' line" in flat  # '+' line's comment
-    assert "output mirror, twice the width of XMP1" in flat  # '$' comment
+def body(text: str) -> list[str]:
+    return [ln for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
 
 
-def test_labels_sit_on_kit_pins(demo):
-    """Every wire starts on a pin of the kit symbol it belongs to."""
-    sch = demo["sch"].read_text().splitlines()
-    insts = [ln for ln in sch if ln.startswith("C {sg13g2_pr/")]
-    wires = [tuple(float(v) for v in ln.split()[1:5]) for ln in sch if ln.startswith("N ")]
-    starts = {(w[0], w[1]) for w in wires}
-    ends = {(w[2], w[3]) for w in wires}
-    labels = {(float(ln.split()[2]), float(ln.split()[3])) for ln in sch if ln.startswith("C {lab_pin.sym}")}
-    assert ends == labels
-    symdir = kit() / "libs.tech" / "xschem"
-    pins_total = 0
-    for ln in insts:
-        sym, x, y = re.match(r"C \{(\S+)\} (\S+) (\S+) 0 0", ln).groups()
-        for _name, px, py in spice2sch.read_symbol_pins(symdir / sym):
-            assert (float(x) + px, float(y) + py) in starts, f"{sym} pin {_name} at {x},{y} has no wire"
-            pins_total += 1
-    assert pins_total == len(wires)
+def params(line: str) -> dict[str, str]:
+    return dict(tok.split("=", 1) for tok in line.split() if "=" in tok)
 
 
-def test_symbol_ports_in_source_order(demo):
-    sym = demo["sym"].read_text()
-    names = re.findall(r"^B 5 .*\{name=(\S+) dir=(\S+)\}$", sym, re.M)
-    assert names == [("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), ("vout", "out"), ("en_n", "inout")]
-    assert "type=subcircuit" in sym
-    assert 'format="@name @pinlist @symname"' in sym
-    assert 'template="name=x1"' in sym
+def instances(sch: str) -> list[dict]:
+    """Instances of the schematic: symbol, origin, rotation, flip and attributes."""
+    found = []
+    for m in re.finditer(r"^C \{(\S+)\} (\S+) (\S+) (\d) (\d) \{(.*?)\}$", sch, re.M | re.S):
+        sym, x, y, rot, flip, attrs = m.groups()
+        found.append({"sym": sym, "x": float(x), "y": float(y), "rot": int(rot), "flip": int(flip),
+                      "attrs": dict(re.findall(r"(\w+)=(\S+)", attrs))})
+    return found
 
 
-def test_generation_is_deterministic_and_checked(demo, tmp_path):
-    r = run([sys.executable, TOOLS / "spice2sch.py", "--check", "-o", demo["sch"].parent, DEMO])
-    assert r.returncode == 0, r.stderr
-    stale = tmp_path / "xschem"
-    shutil.copytree(demo["sch"].parent, stale)
-    p = stale / "cell_demo.sch"
-    p.write_text(p.read_text().replace("w=4u", "w=5u"))
-    r = run([sys.executable, TOOLS / "spice2sch.py", "--check", "-o", stale, DEMO])
-    assert r.returncode == 1
-    assert "run `make schematics`" in r.stderr
+def texts(sch: str) -> list[tuple[str, float, float]]:
+    return [(m.group(1), float(m.group(2)), float(m.group(3)))
+            for m in re.finditer(r"^T \{(.*?)\} (\S+) (\S+) \d \d \S+ \S+ \{", sch, re.M | re.S)]
 
 
-@pytest.mark.parametrize("bad, message", [
-    (".subckt c a b\nXM1 a b a a sg13_lv_nmos w=1u l=1u ng=1 m=1 ; r\n.ends\n", "is not one of"),
-    (".subckt c a b\nXM1 a b a a sg13_hv_nmos w=1u l=1u m=1 ; r\n.ends\n", "missing ng"),
-    (".subckt c a b\nXM1 a b a a sg13_hv_nmos w=1u l=1u ng=1 m=1 as=1p ; r\n.ends\n", "not carried"),
-    (".subckt c a b\nXM1 a b a sg13_hv_nmos w=1u l=1u ng=1 m=1 ; r\n.ends\n", "has 3 nodes"),
-    (".subckt c a b\nXM1 a b a a sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends\n", "no reason"),
-    (".subckt c a b\nR1 a b 1k ; r\n.ends\n", "not understood"),
-    (".subckt c a b\n.param x=1\n.ends\n", "has no place"),
-    (".subckt c a b\nXC1 a b cap_cmim w=1u l=1u m=1 ; r\n.ends\n.end\n", "has no place"),
-    (".subckt c a b[0]\nXC1 a b[0] cap_cmim w=1u l=1u m=1 ; r\n.ends\n", "cannot be carried"),
-    ("*.pininfo a:X\n.subckt c a b\nXC1 a b cap_cmim w=1u l=1u m=1 ; r\n.ends\n", "PORT:I|O|B"),
-    (".subckt c a b\nXC1 a b cap_cmim w=1u l=1u m=1 ; r\n", "no .ends"),
-    (".subckt c a b\nXC1 a b cap_cmim w={wc} l=1u m=1 ; r\n.ends\n", "is not a number"),
-    (".subckt c a b\nXlab_1 a b cap_cmim w=1u l=1u m=1 ; r\n.ends\n", "taken by the generator"),
-    ("+ w=1u\n.subckt c a b\n.ends\n", "continuation '+' with no line"),
-    (".subckt c a b\n+ w=1u\n.ends\n", "subcircuit parameters are not supported"),
-])
-def test_source_errors_are_reported(bad, message):
-    with pytest.raises(CellError, match=re.escape(message)):
-        parse_cell(bad, "case")
+def wire_points(sch: str) -> set[tuple[float, float]]:
+    """Every point that lies on a wire, end or inside, at a step of 1 unit."""
+    pts = set()
+    for m in re.finditer(r"^N (\S+) (\S+) (\S+) (\S+) \{", sch, re.M):
+        x1, y1, x2, y2 = (float(v) for v in m.groups())
+        steps = int(max(abs(x2 - x1), abs(y2 - y1)))
+        for i in range(steps + 1):
+            t = i / steps if steps else 0
+            pts.add((round(x1 + (x2 - x1) * t), round(y1 + (y2 - y1) * t)))
+    return pts
 
 
-# ---------------------------------------------------------------- netlisting
-
-def test_empty_home_netlist_matches_source(demo):
-    r = run([sys.executable, TOOLS / "compare_netlist.py", DEMO, demo["net"]])
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert "matches" in r.stdout
-    assert (demo["home"] / ".xschem").is_dir()
-
-
-def test_netlist_is_the_subckt_alone(demo):
-    text = demo["net"].read_text()
-    body = [ln for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
-    assert body[0] == ".subckt cell_demo vdd vss ibias vout en_n"
-    assert body[-1] == ".ends"
-    assert not any(ln.lower().startswith((".end ", ".include", ".lib")) or ln.lower() == ".end"
-                   for ln in body)
-    dev = {ln.split()[0]: ln for ln in body[1:-1]}
-    assert dev["XM2"] == "XM2 nmir ibias vss vss sg13_hv_nmos w=4u l=1u ng=2 m=2"
-    assert dev["XR2"] == "XR2 n.flt Vss_Sense vss rhigh w=0.5u l=10u m=1 b=2"
-    assert dev["XC1"] == "XC1 n.flt vss cap_cmim w=10u l=10u m=1"
+def pin_at(dx: float, dy: float, rot: int, flip: int) -> tuple[float, float]:
+    """xschem's transform of a symbol pin: flip mirrors x, then rot turns by 90 degrees."""
+    if flip:
+        dx = -dx
+    for _ in range(rot):
+        dx, dy = -dy, dx
+    return dx, dy
 
 
-def test_netlist_with_unset_home(demo, tmp_path):
-    need("xschem")
-    kit()
-    env = {k: v for k, v in os.environ.items() if k != "HOME"}
-    r = run(["bash", TOOLS / "netlist.sh", demo["sch"], tmp_path], env=env)
-    assert r.returncode == 0, r.stdout + r.stderr
-    assert (tmp_path / "cell_demo.spice").read_text().splitlines()[1:] == \
-        demo["net"].read_text().splitlines()[1:]
+# ---------------------------------------------------------------- netlists
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_is_one_subckt_with_symbol_ports(netlists, cell):
+    lines = body(netlists[cell])
+    assert lines[0].split() == [".subckt", cell, *CELLS[cell]]
+    assert lines[-1].lower().startswith(".ends")
+    assert sum(ln.lower().startswith(".subckt") for ln in lines) == 1
+    sym = (XSCHEM / f"{cell}.sym").read_text()
+    assert re.findall(r"\{name=(\S+) dir=\S+\}", sym) == CELLS[cell], "symbol port order"
 
 
-def test_netlist_fails_on_missing_symbol(demo, tmp_path):
-    shutil.copy(demo["sym"], tmp_path)
-    bad = tmp_path / "cell_demo.sch"
-    bad.write_text(demo["sch"].read_text().replace("sg13g2_pr/rhigh.sym", "sg13g2_pr/nokit_rhigh.sym"))
-    home = tmp_path / "home"
-    home.mkdir()
-    r = run(["bash", TOOLS / "netlist.sh", bad, tmp_path / "out"], env=dict(os.environ, HOME=str(home)))
-    assert r.returncode != 0
-    assert "nokit_rhigh" in r.stderr
-    assert not (tmp_path / "out" / "cell_demo.spice").exists()
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_device_is_hv_and_sized(netlists, cell):
+    devices = body(netlists[cell])[1:-1]
+    assert devices, f"{cell} has no device"
+    for line in devices:
+        tok = line.split()
+        model = next(t for t in tok[1:] if "=" not in t and t in KIT_DEVICES | {"sg13_lv_nmos", "sg13_lv_pmos"})
+        assert "sg13_lv" not in line, f"LV core device (not rated for a 2.0 V input): {line}"
+        assert model in KIT_DEVICES, line
+        p = params(line)
+        need = {"w", "l", "ng", "m"} if model.startswith("sg13_hv") else {"w", "l", "m"}
+        assert need <= set(p), f"{line}: missing {need - set(p)}"
+        if model == "rppd":
+            assert "b" in p, f"{line}: rppd needs its bend count b"
 
 
-def test_netlist_loads_in_ngspice(demo, tmp_path):
-    need("ngspice")
+def test_netlists_load_in_ngspice(netlists, tmp_path):
+    """The four netlists and the hand-written top level load and solve with the kit's models."""
+    assert shutil.which("ngspice"), "ngspice not found on PATH: this test needs it"
     k = kit()
     models = k / "libs.tech" / "ngspice" / "models"
     shutil.copy(k / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-    deck = tmp_path / "load.cir"
-    deck.write_text(f"""* cell_demo netlist loaded with the kit's models
+    for cell, text in netlists.items():
+        (tmp_path / f"{cell}.spice").write_text(text)
+    includes = "\n".join(f".include {tmp_path / cell}.spice" for cell in netlists)
+    (tmp_path / "load.cir").write_text(f"""* the leaf netlists under the top level, at tt
 .lib {models}/cornerMOShv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
-.include {demo['net']}
-Vdd vdd 0 1.8
-Ib vdd ibias 10u
-Ren en_n 0 1k
-X1 vdd 0 ibias vout en_n cell_demo
+{includes}
+.include {REPO / 'spice' / 'sescap.spice'}
+Vin vin 0 PWL(0 0 1u 0 11u 1.8)
+Vr vref 0 1.0
+Rl vout 0 1k
+Xdut vin vout vref 0 sescap
 .control
 set num_threads=1
-op
-print v(ibias) v(vout)
+tran 20n 40u
+meas tran vend find v(vout) at=39u
 .endc
 .end
 """)
-    env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(tmp_path))
-    r = run(["ngspice", "-b", deck], cwd=tmp_path, env=env)
+    env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(tmp_path))   # the kit's .spiceinit reads PDK
+    r = run(["ngspice", "-b", "load.cir"], cwd=tmp_path, env=env)
     log = r.stdout + r.stderr
     assert r.returncode == 0, log
     assert not re.search(r"(?i)\berror\b|unknown subckt|could not find", log), log
-    m = re.search(r"v\(ibias\) = (\S+)", log)
+    m = re.search(r"vend\s*=\s*(\S+)", log)
     assert m, log
-    vgs = float(m.group(1))
-    # the diode XM1 at 10 uA sits between the hv nmos threshold and the supply
-    assert 0.3 < vgs < 1.8, log
+    assert 1.15 < float(m.group(1)) < 1.25, log   # 1.2 V out, 1.2 mA into 1 kOhm
 
 
-# ---------------------------------------------------------------- planted differences
+# ---------------------------------------------------------------- schematics
 
-@pytest.mark.parametrize("patch", PLANTED, ids=[p.stem for p in PLANTED])
-def test_planted_difference_is_caught(demo, tmp_path, patch):
-    src = tmp_path / "cell_demo.spice"
-    src.write_text(apply_patch(DEMO.read_text(), patch.read_text()))
-    assert src.read_text() != DEMO.read_text()
-    r = run([sys.executable, TOOLS / "compare_netlist.py", src, demo["net"]])
-    assert r.returncode == 1, r.stdout + r.stderr
-    assert "differs from" in r.stderr
-    expect = {"planted_width": "XM2: w=4.5u in the source, w=4u in the netlist",
-              "planted_net": "XMP2: terminal d on net nmir in the source, vout in the netlist",
-              "planted_port_order": "ports: source (vss vdd",
-              "planted_bends": "XR2: b=1 in the source, b=2 in the netlist"}[patch.stem]
-    assert expect in r.stderr, r.stderr
-
-
-def test_planted_cases_present():
-    assert {p.stem for p in PLANTED} == {"planted_width", "planted_net", "planted_port_order",
-                                         "planted_bends"}
+@pytest.mark.parametrize("cell", CELLS)
+def test_reason_beside_each_device(cell):
+    sch = (XSCHEM / f"{cell}.sch").read_text()
+    devs = [i for i in instances(sch) if i["sym"].startswith("sg13g2_pr/")]
+    assert devs
+    notes = texts(sch)
+    for d in devs:
+        name = d["attrs"]["name"]
+        near = [t for t, x, y in notes if t.startswith(f"{name}: ")
+                and ((x - d["x"]) ** 2 + (y - d["y"]) ** 2) ** 0.5 < BESIDE]
+        assert len(near) == 1, f"{cell}: {name} has {len(near)} reason texts beside it"
+        assert len(near[0]) > len(name) + 20, f"{cell}: {name}'s reason is too short: {near[0]!r}"
 
 
-def test_compare_rejects_end_in_netlist(demo, tmp_path):
-    net = tmp_path / "cell_demo.spice"
-    net.write_text(demo["net"].read_text() + ".end\n")
-    r = run([sys.executable, TOOLS / "compare_netlist.py", DEMO, net])
-    assert r.returncode == 2
-    assert "'.end' has no place" in r.stderr
+@pytest.mark.parametrize("cell", CELLS)
+def test_device_pins_meet_wires(cell):
+    """Every pin of a kit device ends on a wire: the schematic is drawn, not a grid of labels."""
+    sch = (XSCHEM / f"{cell}.sch").read_text()
+    on_wire = wire_points(sch)
+    for d in instances(sch):
+        sym = d["sym"].removeprefix("sg13g2_pr/").removesuffix(".sym")
+        if sym not in PINS:
+            continue
+        for pin, (dx, dy) in PINS[sym].items():
+            px, py = pin_at(dx, dy, d["rot"], d["flip"])
+            where = (round(d["x"] + px), round(d["y"] + py))
+            assert where in on_wire, f"{cell}: {d['attrs']['name']} pin {pin} at {where} is on no wire"
 
 
-def test_compare_fails_on_missing_file(tmp_path):
-    r = run([sys.executable, TOOLS / "compare_netlist.py", DEMO, tmp_path / "none.spice"])
-    assert r.returncode == 2
-    assert "cannot compare" in r.stderr
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_symbol_pins_as_assumed(cell):
+    """PINS above matches the kit's symbols (the wire test reads pins from it)."""
+    symdir = kit() / "libs.tech" / "xschem" / "sg13g2_pr"
+    for sym, pins in PINS.items():
+        text = (symdir / f"{sym}.sym").read_text()
+        for name, (dx, dy) in pins.items():
+            m = re.search(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=" + name + r" ", text, re.M)
+            assert m, f"{sym}: pin {name} not found"
+            x1, y1, x2, y2 = (float(v) for v in m.groups())
+            assert ((x1 + x2) / 2, (y1 + y2) / 2) == pytest.approx((dx, dy)), f"{sym} pin {name}"

@@ -12,8 +12,8 @@ import math
 import numpy as np
 import pytest
 
-from conftest import assert_refused, measure, write_raw
-from sescap.measure import FigureError, settling_time, time_mean
+from conftest import assert_refused, measure, run_deck, write_raw
+from sescap.measure import FigureError, ring_after_recovery, settling_time, time_mean, turning_points
 
 DT = 2e-9
 
@@ -320,3 +320,144 @@ def test_startup_never_starting_fails(tmp_path):
 
 def test_startup_already_at_final_fails(tmp_path):
     assert_refused(_startup(tmp_path, lambda t, vin: np.full_like(t, 1.2)), "tran.raw", "no start-up")
+
+
+# ---------------------------------------------------------------- ringing (review D1)
+
+
+def _knots(t, knots):
+    """A waveform through (time, value) knots, raised-cosine between them, flat outside.
+
+    The slope is zero at every knot, so each inner knot at which the
+    direction changes is a turning point, at the knot's exact value when the
+    knot's time is a sample of t.
+    """
+    times = np.array([k[0] for k in knots])
+    values = np.array([k[1] for k in knots])
+    v = np.full_like(t, values[0])
+    for (t0, v0), (t1, v1) in zip(knots[:-1], knots[1:]):
+        inside = (t >= t0) & (t <= t1)
+        v[inside] = v0 + (v1 - v0) * _smooth(t[inside], t0, t1)
+    v[t > times[-1]] = values[-1]
+    return v
+
+
+def _after(t_edge, points):
+    """(offset in ns, value) pairs after an edge, as absolute knots."""
+    return [(t_edge + dt_ns * 1e-9, value) for dt_ns, value in points]
+
+
+# Load edge: dip, first recovery (86 mV), then swings of 26, 22, 12 and 7 mV and a
+# monotonic settle 2 mV down to the loaded level: ring_up 26 mV.
+DAMPED_UP = [(0, 1.200), (100, 1.120), (200, 1.206), (300, 1.180), (400, 1.202), (500, 1.190),
+             (600, 1.197), (1000, 1.195)]
+# Release: peak, first recovery (105 mV), then swings of 30, 23 and 11.5 mV and a
+# monotonic settle 3.5 mV down: ring_down 30 mV.
+DAMPED_DOWN = [(0, 1.195), (150, 1.290), (300, 1.185), (450, 1.215), (600, 1.192), (750, 1.2035),
+               (1200, 1.200)]
+
+
+def test_ring_damped_known_answer(tmp_path):
+    """A dip, a recovery, then a damped ring whose swings are known, after each edge."""
+    t = _grid(T_END)
+    v = _knots(t, [(0, 1.2)] + _after(T_UP, DAMPED_UP) + _after(T_DOWN, DAMPED_DOWN))
+    result = _load_step(tmp_path, t, v)
+    assert result.rc == 0, result
+    got = result.figures
+    assert got["ring_up_mv"] == pytest.approx(26, abs=1e-6)
+    assert got["ring_down_mv"] == pytest.approx(30, abs=1e-6)
+    assert got["ring_mv"] == pytest.approx(30, abs=1e-6)
+    # the excursion figures (R12) stay as they were
+    assert got["dip_up_mv"] == pytest.approx(80, abs=1e-6)
+    assert got["rise_up_mv"] == pytest.approx(6, abs=1e-6)
+    assert got["rise_down_mv"] == pytest.approx(95, abs=1e-6)
+    assert got["dip_down_mv"] == pytest.approx(10, abs=1e-6)
+
+
+def test_ring_below_pre_edge_level_review_case(tmp_path):
+    """Review D1's case, run through ngspice: ten turns at 20 MHz, all below the pre-edge 1.2 V.
+
+    tests/cases/ring_below.cir states the turning points: the excursion
+    figures read no rise after the load edge, ring_up_mv reads the 80 mV
+    swing that follows the first recovery.
+    """
+    run_deck("ring_below.cir", tmp_path)
+    result = measure("load_step", tmp_path, "--t-up", str(T_UP), "--t-down", str(T_DOWN))
+    assert result.rc == 0, result
+    got = result.figures
+    assert got["rise_up_mv"] == 0
+    assert got["dip_up_mv"] == pytest.approx(100, abs=1e-6)
+    assert got["ring_up_mv"] == pytest.approx(80, abs=1e-6)
+    assert got["ring_down_mv"] == pytest.approx(15, abs=1e-6)
+    assert got["ring_mv"] == pytest.approx(80, abs=1e-6)
+
+
+def _reference_turning_points(v, h=1e-3):
+    """The review's reference implementation, as given, for the port's behaviour."""
+    state = 0; hi = lo = v[0]; hi_i = lo_i = 0; tps = []; ext = None; ext_i = None
+    for i in range(1, len(v)):
+        x = v[i]
+        if state == 0:
+            if x > hi: hi, hi_i = x, i
+            if x < lo: lo, lo_i = x, i
+            if x < hi - h:
+                if hi_i > 0: tps.append(hi_i)
+                state = -1; ext, ext_i = x, i
+            elif x > lo + h:
+                if lo_i > 0: tps.append(lo_i)
+                state = 1; ext, ext_i = x, i
+        elif state == 1:
+            if x > ext: ext, ext_i = x, i
+            elif x < ext - h: tps.append(ext_i); state = -1; ext, ext_i = x, i
+        else:
+            if x < ext: ext, ext_i = x, i
+            elif x > ext + h: tps.append(ext_i); state = 1; ext, ext_i = x, i
+    return tps
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_turning_points_match_reference(seed):
+    """On seeded random walks (steps of about the hysteresis) the port finds the reference's points."""
+    rng = np.random.default_rng(seed)
+    v = 1.2 + np.cumsum(rng.normal(0, 0.8e-3, 3000))
+    got = turning_points(v)
+    assert got == _reference_turning_points(list(v))
+    assert len(got) > 20
+
+
+def test_settled_end_is_no_turning_point():
+    """Dip, recovery, a 40 mV swing, then a 50 mV monotonic settle: ring 40 mV, not 50."""
+    v = np.concatenate((np.linspace(1.2, 1.1, 50), np.linspace(1.1, 1.19, 50)[1:],
+                        np.linspace(1.19, 1.15, 40)[1:], np.linspace(1.15, 1.2, 200)[1:]))
+    assert [round(float(v[i]), 6) for i in turning_points(v)] == [1.1, 1.19, 1.15]
+    assert ring_after_recovery(v) == pytest.approx(40e-3, abs=1e-12)
+
+
+def test_window_start_is_no_turning_point():
+    """The window starts at its highest sample and falls: the start does not count."""
+    v = np.concatenate((np.linspace(1.2, 1.1, 50), np.linspace(1.1, 1.2, 50)[1:]))
+    assert turning_points(v) == [49]
+
+
+def test_turns_under_hysteresis_are_ignored():
+    t = np.linspace(0, 1, 2001)
+    dip = 1.2 - 0.1 * np.sin(np.pi * np.clip(t / 0.2, 0, 1))       # dip and monotonic recovery
+    small = dip + 0.45e-3 * np.sin(2 * np.pi * 20 * t) * (t > 0.3)  # 0.9 mV p-p wiggles after it
+    assert len(turning_points(small)) == 1
+    assert ring_after_recovery(small) == 0
+    large = dip + 0.75e-3 * np.sin(2 * np.pi * 20 * t) * (t > 0.3)  # 1.5 mV p-p: counted
+    assert ring_after_recovery(large) == pytest.approx(1.5e-3, abs=0.02e-3)
+    # a 0.5 mV notch on the way down does not split the dip
+    notch = 1.2 - 0.1 * np.sin(np.pi * np.clip(t / 0.2, 0, 1)) + 0.5e-3 * _bump(t, 0.05, 0.003)
+    assert turning_points(notch) == turning_points(dip)
+
+
+@pytest.mark.parametrize("shape", ["flat", "monotonic", "dip_only", "dip_and_overshoot"])
+def test_window_without_ring_gives_zero(shape):
+    t = np.linspace(0, 1, 1001)
+    v = {"flat": np.full_like(t, 1.2),
+         "monotonic": 1.2 - 0.05 * t,
+         "dip_only": _knots(t, [(0, 1.2), (0.1, 1.1), (0.6, 1.195)]),
+         "dip_and_overshoot": _knots(t, [(0, 1.2), (0.1, 1.1), (0.3, 1.21), (0.6, 1.2)])}[shape]
+    assert ring_after_recovery(v) == 0
+    assert len(turning_points(v)) <= 2

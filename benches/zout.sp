@@ -1,0 +1,29 @@
+* zout: output impedance at the load {iload}, 10 Hz to 100 MHz
+* Operating point first (with .nodeset), written for the post step to assert (vout 1.2 V
+* +/- 30 mV, bias branch within 50% of design); then AC: Iz pushes 1 A (AC only, DC 0)
+* into vout beside the rail's sink, through the 0 V ammeter Vzm, whose current iz the
+* post step divides by: |Zout| = |v(vout) / iz|. The post step prints zout_peak_ohm (the
+* largest |Zout| at the sweep's points), zout_peak_hz (where) and zout_dc_ohm (at 10 Hz).
+* A figure for the datasheet: no row reads it. The deck sets no load of its own (as psr):
+* signoff sim signoff/sescap.toml zout --corner tt --at iload=50e-6,5e-3
+.include $ROOT/spice/sescap.spice
+.include $ROOT/benches/rail.inc
+Visink isink 0 {iload}
+Iz 0 zi DC 0 AC 1
+Vzm zi vout DC 0
+Vin vin 0 {vdd}
+Vr vr 0 1.0
+Rr vr vref 10k
+Xdut vin vout vref 0 sescap
+.nodeset v(vout)=1.2
+.control
+op
+let vout = v(vout)
+let ib = i(v.xdut.vib)
+write op.raw vout ib
+ac dec 20 10 100meg
+let vout = v(vout)
+let iz = i(vzm)
+write ac.raw vout iz
+.endc
+.end

@@ -94,3 +94,93 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   ss_cold, tt and ff_hot) were under 0.12 uS at 1 MHz. The cost: the dip boost starts
   later (`boost_ramp`), the undershoot at tt rose from 99 to 105 mV, and the no-load
   current from 37.1 to 37.8 uA.
+
+## 8. The loading edge rang at 20 MHz (review D1)
+- **Failed:** `load_step` at tt turned about ten times between 1.10 and 1.20 V during
+  the 500 ns loading edge (ring_mv 104.7 mV after the loading edge, 126.3 mV after the
+  release by the ring definition of the review, turns under 1 mV ignored); `psr` fell
+  to -3.0 dB at 18 MHz.
+- **Cause, found in hand runs at tt on scratch copies of the netlists:** two things
+  together. (1) The boost's loop held two integrators, gate and rail, while it
+  conducted: at K = 18 the dip boost's transconductance near its threshold was about
+  1.2 mS, so the boost loop crossed over near Gb / (2 pi Cc) = 24 MHz, on top of the
+  gate-rail pair; the sensors switch it fully on and off within a few tens of
+  millivolts, so it acted as a relay with a delay and ran a limit cycle while the load
+  ramped. (2) Rz = 5 kOhm in series with Cc removed the Miller capacitor's damping of
+  that pair above about 4 MHz: the series Rz with the gate's capacitance is a pole near
+  9 MHz under the Miller loop's crossover (about 36 MHz at 5 mA), the Q of about 1 that
+  the review measured in |Zout|. Turning the boost off (the review's diagnostic) left no
+  ring; halving it left 25.7 mV; a shorter high-pass time constant (Cf 0.5 to 1 pF, Rf
+  2 to 30 kOhm, so that the boost would sense the slope) lost the level that carries the
+  pass gate through the 500 ns ramp: undershoot 118 to 177 mV at tt.
+- **Fix:** dip boost K = 18 to 5 (XMQ2 10 um), rise boost K = 20 to 4 (XMQ1 8 um), and
+  Cz = 8 pF across Rz (Rz 5 to 3.7 kOhm), which shorts Rz above about 5 MHz and keeps
+  its zero's lead at the no-load crossover. On the extracted core (`signoff sim
+  signoff/sescap.toml load_step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`) ring_mv is
+  0 to 15.2 mV (ff_hot), and 13.7 to 19.3 mV over 10 mismatch samples at ff_hot;
+  undershoot 91.9 to 142.1 mV, overshoot 140.4 to 197.7 mV. The cost: undershoot at tt
+  from 105.5 to 115.2 mV (stretch 120 mV), overshoot from 121.8 to 197.7 mV worst
+  (limit 250 mV); the plan's boost budget is further missed (signoff/pending).
+- **Also failed on the way:** the ring definition is sensitive to small notches. With
+  the rise boost at K = 10 to 14, its onset cut a notch of 3 to 14 mV into the rising
+  edge after the release, so the main peak's whole recovery (130 to 180 mV) counted as
+  ring; at K = 5 or 6 the notch was 1.3 to 1.7 mV at ff_cold, just over the 1 mV that
+  the definition ignores, and the same 110 mV counted there. With XMB1 at 4 um (dead zone
+  narrower) the swing after the release's recovery came and went (0 or 21 to 26 mV at
+  ff_hot) with 1 pF changes of Cz. The final sizes keep XMB1 at 3 um and K = 4, for
+  which that swing is small whenever it counts (at most 15.2 mV over the five corners).
+
+## 9. XMQ2 in 6 um fingers shorted out to vss in the drawn amplifier
+- **Failed:** with the dip boost drawn as 2 fingers of 6 um (12 um, ng = 2) or one of
+  12 um, `signoff extract signoff/core.toml sescap_ea` reported the ports vss and out
+  shorted, with slivers of unintended devices (l = 0.17 um) in Magic's extraction.
+  The layout script's own checks printed no error.
+- **Cause:** not found; the script's geometry checks do not cover the gate pads of the
+  short (L = 0.5 um) devices against neighbouring diffusion.
+- **Fix:** the boost devices are drawn in 4 um and 5 um fingers (XMQ1 2 x 4 um, XMQ2
+  2 x 5 um), which extract and match cleanly (LVS: 18 devices and 7 ports).
+
+## 10. PSR floor under 0 dB between 3 and 8 MHz (review D1, row psr_floor)
+- **Failed:** the least rejection from 10 Hz to 100 MHz at 5 mA stays under 0 dB at
+  every corner: -0.59 dB (ss_cold, ss_hot, at 5.6 MHz) to -0.79 dB (ff_hot, 7.1 MHz) on
+  the extracted core, from -3.0 dB at 18 MHz in the first cut.
+- **Cause:** past the loop's crossover (0.5 to 0.6 MHz at 5 mA) the input reaches the
+  output at about 0 dB: the Miller loop holds the pass device's source-gate voltage, so
+  the output follows the input until the rail capacitance takes over near
+  gm_p Cc / ((Cc + Cg) 2 pi C_L), about 40 MHz. Where the loop gain T is still 0.2 to
+  0.3 its phase is -100 to -115 deg, so |1 / (1 + T)| exceeds 1 by 0.6 to 0.8 dB.
+- **Attempt 1:** Cz across Rz (2 to 16 pF, Rz 2.5 to 10 kOhm): -0.58 to -1.38 dB at tt,
+  the floor moving from 18 MHz to 4.5 to 12 MHz (hand runs of `psr` at tt).
+- **Attempt 2:** no Rz at all: -0.54 dB at 3.5 MHz at tt, and the no-load phase margin
+  at ff_hot falls to 48.4 deg (from 53).
+- **Attempt 3:** less phase lag in the amplifier and a lower crossover: the NMOS mirror
+  XM7/XM8 at 10/2 um and the loads XM3/XM5 at 5/1 and 7.5/1 um gave -0.44 and -0.41 dB,
+  but the gain with the gate at 0.3 V needs XM8 at L = 4 um (note 3); Cc = 16 pF gave
+  -0.26 dB with psr at 10 kHz down to 29.4 dB, under the binding 30 dB.
+- **Status:** the row stays in signoff/pending with its best figures; the design keeps
+  attempt 1's Cz (8 pF, Rz 3.7 kOhm), which also damps the ring (note 8).
+
+## 11. The bias's start-up device held node s high at ff_cold (review D6)
+- **Failed:** at ff_cold with the bias running node s sat at 1.27 V, and XS3 leaked
+  4.4 nA into the multiplier (a hand run with 0 V ammeters on XS1 and XS3).
+- **Cause:** XS1 (0.5/40 um, at VGS = -2 V) drew 0.42 uA, about what XS2 (2/1 um,
+  mirroring n1 at 0.4 of XM1) could sink, so XS1 won. The earlier comment's "tens of
+  nA" was not true: XS1 drew 240 nA at tt.
+- **Fix:** XS1 0.3/100 um (27 to 118 nA over the corners) and XS2 4/1 um: s at 2 to
+  8 mV and XS3 at most 10 fA at every corner; `startup` settles in 9.5 to 12.8 us.
+
+## 12. Drawing the core: the kit's traps met
+- Every via refused: the kit's `sg13g2::via1/2/3_draw` read the box in internal units
+  while the rcfile runs Magic in microns. The amplifier's script switches to internal
+  units around each call.
+- M2.d: the L = 0.5 um devices' lone Metal2 gate pads (0.28 x 0.29 um) and the rppd
+  generator's unused Metal2 pads (0.133 um2) are under the 0.144 um2 minimum. The short
+  devices get only their bottom gate contact, lengthened by 0.3 um of Metal2; the HPF
+  draws Metal2 over every resistor join.
+- NW.e1: the n-well must enclose a thick-oxide n-tap by 0.62 um; the tap stripes are
+  inset 0.7 um.
+- TGO.b: the HPF's left dummy's thick oxide was 0.23 um from the ring's diffusion (0.27
+  needed); the diode row moved right.
+- LVS missed the HPF's dummies' and diode's drains: with one gate contact the generator
+  moves the transistor off its cell's origin; every HPF device has both contacts.
+- The kit's cap_cmim generator limits w and l to 30 um unless wmax and lmax are given.

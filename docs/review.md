@@ -2,8 +2,10 @@
 
 Each finding of the plan's design review (Design review of the Sescap plan, sections
 Serious and Minor, R1 to R12) and each case of the second review of the plan, with the
-run or test that covers it and its status now. Figures are from the runs named in each
-row, all on the schematic netlists (no block is drawn yet), on 2026-12-24:
+run or test that covers it and its status now. Rows R1, R2, R3, R4 and R12 are brought
+up to the drawn core (the runs of the section "Review of the first cut" below); the
+others keep the figures of the first cut, from the runs named here, on the schematic
+netlists before the D1 repair, on 2026-12-24:
 
 - **full run**: `make test`, that is `signoff run signoff/sescap.toml` (every row at every
   corner, 50 mismatch samples of `dc` at each corner and load);
@@ -18,10 +20,10 @@ row, all on the schematic netlists (no block is drawn yet), on 2026-12-24:
 
 | finding | run or test | status now |
 |---|---|---|
-| R1 crossover window: no-load phase margin against PSR | rows `pm` (iload 0 at ss_hot and ff_hot) and `psr` (ss_cold, ss_hot) in the full run; `pass_dc` in the block run | met on the schematic: pm 56.1 deg (ss_hot) and 53.1 deg (ff_hot) at no load; psr 32.7 dB (ss_cold, ss_hot). Divider 50 kOhm (21.8 to 27.2 uA over corners, `pass_dc` idiv_ua), Cc 8 pF with Rz 5 kOhm in series (design notes, 4), constant-gm bias on rppd. Pass device saturated at 1.5 V: VSD,sat = 0.14 V (ss_cold) and 0.16 V (ss_hot) from vsd_margin_mv 159 and 142 mV at VSD = 0.3 V, gate at 0.60 and 0.70 V. Open until the extracted core is simulated (pending: layout) |
-| R2 boost timing budget | `boost_ramp` in the block run; row `undershoot` in the full run | budget missed, row met. At -3.6 mV/ns the dip boost has not started 30 ns after the ramp's start (-0.29 to 0.54 uA) and reaches 40 uA only at ff_hot (58 ns); its peak is 16 uA (ss_cold) to 44 uA (ff_hot). Faster sensors failed under mismatch (design notes, 5 and 7). The undershoot row is 87.5 to 124.6 mV over the corners (limit 250), 105.5 mV at tt (stretch 120). Listed in signoff/pending as boost-budget |
-| R3 a dip must turn a device on | `boost_ramp` in the block run, both directions | met in direction and polarity: a dip draws current out of the gate (peak 16 to 44 uA), a rise pushes current in (peak 66 to 95 uA; 40 uA at 68 to 80 ns); speed as R2 |
-| R4 boost path inside the loop | `boost_rest` in the block run (standing current and small-signal gain at rest); rows `pm` at every corner and load (the probe crosses the boost path, which sits at rest) | met: net output current at rest -0.019 to -0.038 uA (`boost_ramp` rest_ua); g_b at rest 0.072 to 0.076 uS at 1 MHz and at most 0.53 uS at 10 MHz; equivalent capacitance at 10 kHz 0.36 to 3.4 fF (limits 15 uS, 2 pF); over the 900 samples of the mismatch rest runs at most 0.12 uS at 1 MHz (a smaller sensor had failed there, design notes, 7). Phase margin 53.1 to 92.5 deg over all corners and loads |
+| R1 crossover window: no-load phase margin against PSR | rows `pm` (iload 0 at ss_hot and ff_hot) and `psr` (ss_cold, ss_hot) in the full run of the drawn core; `pass_dc` in the block run | met on the extracted core: pm 51.3 deg at ff_hot and no load (56.7 at tt), psr 32.7 dB (ss_hot) to 37.1 dB; divider 50 kOhm (21.8 to 27.2 uA over corners, `pass_dc`), Cc 8 pF with Rz 3.7 kOhm and Cz 8 pF across it (design notes, 4 and 8), constant-gm bias on rppd; pass device saturated at 1.5 V (first cut's `pass_dc`: VSD,sat 0.14 V at ss_cold, 0.16 V at ss_hot, gate at 0.60 and 0.70 V) |
+| R2 boost timing budget | `boost_ramp` corner runs; row `undershoot` in the full run | budget missed, now by design: the boosts were cut to K = 5 and 4 to damp the ring (D1 below); the dip boost peaks at 5.2 (ss_cold) to 13.3 uA (ff_hot) and is at -0.07 to 5.4 uA 30 ns into the -3.6 mV/ns ramp. The undershoot row is 91.9 to 142.1 mV on the extracted core (limit 250), 115.2 mV at tt (stretch 120). Listed in signoff/pending as boost-budget |
+| R3 a dip must turn a device on | `boost_ramp` corner runs, both directions | met in direction and polarity: a dip draws current out of the gate (peak 5.2 to 13.3 uA), a rise pushes current in (peak 13.5 to 19.6 uA); speed as R2 |
+| R4 boost path inside the loop | rows `boost_rest_gb` and `boost_rest_cb` (30 mismatch samples at ss_cold, ss_hot and ff_cold) and `pm` at every corner and load (the probe crosses the boost path, which sits at rest) in the full run | met: at most 0.038 uS at 1 MHz and 0.27 fF at 10 kHz over the 90 samples (limits 15 uS, 2 pF); net output current at rest -0.019 to -0.039 uA (`boost_ramp` rest_ua); phase margin 51.3 to 90.3 deg over all corners and loads |
 | R5 AC benches could pass a dead circuit | `loop` and `psr` decks: `.op` with `.nodeset`, operating point written and asserted by the post step (vout 1.2 V +/- 30 mV, bias branch 0.6 to 1.8 uA, both runs of `loop`); tests `tests/test_loop.py` and `tests/test_psr.py` (dead operating point, no crossover) | built and tested; the tests pass |
 | R6 an oscillating output could pass the DC rows | `dc` and `iq` refuse above 2 mV p-p, `load_step` above 1 mV in the 2 us before each edge and in the last 2 us; tests in `tests/test_transient.py` (oscillating dc, iq and load-step outputs) | built and tested. In the full run every one of the 500 `dc` mismatch runs was quiet; in the mismatch step runs all 300 samples at tt and all 300 at ss_hot were quiet before both edges and at the end (undershoot 94.5 to 115.6 mV at tt, 113.3 to 136.2 mV at ss_hot; overshoot 93.8 to 118.2 and 110.3 to 134.2 mV). Two limit cycles found while designing are in the design notes (1, 2) |
 | R7 line and DC error rest on the amplifier's own gain | `ea_gain` in the block run; row `line` in the full run | met: 48.0 to 49.0 dB with the gate at 0.3 V, 53.8 to 55.8 dB at vin - 0.5 V; line 2.2 to 2.9 mV (limit 12) |
@@ -34,7 +36,7 @@ row, all on the schematic netlists (no block is drawn yet), on 2026-12-24:
 | R9 noise budget of the boost path | none yet (the noise estimate is part of the model) | open: the model is later work (pending: model). The boost devices are off at rest (R4: g_b under 2 uS), which by the R9 arithmetic puts the boost path far under 15 uVrms; no noise run has been made |
 | R10 a step-recovery model would fail the model row | none yet | open: the model is later work (pending) |
 | R11 pass device sized at ss_cold only | `pass_dc` at ss_cold and ss_hot in the block run | met: both saturated (R1 row), gate 0.60 and 0.70 V |
-| R12 ringing after a step | `load_step` reports dip_up_mv / rise_up_mv and dip_down_mv / rise_down_mv (the opposite excursion after each edge) and the settling time after each edge | reported: after the load edge the rise is 0 mV at every corner, after the release the dip 9.7 to 28.2 mV (full run) |
+| R12 ringing after a step | `load_step` reports the opposite excursion after each edge (dip_up_mv / rise_up_mv, dip_down_mv / rise_down_mv), the settling time, and now ring_mv (review D1), an own row | ring_mv at most 15.2 mV (ff_hot) on the extracted core (limit 25); the dip after the release 0 to 11.3 mV (ff_hot) |
 
 ## Second review of the plan
 
@@ -42,3 +44,26 @@ row, all on the schematic netlists (no block is drawn yet), on 2026-12-24:
 |---|---|---|
 | 1. After the release only the first peak was judged, hiding a deep dip or a limit cycle | `load_step` takes undershoot and overshoot as the largest dip and rise after either edge, each against its own pre-edge level, and refuses unless the last 2 us (50 uA, after the release) are quiet within 1 mV; test `test_deep_dip_after_release`; planted case `first_peak_only` (signoff fault) | fixed in the measurement. Shortest run that shows it: `load_step` at the five corners gives a dip after the release of at most 28.2 mV (full run), and at most 27.5 mV (tt) and 36.2 mV (ss_hot) over the mismatch step runs: the design does not show the case, and the bench now would |
 | 2. `startup` measured settling to whatever level the run ends at | `startup` refuses unless the last 5 us are quiet within 2 mV and their mean lies within 1.164 to 1.236 V; tests `test_startup_stuck_at_input_level_fails` and `test_startup_never_starting_fails`; planted case `any_final_level` (signoff fault) | fixed in the measurement. The design settles in 9.4 to 11.8 us (full run). With the start-up device removed (a hand run), the bias did not start at ss_cold within 100 us and the output stayed near 0.62 V: the bench refuses such a run |
+
+## Review of the first cut (design review, "Review of the first cut", D1 to D7)
+
+Runs named below, all on 2026-12-24: the **full run** is `make test` (`signoff run
+signoff/core.toml` and `signoff run signoff/sescap.toml`; `sescap_ea` and `sescap_hpf`
+extracted from their layouts, `sescap_bias` and `sescap_pass` from their schematics);
+**corner runs** are `signoff sim signoff/sescap.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` on the same netlists.
+
+| finding | run or test | status now |
+|---|---|---|
+| D1 the loading edge rang near 20 MHz; PSR under 0 dB there | rows `ring` (`load_step.ring_mv` at most 25 mV) and `psr_floor` (`psr.psr_min_db` at least 0 dB, 10 Hz to 100 MHz, 5 mA) at every corner in the full run; bench `zout` (corner runs at 50 uA and 5 mA); tests `tests/test_transient.py` (ring on known waveforms, and `tests/cases/ring_below.cir`, the review's case: a ring entirely below the pre-edge level, rise_up 0 mV, ring 80 mV), `tests/test_psr.py`, `tests/test_zout.py` | ring fixed at its cause (design notes, 8): boosts K = 5 (dip) and 4 (rise) instead of 18 and 20, Cz = 8 pF across Rz (3.7 kOhm). ring_mv 0 to 15.2 mV (ff_hot) in the full run, from 52 to 146 mV; 13.7 to 19.3 mV over 10 mismatch samples at ff_hot (`signoff sim signoff/sescap.toml load_step --corner ff_hot --samples 10`). |Zout| at 5 mA: a broad 38 to 47 Ohm at 7 to 10 MHz, from 80 to 98 Ohm with Q 1.0 to 1.2 near 20 MHz. PSR floor **missed**: -0.59 to -0.79 dB at 5.6 to 7.1 MHz (from -3.0 dB at 18 MHz), three attempts in design notes 10; in signoff/pending |
+| D2 the schematics were generated grids | the four leaves in `xschem/` are drawn schematics (supplies top and bottom, wires, matched devices side by side, a reason beside each device), the one source of each leaf; `make netlist` netlists them; `make schematic-png` renders them into `docs/`; tests `tests/test_schematics.py` (ports in the symbol's order, kit HV devices only, a reason text beside each device, every pin on a wire, the netlists solve under the top level) | fixed: `tools/spice2sch.py`, `tools/compare_netlist.py` and `cells/` are gone. Before they went, each new netlist was compared device by device with the old SPICE cell (a scratch script, not kept): equal but for the D6 devices |
+| D3 `make netlist` failed on a fresh clone before `make venv` | `make netlist` needs no Python environment now; run on a fresh copy with an empty HOME and with HOME unset; `.ci/run` on a fresh clone | fixed |
+| D4 the dead zone under mismatch was checked by hand only | rows `boost_rest_gb` (at most 15 uS at 1 MHz) and `boost_rest_cb` (at most 2 pF at 10 kHz), 30 fixed-seed mismatch samples at ss_cold, ss_hot and ff_cold, in the full run | met: at most 0.038 uS and 0.27 fF over the 90 samples |
+| D5 the planted faults were not on the pending list | `[[fault]]` miller_cap_one_unit in `signoff/sescap.toml` (Cc drawn with one 2 pF unit: the pm row fails at every corner, 19.7 to 28.0 deg at no load in corner runs of a scratch copy); `[[fault]]` input_finger_crossed in `signoff/core.toml` (a finger of XM1 wired to b in the layout script: LVS refuses it) | both built and caught in the full run; the model's circuit fault is a pending row (model-fault) until the model is built |
+| D6 the bias's start-up device at ff_cold | hand runs of the whole regulator with 0 V ammeters on XS1 and XS3 at the five corners; `startup` in the full run | fixed (design notes, 11): XS1 0.3/100 um, XS2 4/1 um; s at 2 to 8 mV, XS3 at most 10 fA, XS1 27 to 118 nA; settling 9.4 to 13.1 us |
+| D7 Iq over corners | `iq` corner runs | stated in the README: 31.7 (ss_cold) to 44.5 uA (ff_hot), 37.6 uA at tt (the row, at most 40 uA) |
+
+The drawn core: `signoff run signoff/core.toml` in the full run ends SIGNOFF PASS: DRC
+no violation and LVS match for both blocks, the amplifier's gain with out at 0.3 V 48.1
+to 48.7 dB (at least 46) and the network's time constant 454 to 602 ns (420 to 680) at
+tt, ss_cold and ff_hot, each block alone.
