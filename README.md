@@ -121,7 +121,10 @@ The four leaves, rendered by `make schematic-png`:
     make layout       the drawn blocks' GDS from layout/*.tcl, build/gds/ (Magic)
     make schematic-png, make layout-png   the PNGs in docs/
 
-CI_TIMING_PLACEHOLDER
+`.ci/run` on a fresh clone with an empty HOME took 2 min 48 s on this machine (8 cores)
+on 2026-12-24, making its Python environment first (one measurement, not a timed
+test); the core's sign-off takes about 20 s, the regulator's about 2 min, most of it the
+500 `dc` mismatch runs.
 
 While designing, `signoff sim signoff/sescap.toml BENCH --corner tt` (or
 `make sim BENCH=load_step CORNER=tt`) runs one bench at one corner;
