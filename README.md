@@ -90,6 +90,13 @@ at 5 mA a broad maximum of 38 to 47 Ohm at 7 to 10 MHz, 0.04 to 0.07 Ohm at 10 H
 50 uA 589 to 876 Ohm near 1 MHz, 0.8 to 1.7 Ohm at 10 Hz. The first cut peaked at 80 to
 98 Ohm near 20 MHz at 5 mA.
 
+Start-up, read from the waveforms of the full run's `startup` runs (no row reads it):
+while the input ramps, the output rises past its final level to 1.240 V (tt, no load)
+and 1.246 to 1.250 V at ff_cold and ff_hot, 1.200 to 1.206 V at the slow corners, and
+settles once the ramp ends; the first cut's schematic gave the same 1.251 V at ff_hot
+(a run of its netlists through `startup`). The line run's output moves by at most
+2.96 mV, stepping by about 1 mV at the ramp's start and end.
+
 Both runs end `SIGNOFF OPEN` (core: `SIGNOFF PASS`): everything that failed is on
 `signoff/pending`, which CI prints: the model and its row, the noise stretch row, the
 PSR floor, the model's planted fault, the datasheet, and the plan's boost budget, which

@@ -112,7 +112,7 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   the review measured in |Zout|. Turning the boost off (the review's diagnostic) left no
   ring; halving it left 25.7 mV; a shorter high-pass time constant (Cf 0.5 to 1 pF, Rf
   2 to 30 kOhm, so that the boost would sense the slope) lost the level that carries the
-  pass gate through the 500 ns ramp: undershoot 118 to 177 mV at tt.
+  pass gate through the 500 ns ramp: undershoot 116 to 177 mV at tt.
 - **Fix:** dip boost K = 18 to 5 (XMQ2 10 um), rise boost K = 20 to 4 (XMQ1 8 um), and
   Cz = 8 pF across Rz (Rz 5 to 3.7 kOhm), which shorts Rz above about 5 MHz and keeps
   its zero's lead at the no-load crossover. On the extracted core (`signoff sim
