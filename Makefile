@@ -8,6 +8,8 @@
 #   make layout     build/gds/<cell>.gds from the Magic scripts layout/<cell>.tcl (mk/layout.mk)
 #   make schematic-png  docs/<cell>-schematic.png, the schematics drawn for the docs
 #   make layout-png docs/<cell>-layout.png, the drawn blocks for the docs
+#   make datasheet-png  docs/*.png, the datasheet's curves, from the last `make`
+#                   (build/signoff/sescap; tools/datasheet_plots.py, not run by CI)
 #   make sim BENCH=load_step CORNER=tt   one bench at one corner, while designing
 #
 # Needs on PATH: ngspice, xschem, magic, signoff, rsvg-convert (schematic-png only);
@@ -19,7 +21,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all signoff test venv pytest sim clean pending
+.PHONY: all signoff test venv pytest sim clean pending datasheet-png
 
 all: signoff
 
@@ -64,6 +66,11 @@ test: venv
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "make test: $$log did not end in SIGNOFF PASS or OPEN"; status=1; }; \
 	done; \
 	exit $$status
+
+# The datasheet's curves, drawn from the regulator's last full sign-off run (it must
+# exist: run make or make test first); the zout curve runs its bench once at tt.
+datasheet-png: venv netlist layout
+	$(PYTHON) tools/datasheet_plots.py --run build/signoff/sescap --out docs
 
 BENCH ?= dc
 CORNER ?= tt

@@ -19,6 +19,8 @@
 * The bias branch current of each copy, at 1 us, must be 0.6 to 1.8 uA (0.5 to 1.5 x
 * the design's 1.2 uA), else that copy's figures are not printed. A figure that is not
 * found is not printed; a line starting "boost_ramp: no" says which and why.
+* The dip copy's i(Vgd) and vhp are written to boost_ramp.raw (the model bench fits the
+* boost's delay to them).
 .param t0=1u tr=100n dv=0.36
 Vdd vdd 0 {vdd}
 Vr r 0 1.0
@@ -42,6 +44,9 @@ Vgr outr 0 1.0
 .control
 set numdgt=8
 tran 0.2n 2u 0 0.2n
+let ig_dip = i(vgd)
+let vhp_dip = v(vhpd)
+write boost_ramp.raw ig_dip vhp_dip
 set p_l = $curplot
 setplot new
 set p_ws = $curplot

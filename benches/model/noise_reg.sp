@@ -1,0 +1,22 @@
+* model/noise_reg: the whole regulator's .noise at 5 mA, to compare the model with
+* The regulator on the bench rail (benches/rail.inc) at 5 mA, the reference of 1.0 V
+* through 10 kOhm, as in every regulator bench; .noise at vout from 10 Hz to 10 MHz, 20
+* points a decade (reg.raw, V^2/Hz).
+.include $ROOT/spice/sescap.spice
+.include $ROOT/benches/rail.inc
+Visink isink 0 5m
+Vin vin 0 {vdd}
+Vr vr 0 DC 1.0 AC 1
+Rr vr vref 10k
+Xdut vin vout vref 0 sescap
+.nodeset v(vout)=1.2
+.control
+op
+let vout_op = v(vout)
+write op.raw vout_op
+noise v(vout) vr dec 20 10 10meg
+setplot noise1
+let out_v2 = onoise_spectrum^2
+write reg.raw out_v2
+.endc
+.end

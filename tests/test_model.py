@@ -1,0 +1,168 @@
+"""The model's equations (sescap/model.py) on inputs written here (tests/cases/model_*.toml).
+
+- the load-step ODE with no boost and a known bandwidth, against its closed form;
+- the same ODE with a boost of known current, threshold and delay, against a
+  hand-worked charge balance;
+- the noise integral of a known density, a resistor's thermal density, and the
+  closed-loop noise gain;
+- the DC error of a known offset and ratio;
+- the fits of the boost network's high-pass and of the amplifier's delay, on
+  synthetic data with known answers.
+"""
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from sescap import model
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _case(name: str) -> dict:
+    return tomllib.loads((CASES / name).read_text())
+
+
+def _linear_regulator(c: dict, boost=None) -> model.Regulator:
+    """Tables of linear blocks (and an optional boost) sampled on grids wide enough."""
+    i_rest = c["i0"] + (c["vref"] / c["beta"]) / c["r_div"]
+    vg = np.linspace(c["vg_rest"] - 0.5, c["vg_rest"] + 0.5, 201)
+    vd_out = np.linspace(1.0, 1.4, 5)
+    i_d = np.tile(i_rest - c["gm_pass"] * (vg - c["vg_rest"]), (vd_out.size, 1))
+    pas = model.PassDevice(vg=vg, vd=vd_out, i_d=i_d, cap_vg=vg, cgg=np.full(vg.size, c["cgg"]),
+                           cgd=np.zeros(vg.size), cdg=np.zeros(vg.size))
+    vo = np.linspace(c["vg_rest"] - 0.5, c["vg_rest"] + 0.5, 11)
+    vd = np.linspace(-0.15, 0.15, 61)
+    if boost is None:
+        vhp = np.array([c["vhp_rest"] - 0.25, c["vhp_rest"] + 0.25])
+    else:
+        vhp = np.unique(np.round(np.r_[np.linspace(c["vhp_rest"] - 0.25, c["vhp_rest"] + 0.25, 51),
+                                       c["vhp_rest"] - c["v_dead"],
+                                       c["vhp_rest"] - c["v_dead"] - c["v_soft"]], 9))
+    VO, VD, VH = np.meshgrid(vo, vd, vhp, indexing="ij")
+    i_out = c["g_ea"] * VD - c["g_out"] * (VO - c["vg_rest"])
+    if boost is not None:
+        i_out = i_out - boost(VH)
+    amp = model.Amplifier(vo=vo, vd=vd, vhp=vhp, i_out=i_out)
+    return model.Regulator(vref=c["vref"], beta=c["beta"], r_div=c["r_div"], c_load=c["c_load"],
+                           cc=c["cc"], cz=c["cz"], rz=c["rz"], alpha_hp=c["alpha_hp"],
+                           tau_hp=c["tau_hp"], vhp_rest=c["vhp_rest"], tau_ea=c["tau_ea"],
+                           pas=pas, amp=amp)
+
+
+def test_undershoot_linear_loop():
+    c = _case("model_linear_loop.toml")
+    reg = _linear_regulator(c)
+    t, vo, _, _ = model.load_step(reg, i0=c["i0"], i1=c["i1"], t_rise=c["t_rise"],
+                                  t_after=c["t_after"], max_step=2e-9)
+    omega = (c["gm_pass"] * c["beta"] * c["g_ea"] / c["g_out"] + 1 / c["r_div"]) / c["c_load"]
+    di = c["i1"] - c["i0"]
+    slope = di / c["t_rise"]
+    e_ss = -di / (c["c_load"] * omega)
+
+    def e(tt):
+        if tt <= c["t_rise"]:
+            return -(slope / (c["c_load"] * omega)) * (tt - (1 - math.exp(-omega * tt)) / omega)
+        return e_ss + (e(c["t_rise"]) - e_ss) * math.exp(-omega * (tt - c["t_rise"]))
+
+    for tt in c["times"]:
+        got = float(np.interp(tt, t, vo)) - vo[0]
+        assert got == pytest.approx(e(tt), abs=c["rel_tol"] * abs(e_ss)), tt
+    assert model.undershoot(reg, i0=c["i0"], i1=c["i1"], t_rise=c["t_rise"],
+                            t_after=c["t_after"]) == pytest.approx(-e(c["t_rise"] + c["t_after"]),
+                                                                   rel=c["rel_tol"])
+
+
+def test_undershoot_boost():
+    c = _case("model_boost.toml")
+    lo = c["vhp_rest"] - c["v_dead"] - c["v_soft"]
+    hi = c["vhp_rest"] - c["v_dead"]
+
+    def boost(vh):
+        return c["i_boost"] * np.clip((hi - vh) / (hi - lo), 0.0, 1.0)
+
+    reg = _linear_regulator(c, boost)
+    t, vo, _, _ = model.load_step(reg, i0=c["i0"], i1=c["i1"], t_rise=c["t_rise"],
+                                  t_after=c["t_after"], max_step=0.5e-9)
+
+    cl, tau = c["c_load"], c["tau_ea"]
+    a = (c["i1"] - c["i0"]) / c["t_rise"] / (2 * cl)
+    v_th = c["v_dead"] + c["v_soft"] / 2
+    i_x = c["gm_pass"] * c["i_boost"] / c["g_out"]
+
+    def seen(tt):
+        """The dip a t^2 as the amplifier's output stage sees it, through tau_ea."""
+        return a * (tt ** 2 - 2 * tau * tt + 2 * tau ** 2 * (1 - math.exp(-tt / tau)))
+
+    t_c = brentq(lambda tt: seen(tt) - v_th, 1e-12, c["t_rise"])
+    # the boost's current exceeds the load's rise over the whole edge, so the dip turns
+    # back as soon as the boost fires
+    assert i_x > 2 * cl * a * c["t_rise"]
+    want = a * t_c ** 2
+    dip = vo[0] - vo
+    t_min = t[np.argmax(dip > v_th)]
+    back = t[(t > t_min) & (dip < v_th)]
+    t_end = back[0] if back.size else t[-1]
+    got = float(np.max(dip[t <= t_end]))
+    assert got == pytest.approx(want, rel=c["rel_tol"])
+    # the boost's delay matters here: with no delay the dip would stop near v_th
+    assert want > 1.5 * v_th
+
+
+def test_noise_integral_of_known_density():
+    c = _case("model_noise_dc.toml")["noise"]
+    f = np.geomspace(10, 1e6, 201)
+    s = c["white"] + c["flicker_at_1hz"] / f
+    want = math.sqrt(c["white"] * (c["f_hi"] - c["f_lo"]) + c["flicker_at_1hz"] * math.log(c["f_hi"] / c["f_lo"]))
+    assert model.integrate_noise(f, s, c["f_lo"], c["f_hi"]) == pytest.approx(want, rel=1e-3)
+    assert model.thermal_density(c["r_ohm"], c["temp_c"]) == pytest.approx(c["thermal_v2_hz"], rel=1e-3)
+
+
+def test_noise_integral_refuses_a_short_or_bad_density():
+    f = np.geomspace(1e3, 1e6, 31)
+    with pytest.raises(model.ModelError):
+        model.integrate_noise(f, np.full(f.size, 1e-15))           # starts above 100 Hz
+    f = np.geomspace(10, 1e6, 51)
+    s = np.full(f.size, 1e-15)
+    s[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.integrate_noise(f, s)
+
+
+def test_noise_gain_inside_and_past_the_loop_bandwidth():
+    beta = 5 / 6
+    f = np.geomspace(10, 1e8, 200)
+    t_loop = 1e4 / (1 + 1j * f / 100)          # crossover near 1 MHz
+    h2 = model.noise_to_output(f, t_loop, beta)
+    assert h2[0] == pytest.approx(1 / beta ** 2, rel=1e-3)
+    assert h2[-1] < 1e-3 * h2[0]
+
+
+def test_dc_error_of_known_offset_and_ratio():
+    c = _case("model_noise_dc.toml")["dc"]
+    assert model.dc_vout(c["vref"], c["vos"], c["beta"]) == pytest.approx(c["vout"], abs=1e-9)
+    assert model.dc_spread(c["vref"], c["beta"], c["sigma_vos"], c["sigma_beta"]) == \
+        pytest.approx(c["sigma_vout"], rel=1e-3)
+
+
+def test_highpass_fit_recovers_alpha_and_tau():
+    f = np.geomspace(1e3, 1e9, 301)
+    s = 2j * np.pi * f * 550e-9
+    h = 0.94 * s / (1 + s) / (1 + 2j * np.pi * f / 5e9)   # a far pole past the fitted band
+    alpha, tau = model.fit_highpass(f, h)
+    assert alpha == pytest.approx(0.94, rel=5e-3)
+    assert tau == pytest.approx(550e-9, rel=5e-3)
+
+
+def test_delay_fit_recovers_a_known_lag():
+    t = np.linspace(0, 2e-6, 4001)
+    u = np.where(t > 1e-6, -9e-6 * np.minimum((t - 1e-6) / 50e-9, 1.0), 0.0)
+    def static(v):
+        return 3e-4 * v + 2e-3 * v ** 2          # a known, bent static characteristic
+
+    y = static(model.first_order_lag(t, u, 12e-9))
+    assert model.fit_amplifier_delay(t, y, u, static, 0.9e-6, 1.5e-6) == pytest.approx(12e-9, rel=1e-2)

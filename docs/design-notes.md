@@ -184,3 +184,19 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
 - LVS missed the HPF's dummies' and diode's drains: with one gate contact the generator
   moves the transistor off its cell's origin; every HPF device has both contacts.
 - The kit's cap_cmim generator limits w and l to 30 um unless wmax and lmax are given.
+
+## 13. The model's boost case oscillated with the amplifier's lag on its output
+- **Failed:** the model's first cut lagged the amplifier's output current by tau_ea
+  (i_ea late, not its inputs). On the pytest case with a boost of known current and
+  delay (`tests/cases/model_boost.toml`) the rail turned into a relay oscillation
+  around the threshold, and the undershoot differed from the hand-worked charge
+  balance; on the transistor comparison it read 4.4 to 8.9 % over the corners.
+- **Cause:** a lag on i_ea also delays the output conductance's answer to the gate
+  (the -g_out (vg - vg_rest) term), which in the amplifier is instant: the gate node
+  lost its damping for tau_ea, and the gate and rail rang through the lagged loop.
+- **Fix:** the lag sits on the amplifier's inputs (the error vd and the boost node
+  vhp, each through tau_ea, fitted on `boost_ramp`'s transient), and the table answers
+  the gate voltage at once. The case's hand working became the lagged dip reaching
+  the threshold (`y(t)` in the case file); the model meets it within 1 %, and the
+  comparison with the transistors reads 4.0 % at tt (`signoff sim signoff/sescap.toml
+  model --corner tt`, 2026-12-24).
