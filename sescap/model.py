@@ -30,7 +30,7 @@ import control as ct
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import RegularGridInterpolator
-from scipy.optimize import brentq, fsolve, least_squares, minimize_scalar
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 K_BOLTZMANN = 1.380649e-23
 
@@ -270,28 +270,41 @@ def equilibrium(reg: Regulator, i_load: float) -> tuple[float, float]:
 
         Ip(vg, vout) = I_load + vout / Rdiv        (the rail's current balance)
         Iea(vg, beta vout - Vref, vhp_rest) = 0    (the amplifier at balance)
-    """
-    def f(x):
-        vo, vg = x
-        return [(reg.pas.current(vg, vo) - i_load - vo / reg.r_div) * 1e3,
-                reg.amp.current(vg, reg.beta * vo - reg.vref, reg.vhp_rest) * 1e6]
 
-    # start from the gate level that carries the load at vout = Vref / beta
-    vo0 = reg.vref / reg.beta
-    row = np.argmin(np.abs(reg.pas.vd - vo0))
-    ids = reg.pas.i_d[row]
-    target = i_load + vo0 / reg.r_div
-    if not ids.min() < target < ids.max():
-        raise ModelError(f"the pass device's table does not carry {target:.4g} A")
-    vg0 = float(np.interp(target, ids[::-1], reg.pas.vg[::-1]))
-    sol, info, ok, msg = fsolve(f, [vo0, vg0], full_output=True, xtol=1e-13)
-    vd = reg.beta * sol[0] - reg.vref
-    # residuals within 1 nA on the rail and 1 pA at the gate, and vd inside the
-    # amplifier's table (outside it the table is held flat and balances nothing)
-    if ok != 1 or abs(info["fvec"][0]) > 1e-6 or abs(info["fvec"][1]) > 1e-6 \
-            or not reg.amp.vd[0] < vd < reg.amp.vd[-1]:
-        raise ModelError(f"no operating point at {i_load:.4g} A: {msg}")
-    return float(sol[0]), float(sol[1])
+    Solved as one equation in vout: for each vout the rail's balance gives the gate
+    (Ip falls monotonically with vg), and vout is bracketed by the amplifier's table
+    of vd, so both are bracketed root searches (a joint Newton search stalled at
+    ss_cold, where the amplifier's gain makes the pair ill-conditioned).
+    """
+    vg_lo, vg_hi = float(reg.pas.vg[0]), float(reg.pas.vg[-1])
+
+    def gate(vo: float) -> float:
+        def rail(vg):
+            return reg.pas.current(vg, vo) - i_load - vo / reg.r_div
+        if not rail(vg_lo) > 0 > rail(vg_hi):
+            raise ModelError(f"the pass device's table does not carry "
+                             f"{i_load + vo / reg.r_div:.4g} A at vout = {vo:.4g} V")
+        return brentq(rail, vg_lo, vg_hi, xtol=1e-13, rtol=1e-13)
+
+    def gate_current(vo: float) -> float:
+        return reg.amp.current(gate(vo), reg.beta * vo - reg.vref, reg.vhp_rest)
+
+    # vout such that vd = beta vout - Vref lies inside the amplifier's table (outside
+    # it the table is held flat and balances nothing)
+    span = reg.amp.vd[-1] - reg.amp.vd[0]
+    vo_lo = (reg.vref + reg.amp.vd[0] + 1e-6 * span) / reg.beta
+    vo_hi = (reg.vref + reg.amp.vd[-1] - 1e-6 * span) / reg.beta
+    i_lo, i_hi = gate_current(vo_lo), gate_current(vo_hi)
+    if not i_lo * i_hi < 0:
+        raise ModelError(f"no operating point at {i_load:.4g} A: the amplifier's current "
+                         f"{i_lo:.3g} to {i_hi:.3g} A does not change sign over its table")
+    vo = brentq(gate_current, vo_lo, vo_hi, xtol=1e-13, rtol=1e-13)
+    vg = gate(vo)
+    # residuals within 1 nA on the rail and 1 pA at the gate
+    if abs(reg.pas.current(vg, vo) - i_load - vo / reg.r_div) > 1e-9 \
+            or abs(reg.amp.current(vg, reg.beta * vo - reg.vref, reg.vhp_rest)) > 1e-12:
+        raise ModelError(f"no operating point at {i_load:.4g} A: residuals too large")
+    return float(vo), float(vg)
 
 
 def rail_derivatives(t: float, x: np.ndarray, reg: Regulator, i_load, vo_rest: float) -> np.ndarray:

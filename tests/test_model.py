@@ -5,7 +5,8 @@
   hand-worked charge balance;
 - the noise integral of a known density, a resistor's thermal density, and the
   closed-loop noise gain;
-- the DC error of a known offset and ratio;
+- the DC error of a known offset and ratio, and the operating point of a high-gain
+  loop against its closed form;
 - the fits of the boost network's high-pass and of the amplifier's delay, on
   synthetic data with known answers.
 """
@@ -166,3 +167,16 @@ def test_delay_fit_recovers_a_known_lag():
 
     y = static(model.first_order_lag(t, u, 12e-9))
     assert model.fit_amplifier_delay(t, y, u, static, 0.9e-6, 1.5e-6) == pytest.approx(12e-9, rel=1e-2)
+
+
+def test_equilibrium_of_a_high_gain_loop():
+    c = _case("model_equilibrium.toml")
+    reg = _linear_regulator(c)
+    i_rest = c["i0"] + (c["vref"] / c["beta"]) / c["r_div"]
+    gain = c["gm_pass"] * c["g_ea"] / c["g_out"]
+    for i_load in c["loads"]:
+        vo, vg = model.equilibrium(reg, i_load)
+        want = (i_rest - i_load + gain * c["vref"]) / (gain * c["beta"] + 1 / c["r_div"])
+        assert vo == pytest.approx(want, abs=c["abs_tol_v"]), i_load
+        vd = c["beta"] * vo - c["vref"]
+        assert vg == pytest.approx(c["vg_rest"] + c["g_ea"] / c["g_out"] * vd, abs=1e-6), i_load

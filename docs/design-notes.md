@@ -200,3 +200,20 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   the threshold (`y(t)` in the case file); the model meets it within 1 %, and the
   comparison with the transistors reads 4.0 % at tt (`signoff sim signoff/sescap.toml
   model --corner tt`, 2026-12-24).
+
+## 14. The model found no operating point at ss_cold
+- **Failed:** in the CI run of 2026-12-24 (`.ci/run` on a fresh clone) the `model`
+  bench stopped at ss_cold before its load step: "no operating point at 0.005 A: The
+  iteration is not making good progress", so the row `model_undershoot` had no value
+  at that corner (tt, ss_hot, ff_cold and ff_hot gave 3.4 to 6.2 %).
+- **Cause:** the rest point was one joint search (scipy's `fsolve`) on the rail's
+  current balance and the amplifier's balance together. The amplifier's gain makes the
+  pair ill-conditioned, and the measured tables are piecewise linear, so the search's
+  finite-difference Jacobian stalled on a kink.
+- **Fix:** one equation in vout with two bracketed root searches: for each vout the
+  rail's balance gives the gate (the pass current falls monotonically with the gate),
+  and vout is bracketed by the amplifier's table of vd. `signoff sim
+  signoff/sescap.toml model --corner ss_cold` then gave 0.50 % (2026-12-24). A pytest
+  case checks the new solve against the closed form of a high-gain linear loop
+  (`tests/cases/model_equilibrium.toml`); it does not reproduce the stall, which came
+  from the measured tables.
