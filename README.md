@@ -51,9 +51,13 @@ drawn yet and are simulated from their schematics.
 
 ## Results
 
-From `make test` on 2026-12-24 (`signoff run signoff/core.toml`, then `signoff run
-signoff/sescap.toml`, the run that made every figure below unless a row says
-otherwise; `build/signoff/sescap/spec/values.csv` and `table.md`). `sescap_ea` and
+The datasheet, with every row's source and run, the curves and the model's agreement
+with the transistors at each corner: [docs/datasheet.md](docs/datasheet.md).
+
+From `make test` on 2026-12-24 (`.ci/run` on a fresh clone: `signoff run
+signoff/core.toml`, then `signoff run signoff/sescap.toml`, the run that made every
+figure below unless a row says otherwise; `build/signoff/sescap/spec/values.csv` and
+`table.md`). `sescap_ea` and
 `sescap_hpf` are simulated as extracted from their layouts (Magic, capacitance only),
 `sescap_bias` and `sescap_pass` from their schematics; the sign-off's own table calls
 such a row "met on the schematic" since not every block is extracted. The output
@@ -69,9 +73,9 @@ voltage is mean -/+ 3 sigma of 50 mismatch samples at each corner and load.
 | psr at 10 kHz, 5 mA | at least 30 dB | 35.1 dB | 32.7 dB (ss_hot) | met on the extracted core |
 | line, 2.0 to 1.5 V at 5 mA | at most 12 mV | 2.54 mV | 2.96 mV (ss_cold) | met, drawn core extracted |
 | settle, 10 us input ramp, 0 and 5 mA | at most 50 us | 10.3 us (0 mA) | 13.1 us (ss_cold, 5 mA) | met, drawn core extracted |
-| model undershoot error | at most 25 % | | | not built (pending) |
+| model undershoot error (model against the transistors) | at most 25 % | 4.0 % | 6.2 % (ff_hot) | met, model against the extracted core |
 | undershoot at tt (stretch) | at most 120 mV | 115.2 mV | | met on the extracted core |
-| output noise (stretch) | at most 60 uVrms | | | not built (pending) |
+| output noise, 100 Hz to 100 kHz (stretch) | at most 60 uVrms | 28.0 uVrms | | met, model from `.noise` (whole regulator's `.noise` 28.0) |
 | ring after either load edge (project row, review D1) | at most 25 mV | 5.6 mV | 15.2 mV (ff_hot) | met on the extracted core |
 | psr floor, 10 Hz to 100 MHz at 5 mA (project row, review D1) | at least 0 dB | -0.70 dB | -0.79 dB at 7.1 MHz (ff_hot) | **missed** (pending, three attempts: design notes 10) |
 | boost path at rest, 1 MHz, 30 mismatch samples (project row, review D4) | at most 15 uS | | 0.038 uS (ss_cold) | met on the extracted core |
@@ -97,13 +101,16 @@ settles once the ramp ends; the first cut's schematic gave the same 1.251 V at f
 (a run of its netlists through `startup`). The line run's output moves by at most
 2.96 mV, stepping by about 1 mV at the ramp's start and end.
 
-Both runs end `SIGNOFF OPEN` (core: `SIGNOFF PASS`): everything that failed is on
-`signoff/pending`, which CI prints: the model and its row, the noise stretch row, the
-PSR floor, the model's planted fault, the datasheet, and the plan's boost budget, which
-is missed by design while the undershoot row it serves is met. Planted faults, each
-caught in both runs' `faults` check: a Miller capacitor drawn with one unit instead of
-four (`tests/cases/fault_miller_cap_one_unit.patch`; the pm row fails at every corner),
-an input-pair finger wired to the other side in the amplifier's layout
+The core's run ends `SIGNOFF PASS`, the regulator's `SIGNOFF OPEN`: everything that
+failed is on `signoff/pending`, which CI prints: the PSR floor (missed after three
+recorded attempts), and the plan's boost budget, which is missed by design while the
+undershoot row it serves is met. Planted faults, each caught in its run's `faults`
+check: a Miller capacitor drawn with one unit instead of four
+(`tests/cases/fault_miller_cap_one_unit.patch`; the pm row fails at every corner), the
+divider's top unit drawn 38.1 um long instead of 31.8 um, the model's circuit fault
+(`tests/cases/fault_divider_digits_swapped.patch`; the vout row fails at every corner
+and load, and the divider ratio the model reads falls from 0.8333 to 0.8069), an
+input-pair finger wired to the other side in the amplifier's layout
 (`tests/cases/fault_input_finger_crossed.patch`; LVS refuses it), and the two
 measurement faults of the second plan review. The review of every finding is in
 `docs/review.md`; each design failure met so far, with its cause and fix, in
@@ -126,12 +133,15 @@ The four leaves, rendered by `make schematic-png`:
                       SIGNOFF FAIL or ERROR in either
     make netlist      the leaves' netlists from the xschem schematics, build/netlist/
     make layout       the drawn blocks' GDS from layout/*.tcl, build/gds/ (Magic)
+    make datasheet-png   the datasheet's curves in docs/, from the last full run
+                      (tools/datasheet_plots.py; not run by CI)
     make schematic-png, make layout-png   the PNGs in docs/
 
-`.ci/run` on a fresh clone with an empty HOME took 2 min 48 s on this machine (8 cores)
+`.ci/run` on a fresh clone with an empty HOME took 13 min 56 s on this machine (8 cores)
 on 2026-12-24, making its Python environment first (one measurement, not a timed
-test); the core's sign-off takes about 20 s, the regulator's about 2 min, most of it the
-500 `dc` mismatch runs.
+test); the core's sign-off takes about 20 s, the regulator's rows about 5 min (most of
+it the `model` bench at five corners, each with its own block benches and 30 mismatch
+runs, and the 500 `dc` mismatch runs), and its planted faults about 8 min.
 
 While designing, `signoff sim signoff/sescap.toml BENCH --corner tt` (or
 `make sim BENCH=load_step CORNER=tt`) runs one bench at one corner;
@@ -158,9 +168,9 @@ seconds.
 | `xschem/` | the four leaves as drawn xschem schematics, the design source (no program writes them), with the reason for each size beside each device; their symbols |
 | `layout/` | the drawn blocks, one Magic Tcl script each, placing the kit's device generators |
 | `spice/sescap.spice` | the top level, hand-written, with the loop probe at the pass gate |
-| `benches/` | one ngspice deck a row (`dc`, `iq`, `loop`, `load_step`, `psr`, `line`, `startup`, `boost_rest`), the shared rail load `rail.inc`, `zout`, the drawn core's `ea_alone` and `hpf_tau`, and the block benches `ea_gain`, `boost_ramp`, `pass_dc` |
-| `sescap/` | the measurement code the benches' post steps run (`python -m sescap.measure BENCH`) |
+| `benches/` | one ngspice deck a row (`dc`, `iq`, `loop`, `load_step`, `psr`, `line`, `startup`, `boost_rest`), the shared rail load `rail.inc`, `zout`, the drawn core's `ea_alone` and `hpf_tau`, and the block benches `ea_gain`, `boost_ramp`, `pass_dc`; `model/`, the model bench's block decks |
+| `sescap/` | the measurement code the benches' post steps run (`python -m sescap.measure BENCH`); the model `model.py` and its bench `model_bench.py` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tools/` | the netlister and PNG renderers of the schematics, the GDS fix (EXTBlock over rppd) and the layout renderer |
+| `tools/` | the netlister and PNG renderers of the schematics, the GDS fix (EXTBlock over rppd), the layout renderer and the datasheet's curve script |
 | `tests/` | pytest; `tests/cases/` holds the inputs written here (decks of ideal elements, planted patches) |
-| `docs/` | the review table, the design notes, and the schematic and layout PNGs (generated by `make schematic-png` and `make layout-png`) |
+| `docs/` | the datasheet, the review table, the design notes, the datasheet's curves (generated by `make datasheet-png`) and the schematic and layout PNGs (generated by `make schematic-png` and `make layout-png`) |

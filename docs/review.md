@@ -3,8 +3,8 @@
 Each finding of the plan's design review (Design review of the Sescap plan, sections
 Serious and Minor, R1 to R12) and each case of the second review of the plan, with the
 run or test that covers it and its status now. Rows R1, R2, R3, R4 and R12 are brought
-up to the drawn core (the runs of the section "Review of the first cut" below); the
-others keep the figures of the first cut, from the runs named here, on the schematic
+up to the drawn core (the runs of the section "Review of the first cut" below), rows R9
+and R10 name their own run on the drawn core; the others keep the figures of the first cut, from the runs named here, on the schematic
 netlists before the D1 repair, on 2026-12-24:
 
 - **full run**: `make test`, that is `signoff run signoff/sescap.toml` (every row at every
@@ -33,8 +33,8 @@ netlists before the D1 repair, on 2026-12-24:
 | finding | run or test | status now |
 |---|---|---|
 | R8 HPF bias through Rf | the HPF cell: ib enters at the diode XM1, Rf (XR1) runs from vhp to the diode, so no DC flows in Rf | built so; standing boost current as R4 |
-| R9 noise budget of the boost path | none yet (the noise estimate is part of the model) | open: the model is later work (pending: model). The boost devices are off at rest (R4: g_b under 2 uS), which by the R9 arithmetic puts the boost path far under 15 uVrms; no noise run has been made |
-| R10 a step-recovery model would fail the model row | none yet | open: the model is later work (pending) |
+| R9 noise budget of the boost path | the `model` bench's noise figures at every corner in the CI run of 2026-12-24 (`.ci/run` on a fresh clone): `.noise` of the amplifier with its bias and its boost network at rest, of the same with vhp held ideal, and of the amplifier alone, each through the measured closed loop, 100 Hz to 100 kHz at 5 mA; row `noise` (stretch, tt) | met: the boost path adds 0 uVrms to the printed digits at every corner (the quadrature difference of the first two), the bias 0.12 to 0.19 uVrms; the output noise is 28.0 uVrms at tt (23.1 to 32.7 over the corners), and the whole regulator's `.noise` gives the same to 0.01 % |
+| R10 a step-recovery model would fail the model row | `sescap/model.py`: the undershoot is a charge balance on the rail, the gate and the Miller node in time (scipy `solve_ivp`), with the amplifier and the boost as measured tables and the amplifier's delay fitted on `boost_ramp`; row `model_undershoot` at every corner in the CI run of 2026-12-24; pytest `tests/test_model.py` (a linear loop against its closed form, a boost of known current and delay against a hand-worked figure) | met: 0.5 % (ss_cold) to 6.2 % (ff_hot), 4.0 % at tt (limit 25 %); design notes 13 and 14 record the model's two failures on the way |
 | R11 pass device sized at ss_cold only | `pass_dc` at ss_cold and ss_hot in the block run | met: both saturated (R1 row), gate 0.60 and 0.70 V |
 | R12 ringing after a step | `load_step` reports the opposite excursion after each edge (dip_up_mv / rise_up_mv, dip_down_mv / rise_down_mv), the settling time, and now ring_mv (review D1), an own row | ring_mv at most 15.2 mV (ff_hot) on the extracted core (limit 25); the dip after the release 0 to 11.3 mV (ff_hot) |
 
@@ -59,7 +59,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot` on the same netlists.
 | D2 the schematics were generated grids | the four leaves in `xschem/` are drawn schematics (supplies top and bottom, wires, matched devices side by side, a reason beside each device), the one source of each leaf; `make netlist` netlists them; `make schematic-png` renders them into `docs/`; tests `tests/test_schematics.py` (ports in the symbol's order, kit HV devices only, a reason text beside each device, every pin on a wire, the netlists solve under the top level) | fixed: `tools/spice2sch.py`, `tools/compare_netlist.py` and `cells/` are gone. Before they went, each new netlist was compared device by device with the old SPICE cell (a scratch script, not kept): equal but for the D6 devices |
 | D3 `make netlist` failed on a fresh clone before `make venv` | `make netlist` needs no Python environment now; run on a fresh copy with an empty HOME and with HOME unset; `.ci/run` on a fresh clone | fixed |
 | D4 the dead zone under mismatch was checked by hand only | rows `boost_rest_gb` (at most 15 uS at 1 MHz) and `boost_rest_cb` (at most 2 pF at 10 kHz), 30 fixed-seed mismatch samples at ss_cold, ss_hot and ff_cold, in the full run | met: at most 0.038 uS and 0.27 fF over the 90 samples |
-| D5 the planted faults were not on the pending list | `[[fault]]` miller_cap_one_unit in `signoff/sescap.toml` (Cc drawn with one 2 pF unit: the pm row fails at every corner, 19.2 (ff_hot) to 27.4 deg (ss_cold) at no load in `signoff sim signoff/sescap.toml loop` at the five corners on a patched copy); `[[fault]]` input_finger_crossed in `signoff/core.toml` (a finger of XM1 wired to b in the layout script: LVS refuses it) | both built and caught in the full run; the model's circuit fault is a pending row (model-fault) until the model is built |
+| D5 the planted faults were not on the pending list | `[[fault]]` miller_cap_one_unit in `signoff/sescap.toml` (Cc drawn with one 2 pF unit: the pm row fails at every corner, 19.2 (ff_hot) to 27.4 deg (ss_cold) at no load in `signoff sim signoff/sescap.toml loop` at the five corners on a patched copy); `[[fault]]` input_finger_crossed in `signoff/core.toml` (a finger of XM1 wired to b in the layout script: LVS refuses it) | both built and caught in the full run. The model's circuit fault, `[[fault]] divider_digits_swapped` in `signoff/sescap.toml` (the divider's top unit 38.1 um long instead of 31.8 um), is caught in the CI run of 2026-12-24: the vout row's mean + 3 sigma reads 1.2305 to 1.2507 V, over 1.236 V at every corner and load; the ratio the model reads falls from 0.8333 to 0.8069 (a run of the patched copy at tt) |
 | D6 the bias's start-up device at ff_cold | hand runs of the whole regulator with 0 V ammeters on XS1 and XS3 at the five corners; `startup` in the full run | fixed (design notes, 11): XS1 0.3/100 um, XS2 4/1 um; s at 2 to 8 mV, XS3 at most 10 fA, XS1 27 to 118 nA; settling 9.4 to 13.1 us |
 | D7 Iq over corners | `iq` corner runs | stated in the README: 31.7 (ss_cold) to 44.5 uA (ff_hot), 37.6 uA at tt (the row, at most 40 uA) |
 

@@ -1,0 +1,323 @@
+# Sescap datasheet
+
+Capacitor-less low-dropout regulator for IHP SG13G2 (sg13_hv devices, rppd resistors,
+cap_cmim capacitors), at transistor level. Version of this repository's main branch,
+2026-12-24.
+
+Sescap supplies the 1.2 V analog rail of a sensor readout chip with 0 to 5 mA from a 1.5
+to 2.0 V input. It needs no off-chip capacitor: it is stable with 100 pF of on-chip rail
+capacitance, and draws at most 40 uA at no load at typical. A fast output edge is turned
+by a high-pass network into a current pulse that boosts the error amplifier's class-AB
+output, so the pass gate slews with no standing current (pulse-boosted class-AB
+slewing).
+
+Every figure below names the run that made it and is labelled by its source:
+
+- **extracted core**: the error amplifier `sescap_ea` and the high-pass network `sescap_hpf`
+  simulated as extracted from their Magic layouts (capacitance only), inside the whole
+  regulator; the bias `sescap_bias` and the pass device `sescap_pass` are not drawn
+  yet and are simulated from their schematics in the same run;
+- **schematic**: every block from its xschem schematic;
+- **model**: the Python model `sescap/model.py` (section "Model"), with parameters
+  from block benches of the extracted core at the same corner.
+
+The runs:
+
+- **full run**: `.ci/run` on a fresh clone of commit 974afec with an empty HOME, on
+  2026-12-24, which runs `make test`: pytest, `signoff run signoff/core.toml` (SIGNOFF
+  PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN: the one row missed, the PSR
+  floor, is on `signoff/pending`). Every row at every corner; the output voltage from 50 mismatch
+  samples at each corner and load. Unless a figure names another run, it is from this
+  one.
+- **iq corner run**: `signoff sim signoff/sescap.toml iq --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-24, same netlists.
+- **zout run**: `signoff sim signoff/sescap.toml zout --corner tt --at
+  iload=50e-6,5e-3`, 2026-12-24, which the curve script runs (the curve of |Zout|).
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| `vin` | supply | input, 1.5 to 2.0 V; the pass device's source and every block's supply |
+| `vout` | output | the regulated 1.2 V rail; 100 pF of cap_cmim on it (the rail's own capacitance, not part of the cell) |
+| `vref` | input | 1.0 V reference; the bench drives it through 10 kOhm, and the amplifier's input draws no DC |
+| `vss` | ground | |
+
+The top level `spice/sescap.spice` is the subcircuit `sescap vin vout vref vss`. Its
+two parameters `lpv` and `lpi` (default 0) are the AC magnitudes of the loop probe in
+series with the pass gate (Tian's method); a user leaves them at 0.
+
+## Operating conditions
+
+| quantity | range | note |
+|---|---|---|
+| input `vin` | 1.5 to 2.0 V | dropout: the pass device stays saturated at 5 mA down to 1.5 V at the slow corners |
+| load | 0 to 5 mA, sink to vss | the rows step it from 50 uA to 5 mA and back with 500 ns edges; faster edges are not characterised |
+| rail capacitance | 100 pF of cap_cmim (99.9 pF at tt) | the plan's on-chip rail; the loop is compensated for it |
+| reference | 1.0 V through 10 kOhm | its noise and the divider's are part of the output noise |
+| temperature | -40 to 85 C | |
+| process corners | tt (27 C, 1.8 V), ss_cold and ss_hot (1.5 V, worst-case passives), ff_cold and ff_hot (2.0 V, best-case passives) | the five corners of the specification; cold -40 C, hot 85 C |
+
+## The design and the reason for each value
+
+- **Load and rail.** 0 to 5 mA is the analog rail's demand, and 100 pF of on-chip rail
+  capacitance is the load the specification sets; there is no off-chip capacitor. The
+  pass device's current, and with it the output pole, moves from the divider's 24 uA
+  (no load) to 5 mA, about 200 times; the compensation below is chosen for both ends.
+- **Supply.** 1.5 to 2.0 V in, 1.2 V out: 0.3 V of dropout at 5 mA, which sets the pass
+  device's size.
+- **Pass device** (`sescap_pass`, XMP): sg13_hv PMOS, 3200 um / 0.4 um in 320 fingers,
+  so that 5 mA flows saturated (VSD,sat about 0.2 V) at 1.5 V in at ss_cold and ss_hot
+  with the gate at about 0.6 to 0.7 V, within the amplifier's output swing. Its gate
+  capacitance is about 3.6 pF.
+- **Divider** (`sescap_pass`, XR1 to XR6): six equal rppd units of 8.3 kOhm (1 um x
+  31.8 um), 50 kOhm in all, fb = 5/6 vout, so that 1.0 V of reference gives 1.2 V. Six
+  equal units make the ratio rest on matching alone. Its 24 uA at tt (21.8 to 27.2 uA
+  over the corners) is the no-load current of the pass device: it sets the no-load
+  output pole, and is most of the no-load current.
+- **Bias** (`sescap_bias`): a constant-gm (beta-multiplier) cell, K = 8 units and an
+  rppd resistor of 240 squares, about 1.2 uA at tt (0.85 to 1.58 uA over the corners).
+  The resistor is rppd like the divider, so that the amplifier's gm and the no-load
+  pole track. A start-up (XS1 0.3 um / 100 um pull-up, XS2 sense, XS3 kick) starts it
+  during the 10 us input ramp (the regulator settles 9.4 to 13.1 us after the ramp's
+  start at every corner) and is off once it runs (at most 10 fA in XS3).
+- **Error amplifier** (`sescap_ea`): a symmetrical OTA with an NMOS input pair (20 um
+  / 2 um each, weak inversion, common centroid with dummies in the layout), a 2.4 uA
+  tail, diode loads copied B = 1.5 times into a class-AB output (about 1.8 uA each way
+  at rest) that drives the pass gate directly. The pull-down XM8 is 4 um long for the
+  amplifier's own gain with the gate at 0.3 V (at least 46 dB; 48.1 to 48.7 dB
+  extracted).
+- **Compensation**: a Miller capacitor Cc = 8 pF (4 x 2 pF cap_cmim) from vout to the
+  gate, more than twice the gate's capacitance, which with the amplifier's gm sets the
+  crossover near 0.5 MHz at 5 mA. Rz = 3.7 kOhm in series with Cc adds a left-half-plane
+  zero for the no-load margin at ff_hot; Cz = 8 pF across Rz shorts it above about 5 MHz
+  and damps the gate and the rail there (review D1).
+- **Boost** (`sescap_hpf` and the boost part of `sescap_ea`): Cf = 2 pF from vout to
+  vhp, Rf = 200 kOhm (rppd, 760 squares) and a diode-connected NMOS fed with 1.2 uA
+  from the bias cell; tau_hp about 0.5 us, longer than the 500 ns load edge. Two
+  sensors mirror the diode from vhp against threshold currents (about 2.2 uA for a
+  dip, 1.1 uA for a rise) with a dead zone of about 2 to 1 between them, so at rest the
+  boost carries no current; only the shortfall (a dip) or the excess (a rise) flows
+  into a diode that a boost device copies 5 (dip) or 4 (rise) times into the gate. The
+  boost gain is held this low on purpose: at 18 to 20 times it rang at 20 MHz with the
+  gate and the rail (design notes, 8).
+
+## Results
+
+Every binding row (B), stretch row (S) and project row (P, from the design reviews) of
+the specification's sign-off, from the full run. "extracted core": `sescap_ea` and
+`sescap_hpf` as extracted, `sescap_bias` and `sescap_pass` from their schematics (the
+sign-off's own table calls such a row "met on the schematic", since not every block
+is extracted); "model": `sescap/model.py` on block benches of the extracted core.
+
+| row | kind | limit | tt | worst (corner) | source | status |
+|---|---|---|---|---|---|---|
+| output voltage, 0 and 5 mA, mean -/+ 3 sigma of 50 mismatch samples, untrimmed | B | 1.164 to 1.236 V | 1.1935 to 1.2102 V (0 mA), 1.1928 to 1.2095 V (5 mA) | 1.1915 V (ss_cold, 5 mA), 1.2111 V (ff_hot, 0 mA) | extracted core | met |
+| no-load quiescent current | B | at most 40 uA at tt | 37.6 uA | (tt only; corners below) | extracted core | met |
+| phase margin at 0, 50 uA and 5 mA | B | at least 45 deg | 56.7 (0 mA), 75.2 (50 uA), 89.7 deg (5 mA) | 51.3 deg (ff_hot, 0 mA) | extracted core | met |
+| undershoot, 50 uA to 5 mA, 500 ns edges | B | at most 250 mV | 115.2 mV | 142.1 mV (ss_hot) | extracted core | met |
+| overshoot, 5 mA to 50 uA, 500 ns edges | B | at most 250 mV | 167.4 mV | 197.7 mV (ss_hot) | extracted core | met |
+| PSR at 10 kHz, 5 mA | B | at least 30 dB | 35.1 dB | 32.7 dB (ss_hot) | extracted core | met |
+| line: output fall at 5 mA, input 2.0 to 1.5 V | B | at most 12 mV | 2.54 mV | 2.96 mV (ss_cold) | extracted core | met |
+| settling to 2 % from the start of a 10 us input ramp, 0 and 5 mA | B | at most 50 us | 10.3 us (0 mA), 9.4 us (5 mA) | 13.1 us (ss_cold, 5 mA) | extracted core | met |
+| model undershoot against the transistors | B | at most 25 % | 4.0 % | 6.2 % (ff_hot) | model against extracted core | met |
+| undershoot at typical | S | at most 120 mV | 115.2 mV | (tt only) | extracted core | met |
+| output noise, 100 Hz to 100 kHz, at typical | S | at most 60 uVrms | 28.0 uVrms | (tt only) | model, from `.noise` | met |
+| ringing after either load edge (review D1) | P | at most 25 mV | 5.6 mV | 15.2 mV (ff_hot) | extracted core | met |
+| least PSR from 10 Hz to 100 MHz at 5 mA (review D1) | P | at least 0 dB | -0.70 dB at 6.3 MHz | -0.79 dB at 7.1 MHz (ff_hot) | extracted core | **missed** |
+| boost path at rest, conductance at 1 MHz, 30 mismatch samples (review D4) | P | at most 15 uS | | 0.038 uS (ss_cold) | extracted core | met |
+| boost path at rest, equivalent capacitance at 10 kHz, 30 mismatch samples (review D4) | P | at most 2 pF | | 0.27 fF (ss_hot) | extracted core | met |
+
+The boost-path rows run at ss_cold, ss_hot and ff_cold, where the boost's dead zone is
+narrowest; the output noise and the typical undershoot are rows at tt only. Each
+corner's figure of every row is in the run's `build/signoff/sescap/spec/values.csv`.
+
+### Unmet
+
+- **Least PSR from 10 Hz to 100 MHz** (project row of review D1): -0.59 dB (ss_cold,
+  ss_hot, at 5.6 MHz) to -0.79 dB (ff_hot, at 7.1 MHz), -0.70 dB at tt; best figure
+  -0.59 dB. Past the loop's crossover the input reaches the output at about 0 dB
+  through the pass device and the Miller loop, and the loop's phase of -100 to
+  -115 deg at 3 to 7 MHz lifts it by 0.6 to 0.8 dB. Three attempts are recorded
+  (design notes, 10); the first cut was -3.0 dB at 18 MHz. It stays on
+  `signoff/pending`. The specification's own PSR row (10 kHz) is met.
+- **The plan's boost budget** (design review R2: at least 40 uA out of the gate within
+  30 ns of a 50 mV dip) is missed by design, not a row of the specification: the boosts
+  were cut to K = 5 and 4 to damp the 20 MHz ring, so the dip boost peaks at 5.2 uA
+  (ss_cold) to 13.3 uA (ff_hot) (`boost_ramp` corner runs). The undershoot rows it
+  serves are met at every corner.
+
+### No-load current over the corners
+
+The row holds at tt only; over the corners (iq corner run):
+
+| tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| 37.6 uA | 31.7 uA | 35.5 uA | 39.9 uA | 44.5 uA |
+
+At ff_hot the no-load current is 44.5 uA, over the 40 uA that the specification sets at
+typical only. The divider draws 24 uA of it at tt (21.8 to 27.2 uA over the corners,
+`pass_dc`), the bias cell, the amplifier and its boost sensors the rest.
+
+### Other figures, no row
+
+- **Output impedance** (zout run, and the README's corner run of the same bench): at
+  5 mA a broad maximum of 42.5 Ohm at 7.9 MHz at tt (38 to 47 Ohm at 7 to 10 MHz over
+  the corners), 0.048 Ohm at 10 Hz; at 50 uA 733 Ohm at 1.26 MHz at tt, 1.17 Ohm at
+  10 Hz.
+- **Loop at tt** (full run, `loop`): crossover 480 kHz at no load, 560 kHz at 50 uA,
+  581 kHz at 5 mA; DC loop gain 81 to 91 dB.
+- **Start-up** (full run, `startup`, 10 us input ramp): the output rises past its final
+  level to 1.240 V at tt and no load (1.246 to 1.250 V at ff_cold and ff_hot) as the
+  ramp ends, and settles in 9.4 to 13.1 us from the ramp's start over the corners.
+
+## Curves
+
+Drawn by `tools/datasheet_plots.py` from the full run, but for |Zout|, drawn from the
+zout run that the script makes (generated files; each names its run in its footnote; remade with `build/venv/bin/python tools/datasheet_plots.py --run
+RUN_FOLDER --out docs`).
+
+![load step](load-step.png)
+![model against transistors](model-undershoot.png)
+![loop gain](loop-gain.png)
+![psr](psr.png)
+![zout](zout.png)
+![line](line.png)
+![start-up](startup.png)
+![output noise](noise.png)
+![output voltage spread](vout-spread.png)
+
+The drawn core and the schematics (`make layout-png`, `make schematic-png`):
+
+![sescap_ea layout](sescap_ea-layout.png)
+![sescap_hpf layout](sescap_hpf-layout.png)
+![sescap_ea](sescap_ea-schematic.png)
+![sescap_hpf](sescap_hpf-schematic.png)
+![sescap_pass](sescap_pass-schematic.png)
+![sescap_bias](sescap_bias-schematic.png)
+
+## Model
+
+`sescap/model.py` holds one function an effect, each with its equation in its
+docstring; `sescap/model_bench.py` is the `model` bench, which signoff runs once a
+corner: it simulates the block benches (`benches/model/*.sp`, `benches/boost_ramp.sp`,
+`benches/loop.sp`) through the corner's header and the signed-off netlists (the drawn
+core extracted), fits the parameters, runs the model, and then simulates the
+transistors' `load_step` at the same corner to compare. Nothing is cached between
+benches or runs.
+
+### Symbols
+
+| symbol | what | from |
+|---|---|---|
+| Vref | reference at the amplifier's ref input, 1.0 V | the bench |
+| beta | divider ratio fb / vout, 5/6 | `model/pass` (the pass cell with its gate off) |
+| Vos | the amplifier's input-referred offset, fb - ref at balance | `model/offset`, at the model's gate levels for 0 and 5 mA |
+| A0, T(f) | the loop's DC gain and loop gain | `loop` (Tian's probe at the pass gate) |
+| Rdiv | the divider's total resistance | `model/pass` |
+| CL | rail capacitance at the corner | `model/rail` (100 pF of cap_cmim at tt) |
+| Cc; Cz, Rz | Miller capacitor vout to gz; the zero network, gz to gate | `model/pass` (AC of each element alone) |
+| Cgg, Cgd, Cdg | the pass device's gate capacitance and its non-reciprocal gate-drain terms, against vg | `model/pass` |
+| Ip(vg, vout) | the pass device's drain current | `model/pass`, DC grid |
+| Iea(vg, vd, vhp) | the amplifier's current into the gate, vd = fb - ref, vhp the boost node | `model/ea`, DC grid of the amplifier with its bias and boost |
+| alpha, tau_hp | the boost network: vhp - vhp_rest = alpha x high-pass(vout) with time constant tau_hp | `model/hpf`, fit of a first-order high-pass |
+| tau_ea | the amplifier's delay: its inputs reach its output stage through one pole | `boost_ramp`, fit of the table's current through one pole to the transistors' |
+
+The three effects:
+
+- **DC error**: vout = (Vref + Vos) / beta - I_load Rout_ol / (1 + A0 beta), and the
+  spread sigma_vout^2 = (sigma_Vos / beta)^2 + (Vref sigma_beta / beta^2)^2 from 30
+  fixed-seed mismatch runs of `model/offset` (the amplifier with its bias cell and
+  boost network, and the divider; the kit's mismatch sections).
+- **Output noise**: S_out(f) = |H(f)|^2 (S_ea + S_div + S_ref), H = (1/beta) T / (1 + T)
+  (python-control's feedback of the measured T), integrated over 100 Hz to 100 kHz;
+  the densities are each block's `.noise` at the corner (`model/noise`), and the bench
+  first checks that the divider's rppd units make thermal noise in `.noise` (within 0.8
+  to 1.25 of 4kT(R_top || R_bottom) at 100 kHz; 1.011 to 1.021 in the full run).
+- **Load-step undershoot**: the charge balance on the rail, the gate and the Miller
+  node in time (six states: vout, vg, the node between Cc and Rz || Cz, the high-pass's
+  state, and the amplifier's two lagged inputs), solved with scipy's `solve_ivp` for the
+  bench's 50 uA to 5 mA load with a 500 ns edge. The boost's dead zone, delay and
+  ceiling come from the amplifier's table against vhp and from tau_ea; no closed-form
+  step formula.
+
+### Parameters at each corner (full run)
+
+| corner | beta | Rdiv (kOhm) | CL (pF) | Cc = Cz (pF) | Rz (kOhm) | alpha | tau_hp (ns) | vhp_rest (V) | tau_ea (ns) | dip boost peak, table / transistors (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8333 | 49.4 | 99.9 | 8.02 | 3.67 | 0.941 | 550 | 0.679 | 11.1 | 8.97 / 9.02 |
+| ss_cold | 0.8333 | 53.9 | 109.8 | 8.81 | 3.99 | 0.946 | 660 | 0.751 | 18.8 | 5.17 / 5.19 |
+| ss_hot | 0.8333 | 54.9 | 109.9 | 8.82 | 4.07 | 0.948 | 669 | 0.680 | 12.1 | 9.49 / 9.63 |
+| ff_cold | 0.8333 | 44.1 | 89.9 | 7.22 | 3.28 | 0.932 | 447 | 0.673 | 10.2 | 7.49 / 7.51 |
+| ff_hot | 0.8333 | 45.1 | 89.9 | 7.22 | 3.34 | 0.934 | 455 | 0.608 | 7.3 | 13.14 / 13.33 |
+
+### Undershoot: the model against the transistors
+
+| corner | model (mV) | transistors, extracted core (mV) | error |
+|---|---|---|---|
+| tt | 110.6 | 115.2 | 4.0 % |
+| ss_cold | 109.3 | 109.9 | 0.5 % |
+| ss_hot | 137.2 | 142.1 | 3.4 % |
+| ff_cold | 87.6 | 91.9 | 4.7 % |
+| ff_hot | 115.6 | 123.3 | 6.2 % |
+
+Within 25 % at every corner (row `model_undershoot`). The waveforms overlay through
+the edge, the dip and the recovery (curve "model against transistors" above). The model
+reads 0.5 to 6.2 % low at every corner, and the gap grows with the boost's speed
+(tau_ea 18.8 ns at ss_cold, 7.3 ns at ff_hot). The model's amplifier is its DC table
+with one pole on its inputs, fitted on `boost_ramp` with the gate held; the amplifier's
+internal nodes and the gate's own swing during the dip are not in that one pole, and
+the dip's first minimum, where the gap sits, is where the boost's timing matters most.
+This is the known simplification; no run has separated its share of the gap.
+
+### DC error: the model against the output-voltage row
+
+| corner | model vout, 0 / 5 mA (V) | row's mean, 0 / 5 mA (V) | model 3 sigma (mV) | row's 3 sigma (mV) |
+|---|---|---|---|---|
+| tt | 1.2016 / 1.2009 | 1.2018 / 1.2012 | 7.1 | 8.3 |
+| ss_cold | 1.2004 / 1.1997 | 1.2007 / 1.2000 | 7.2 | 8.4 |
+| ss_hot | 1.2011 / 1.2002 | 1.2014 / 1.2004 | 7.1 | 8.4 |
+| ff_cold | 1.2019 / 1.2014 | 1.2021 / 1.2016 | 7.1 | 8.3 |
+| ff_hot | 1.2026 / 1.2018 | 1.2028 / 1.2020 | 7.0 | 8.3 |
+
+The row's figures are the mean and half the width of mean -/+ 3 sigma over 50
+mismatch samples of the whole regulator; the model's vout is the nominal circuit's
+(Vref + Vos) / beta with the load term, its 3 sigma from 30 samples of the offset and
+the ratio (sigma_Vos 1.91 to 1.95 mV, sigma_beta 436 to 437 ppm). The means agree within
+0.3 mV; the model's 3 sigma is 84 to 86 % of the row's. Thirty and fifty samples
+estimate a sigma within about 13 and 10 % (one standard error), so part of the gap is
+sampling; the model also leaves out the pass device's and the loop's share of the
+spread. The offset dominates: the divider's ratio adds 0.5 mV of sigma against 2.3 mV
+from the offset.
+
+### Output noise: the model against `.noise`
+
+| corner | model (uVrms) | whole regulator's `.noise` (uVrms) | amplifier alone | divider | reference's 10 kOhm | bias | boost path |
+|---|---|---|---|---|---|---|---|
+| tt | 28.00 | 28.00 | 27.25 | 4.22 | 4.86 | 0.14 | 0 |
+| ss_cold | 26.05 | 26.05 | 25.40 | 3.91 | 4.27 | 0.18 | 0 |
+| ss_hot | 32.68 | 32.68 | 31.89 | 4.79 | 5.29 | 0.19 | 0 |
+| ff_cold | 23.12 | 23.12 | 22.43 | 3.59 | 4.29 | 0.12 | 0 |
+| ff_hot | 29.29 | 29.29 | 28.46 | 4.39 | 5.32 | 0.14 | 0 |
+
+100 Hz to 100 kHz at 5 mA; the stretch row reads tt, 28.0 uVrms against at most 60. The
+shares are each source through the closed loop, integrated alone; the bias's and the
+boost path's are the quadrature differences of circuits with and without them (the
+boost path at rest adds nothing to the printed digits: its devices are off, review
+R9). The amplifier dominates. Its density at the output falls as 1/sqrt(f) up to
+about 1 kHz and flattens near 70 nV/sqrt(Hz) toward 100 kHz (curve "output noise"), so
+within the band its 1/f part and its white floor give about equal shares. Above about
+2 MHz, outside the band, the model reads lower than `.noise`; it leaves out the pass
+device's and Rz's own noise.
+
+### The model's planted fault
+
+`tests/cases/fault_divider_digits_swapped.patch`, a deliberate test bug that the
+sign-off applies to a copy (`[[fault]] divider_digits_swapped`): the divider's top unit
+R1 drawn 38.1 um long instead of 31.8 um. The ratio beta that the model reads from its
+pass bench falls from 0.8333 to 0.8069 at tt, and the output row fails at every corner
+and load: in the full run's fault check mean + 3 sigma lies at 1.2305 to 1.2507 V over
+the 20 figures, each corner's upper figure over 1.236 V. In a run of the patched copy
+at tt (`signoff sim signoff/sescap.toml dc` and `model`, 2026-12-24) the row read
+1.2318 to 1.2498 V against the model's (1 V + Vos) / beta = 1.241 V, and the model
+bench stopped at its check that the whole regulator's output lies in 1.164 to 1.236 V.
