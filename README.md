@@ -137,8 +137,8 @@ The four leaves, rendered by `make schematic-png`:
                       (tools/datasheet_plots.py; not run by CI)
     make schematic-png, make layout-png   the PNGs in docs/
 
-`.ci/run` on a fresh clone with an empty HOME took 13 min 56 s on this machine (8 cores)
-on 2026-12-24, making its Python environment first (one measurement, not a timed
+`.ci/run` on a fresh clone with an empty HOME took 12 min 28 s on this machine (8 cores)
+on 2026-12-24 (commit 44e6758; 13 min 56 s for the commit before), making its Python environment first (one measurement, not a timed
 test); the core's sign-off takes about 20 s, the regulator's rows about 5 min (most of
 it the `model` bench at five corners, each with its own block benches and 30 mismatch
 runs, and the 500 `dc` mismatch runs), and its planted faults about 8 min.

@@ -28,7 +28,8 @@ The runs:
   PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN: the one row missed, the PSR
   floor, is on `signoff/pending`). Every row at every corner; the output voltage from 50 mismatch
   samples at each corner and load. Unless a figure names another run, it is from this
-  one.
+  one. The same CI run of commit 44e6758, which added this datasheet, gave the same
+  `values.csv` and the same model figures at every corner, byte for byte.
 - **iq corner run**: `signoff sim signoff/sescap.toml iq --corner
   tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-24, same netlists.
 - **zout run**: `signoff sim signoff/sescap.toml zout --corner tt --at
@@ -263,8 +264,9 @@ The three effects:
 
 Within 25 % at every corner (row `model_undershoot`). The waveforms overlay through
 the edge, the dip and the recovery (curve "model against transistors" above). The model
-reads 0.5 to 6.2 % low at every corner, and the gap grows with the boost's speed
-(tau_ea 18.8 ns at ss_cold, 7.3 ns at ff_hot). The model's amplifier is its DC table
+reads 0.5 to 6.2 % low at every corner, and the gap grows as the fitted delay tau_ea
+falls (18.8 ns and 0.5 % at ss_cold, 7.3 ns and 6.2 % at ff_hot, in that order at
+every corner between). The model's amplifier is its DC table
 with one pole on its inputs, fitted on `boost_ramp` with the gate held; the amplifier's
 internal nodes and the gate's own swing during the dip are not in that one pole, and
 the dip's first minimum, where the gap sits, is where the boost's timing matters most.
@@ -281,14 +283,15 @@ This is the known simplification; no run has separated its share of the gap.
 | ff_hot | 1.2026 / 1.2018 | 1.2028 / 1.2020 | 7.0 | 8.3 |
 
 The row's figures are the mean and half the width of mean -/+ 3 sigma over 50
-mismatch samples of the whole regulator; the model's vout is the nominal circuit's
-(Vref + Vos) / beta with the load term, its 3 sigma from 30 samples of the offset and
-the ratio (sigma_Vos 1.91 to 1.95 mV, sigma_beta 436 to 437 ppm). The means agree within
-0.3 mV; the model's 3 sigma is 84 to 86 % of the row's. Thirty and fifty samples
-estimate a sigma within about 13 and 10 % (one standard error), so part of the gap is
-sampling; the model also leaves out the pass device's and the loop's share of the
-spread. The offset dominates: the divider's ratio adds 0.5 mV of sigma against 2.3 mV
-from the offset.
+mismatch samples of the whole regulator. The model's vout is its rest point from the
+nominal tables, equal to (Vref + Vos) / beta to the printed digits; its 3 sigma comes
+from 30 samples of the offset and the ratio (sigma_Vos 1.91 to 1.95 mV, sigma_beta 436
+to 437 ppm of beta). The means agree within 0.3 mV; the model's 3 sigma is 85 % of the
+row's at every corner. Thirty and fifty samples estimate a sigma within about 13 and
+10 % (one standard error), so sampling may account for much of the gap; the model also
+takes the offset with the gate held at its nominal level and adds offset and ratio as
+independent. No run has separated the two. The offset dominates: the divider's ratio
+gives 0.5 mV of sigma against 2.3 mV from the offset.
 
 ### Output noise: the model against `.noise`
 
@@ -316,8 +319,9 @@ device's and Rz's own noise.
 sign-off applies to a copy (`[[fault]] divider_digits_swapped`): the divider's top unit
 R1 drawn 38.1 um long instead of 31.8 um. The ratio beta that the model reads from its
 pass bench falls from 0.8333 to 0.8069 at tt, and the output row fails at every corner
-and load: in the full run's fault check mean + 3 sigma lies at 1.2305 to 1.2507 V over
-the 20 figures, each corner's upper figure over 1.236 V. In a run of the patched copy
+and load: in the full run's fault check the row's 20 figures (mean -/+ 3 sigma at five
+corners and two loads) lie at 1.2305 to 1.2507 V, and each of the ten upper figures is
+over 1.236 V. In a run of the patched copy
 at tt (`signoff sim signoff/sescap.toml dc` and `model`, 2026-12-24) the row read
 1.2318 to 1.2498 V against the model's (1 V + Vos) / beta = 1.241 V, and the model
 bench stopped at its check that the whole regulator's output lies in 1.164 to 1.236 V.
