@@ -3,7 +3,9 @@
 * is not driven; the amplifier's output held at 1.0 V (a pass-gate level) by Vg; AC 1 on
 * the HPF's vout pin at 1.2 V. |i(Vg)| is then the boost path's transconductance from the
 * output to the gate, and |i(Vg)| / (2 pi f) at 10 kHz its equivalent capacitance.
-* Figures, printed only after an asserted operating point (bias branch 0.6 to 1.8 uA):
+* Figures, printed only after an asserted operating point (bias branch 0.6 to 1.8 uA, and
+* vhp at a diode's Vgs, 0.2 to 1.2 V: with the HPF's bias dead, vhp falls to ground, the
+* sensors starve and the path would read a passing zero):
 *   gb_1mhz_us, gb_10mhz_us   |i(Vg)| at 1 and 10 MHz, uS
 *   cb_10khz_ff               |i(Vg)| / (2 pi 10 kHz), fF
 Vdd vdd 0 {vdd}
@@ -25,6 +27,16 @@ if ib0 gt 1.8u
   echo "boost_rest: no figures: bias branch $&ib0 A outside 0.6 to 1.8 uA"
   quit 1
 end
+let vh0 = v(vhp)
+if vh0 lt 0.2
+  echo "boost_rest: no figures: vhp at $&vh0 V, outside a diode's 0.2 to 1.2 V"
+  quit 1
+end
+if vh0 gt 1.2
+  echo "boost_rest: no figures: vhp at $&vh0 V, outside a diode's 0.2 to 1.2 V"
+  quit 1
+end
+echo "boost_rest: ib $&ib0 A, vhp $&vh0 V"
 ac dec 20 1k 100meg
 let gb = abs(i(vg))
 let f = real(frequency)

@@ -204,9 +204,18 @@ def ea_block(env: dict) -> dict:
             raise BenchError(f"ea table{k}.raw: its grid differs from table0's")
         levels.append(float(t["vo_lvl"][0]))
         tables.append(np.asarray(t["iout"]).reshape(d.size, h.size))
+    # the operating point behind the tables (as every regulator bench asserts it): the
+    # bias branch at 0.5 to 1.5 times its design current and vhp at a diode's Vgs; a
+    # dead bias would give tables of a dead amplifier
+    ib, vhp_rest = float(rest["ib"][0]), float(rest["vhp_rest"][0])
+    if not 0.5 * IB_DESIGN <= ib <= 1.5 * IB_DESIGN:
+        raise BenchError(f"ea rest.raw: the bias branch carries {ib:.4g} A, outside "
+                         f"{0.5 * IB_DESIGN:.3g} to {1.5 * IB_DESIGN:.3g} A")
+    if not 0.2 <= vhp_rest <= 1.2:
+        raise BenchError(f"ea rest.raw: vhp rests at {vhp_rest:.4g} V, outside a diode's 0.2 to 1.2 V")
     order = np.argsort(levels)
     return {
-        "vhp_rest": float(rest["vhp_rest"][0]), "ib_ea": float(rest["ib"][0]),
+        "vhp_rest": vhp_rest, "ib_ea": ib,
         "ea_vo": np.asarray(levels)[order], "ea_vd": vd, "ea_vhp": vhp,
         "ea_i": np.stack([tables[i] for i in order]),   # [vo, vd, vhp], A into the gate
     }

@@ -7,7 +7,8 @@
 * current i(Vo) (into its + terminal) is the current that the amplifier pushes into the
 * pass gate.
 *  1. Operating point: vhp's rest level (vhp_rest) and the bias branch current, written
-*     to rest.raw.
+*     to rest.raw; the model bench takes no table unless the branch carries 0.6 to
+*     1.8 uA and vhp rests at 0.2 to 1.2 V (a diode's Vgs).
 *  2. At eight output levels, vdd - 0.35 V to vdd - 1.05 V in 0.1 V steps (the pass
 *     gate's range from no load to 5 mA and past it, at every corner): DC sweep of vhp
 *     over vhp_rest -/+ 0.25 V in 5 mV steps and of Vd over -/+ 0.15 V in 5 mV steps;

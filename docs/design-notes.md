@@ -217,3 +217,15 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   case checks the new solve against the closed form of a high-gain linear loop
   (`tests/cases/model_equilibrium.toml`); it does not reproduce the stall, which came
   from the measured tables.
+
+## 15. `boost_rest` would pass with the boost network's bias dead
+- **Failed:** in the final review of the benches, a copy of one ss_cold mismatch
+  sample of `boost_rest` with the HPF's bias input cut (its ib pin left open, the
+  bias cell's copy loaded by 1 kOhm) ran to the end and printed gb_1mhz_us = 0.057
+  and cb_10khz_ff = 9.0, both passing (limits 15 uS and 2000 fF); vhp sat at 0 V.
+- **Cause:** the deck asserted only the bias branch of the amplifier; a dead boost
+  network reads as a quiet boost path, which is what the rows bound from above.
+- **Fix:** the deck also asserts vhp at a diode's Vgs (0.2 to 1.2 V) before any
+  figure, as `hpf_tau` does; the cut copy now prints "no figures: vhp at 0 V", and the
+  rows' 90 samples read as before (0.031 to 0.038 uS, 0.15 to 0.27 fF). The `model`
+  bench asserts the same two before it takes the amplifier's tables.

@@ -24,7 +24,7 @@ netlists before the D1 repair, on 2026-12-24:
 | R2 boost timing budget | `boost_ramp` corner runs; row `undershoot` in the full run | budget missed, now by design: the boosts were cut to K = 5 and 4 to damp the ring (D1 below); the dip boost peaks at 5.2 (ss_cold) to 13.3 uA (ff_hot) and is at -0.07 to 5.4 uA 30 ns into the -3.6 mV/ns ramp. The undershoot row is 91.9 to 142.1 mV on the extracted core (limit 250), 115.2 mV at tt (stretch 120). Listed in signoff/pending as boost-budget |
 | R3 a dip must turn a device on | `boost_ramp` corner runs, both directions | met in direction and polarity: a dip draws current out of the gate (peak 5.2 to 13.3 uA), a rise pushes current in (peak 13.5 to 19.6 uA); speed as R2 |
 | R4 boost path inside the loop | rows `boost_rest_gb` and `boost_rest_cb` (30 mismatch samples at ss_cold, ss_hot and ff_cold) and `pm` at every corner and load (the probe crosses the boost path, which sits at rest) in the full run | met: at most 0.038 uS at 1 MHz and 0.27 fF at 10 kHz over the 90 samples (limits 15 uS, 2 pF); net output current at rest -0.019 to -0.039 uA (`boost_ramp` rest_ua); phase margin 51.3 to 90.3 deg over all corners and loads |
-| R5 AC benches could pass a dead circuit | `loop` and `psr` decks: `.op` with `.nodeset`, operating point written and asserted by the post step (vout 1.2 V +/- 30 mV, bias branch 0.6 to 1.8 uA, both runs of `loop`); tests `tests/test_loop.py` and `tests/test_psr.py` (dead operating point, no crossover) | built and tested; the tests pass |
+| R5 AC benches could pass a dead circuit | `loop` and `psr` decks: `.op` with `.nodeset`, operating point written and asserted by the post step (vout 1.2 V +/- 30 mV, bias branch 0.6 to 1.8 uA, both runs of `loop`); tests `tests/test_loop.py` and `tests/test_psr.py` (dead operating point, no crossover); `boost_rest`: bias branch 0.6 to 1.8 uA and vhp at 0.2 to 1.2 V asserted in the deck; the `model` bench: the same two asserted before it takes the amplifier's tables | built and tested; the tests pass. The vhp check of `boost_rest` came from the final review (design notes, 15): with the HPF's bias cut, the bench had printed a passing 0.057 uS and 9 fF (hand run of one ss_cold sample); it now refuses that run, and the 90 samples of the rows read as before (`signoff sim signoff/sescap.toml boost_rest --corner ss_cold,ss_hot,ff_cold --samples 30`, 2026-12-24) |
 | R6 an oscillating output could pass the DC rows | `dc` and `iq` refuse above 2 mV p-p, `load_step` above 1 mV in the 2 us before each edge and in the last 2 us; tests in `tests/test_transient.py` (oscillating dc, iq and load-step outputs) | built and tested. In the full run every one of the 500 `dc` mismatch runs was quiet; in the mismatch step runs all 300 samples at tt and all 300 at ss_hot were quiet before both edges and at the end (undershoot 94.5 to 115.6 mV at tt, 113.3 to 136.2 mV at ss_hot; overshoot 93.8 to 118.2 and 110.3 to 134.2 mV). Two limit cycles found while designing are in the design notes (1, 2) |
 | R7 line and DC error rest on the amplifier's own gain | `ea_gain` in the block run; row `line` in the full run | met: 48.0 to 49.0 dB with the gate at 0.3 V, 53.8 to 55.8 dB at vin - 0.5 V; line 2.2 to 2.9 mV (limit 12) |
 
