@@ -25,12 +25,12 @@ CELL_PNGS := $(CELLS:%=$(PNG_DIR)/%-schematic.png)
 .PHONY: netlist schematic-png
 
 # xschem runs one at a time: tools/netlist.sh holds a lock around each run.
-$(NETLIST_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch $(SCHEMATIC_DIR)/%.sym tools/netlist.sh
+$(NETLIST_DIR)/%.spice: $(SCHEMATIC_DIR)/%.sch $(SCHEMATIC_DIR)/%.sym tools/netlist.sh tools/xschem_env.sh
 	bash tools/netlist.sh $(SCHEMATIC_DIR)/$*.sch $(NETLIST_DIR)
 
 netlist: $(CELL_NETLISTS)
 
-$(PNG_DIR)/%-schematic.png: $(SCHEMATIC_DIR)/%.sch $(SCHEMATIC_DIR)/%.sym tools/schematic_png.sh
+$(PNG_DIR)/%-schematic.png: $(SCHEMATIC_DIR)/%.sch $(SCHEMATIC_DIR)/%.sym tools/schematic_png.sh tools/xschem_env.sh
 	bash tools/schematic_png.sh $(SCHEMATIC_DIR)/$*.sch $@
 
 schematic-png: $(CELL_PNGS)

@@ -5,11 +5,9 @@
 #
 # Usage: tools/netlist.sh xschem/<cell>.sch OUTDIR
 #
-# Needs xschem and PDK_ROOT (the kit is $PDK_ROOT/ihp-sg13g2).  xschem exits 1
-# with no netlist where HOME has no .xschem folder it can make, and crashes
-# with HOME unset, so: with HOME a writable folder, $HOME/.xschem is made if
-# missing; otherwise the run gets a private empty HOME that is removed after.
-# Runs of xschem are serialised by a lock file, one at a time on the machine.
+# Needs xschem and PDK_ROOT (the kit is $PDK_ROOT/ihp-sg13g2).  The kit's
+# xschemrc, the HOME that xschem runs with and the lock that serialises runs of
+# xschem come from tools/xschem_env.sh.
 # The xschem log is kept as OUTDIR/<cell>.xschem.log.  Any error, a missing
 # symbol or a line outside the .subckt in the netlist fails the run.
 set -euo pipefail
@@ -28,12 +26,8 @@ schdir=$(cd "$(dirname "$sch")" && pwd)
 sch_abs=$schdir/$cell.sch
 [ -f "$schdir/$cell.sym" ] || die "symbol $schdir/$cell.sym not found: xschem takes the .subckt port order from it"
 
-command -v xschem >/dev/null || die "xschem not found on PATH"
-[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
-rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
-[ -f "$rcfile" ] || die "kit xschemrc not found: $rcfile"
-# The kit's xschemrc reads PDK to pick the kit's folder; this machine's may name another kit.
-export PDK=ihp-sg13g2
+source "$(dirname "${BASH_SOURCE[0]}")/xschem_env.sh"
+xschem_setup
 
 mkdir -p "$outdir"
 outdir=$(cd "$outdir" && pwd)
@@ -41,19 +35,10 @@ out=$outdir/$cell.spice
 log=$outdir/$cell.xschem.log
 rm -f "$out" "$log"
 
-tmphome=
-cleanup() { [ -z "$tmphome" ] || rm -rf "$tmphome"; }
-trap cleanup EXIT
-if [ -n "${HOME:-}" ] && [ -d "$HOME" ] && [ -w "$HOME" ]; then
-    mkdir -p "$HOME/.xschem"
-    run_home=$HOME
-else
-    tmphome=$(mktemp -d "${TMPDIR:-/tmp}/sescap-xschem-home.XXXXXX")
-    mkdir -p "$tmphome/.xschem"
-    run_home=$tmphome
-fi
+tmphome=$(mktemp -d "${TMPDIR:-/tmp}/sescap-xschem-home.XXXXXX")
+trap 'rm -rf "$tmphome"' EXIT
+xschem_home "$tmphome"
 
-lock=${TMPDIR:-/tmp}/sescap-xschem-$(id -u).lock
 rc=0
 (
     cd "$outdir"

@@ -8,7 +8,8 @@
 # a PNG at 0.8 pixel per schematic unit.  xschem's own full-view zoom leaves
 # texts out of its box, so the area printed is the box of every wire, instance
 # and text of the file, each text's width estimated from its longest line.
-# HOME is handled as in tools/netlist.sh, and runs of xschem share its lock.
+# The kit's xschemrc, HOME and the lock shared with tools/netlist.sh come from
+# tools/xschem_env.sh.
 set -euo pipefail
 
 out=
@@ -18,12 +19,9 @@ die() { echo "schematic_png.sh: error: $*" >&2; [ -z "$out" ] || rm -f "$out"; e
 sch=$1
 out=$2
 [ -f "$sch" ] || die "schematic not found: $sch"
-command -v xschem >/dev/null || die "xschem not found on PATH"
 command -v rsvg-convert >/dev/null || die "rsvg-convert not found on PATH (Debian package librsvg2-bin)"
-[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
-rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
-[ -f "$rcfile" ] || die "kit xschemrc not found: $rcfile"
-export PDK=ihp-sg13g2
+source "$(dirname "${BASH_SOURCE[0]}")/xschem_env.sh"
+xschem_setup
 
 # The box: wire ends; instance origins with room for a symbol and its texts
 # (120 units either side, 60 above and below); texts from their anchor, about
@@ -61,15 +59,8 @@ height=$(( (y2 - y1) * 4 / 5 ))
 
 tmp=$(mktemp -d "${TMPDIR:-/tmp}/sescap-schematic-png.XXXXXX")
 trap 'rm -rf "$tmp"' EXIT
-if [ -n "${HOME:-}" ] && [ -d "$HOME" ] && [ -w "$HOME" ]; then
-    mkdir -p "$HOME/.xschem"
-    run_home=$HOME
-else
-    mkdir -p "$tmp/home/.xschem"
-    run_home=$tmp/home
-fi
+xschem_home "$tmp/home"
 sch_abs=$(cd "$(dirname "$sch")" && pwd)/$(basename "$sch")
-lock=${TMPDIR:-/tmp}/sescap-xschem-$(id -u).lock
 rc=0
 HOME=$run_home flock "$lock" timeout 300 \
     xschem -x --rcfile "$rcfile" \
