@@ -557,6 +557,10 @@ def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
     settle_down_us: from the edge's start until vout stays within 1 mV of the
     mean of the last 2 us before the next edge (or the run's end).
 
+    peak_v: the highest vout from the load edge's start to the run's end, in V,
+    an absolute level (review E1: the rail feeds sg13_lv circuits and must stay
+    at or under 1.320 V after either edge).
+
     Ringing (review D1): ring_up_mv over [t_up, t_down] and ring_down_mv over
     [t_down, end], each the largest swing of vout between successive turning
     points after the edge's first recovery (`ring_after_recovery`: turns
@@ -587,6 +591,7 @@ def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
     _, v_down = window(t, v, t_down, t_end, label="the interval after the release")
     ring_up = ring_after_recovery(v_up)
     ring_down = ring_after_recovery(v_down)
+    peak = max(float(np.max(v_up)), float(np.max(v_down)))
     return {
         "undershoot_mv": max(up["dip"], down["dip"]) * 1e3,
         "overshoot_mv": max(up["rise"], down["rise"]) * 1e3,
@@ -599,6 +604,7 @@ def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
         "ring_up_mv": ring_up * 1e3,
         "ring_down_mv": ring_down * 1e3,
         "ring_mv": max(ring_up, ring_down) * 1e3,
+        "peak_v": peak,
     }
 
 
@@ -631,7 +637,8 @@ def line_drop(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, t_ramp_start: fl
 
 def startup_settle(t: np.ndarray, vout: np.ndarray, t_ramp_start: float,
                    ramp: float = 10e-6) -> dict[str, float]:
-    """settle_us: from the start of the input ramp until vout stays within 2% of final, in us.
+    """settle_us: from the start of the input ramp until vout stays within 2% of final, in us;
+    peak_v: the highest vout from the ramp's start to the run's end, in V (review E2).
 
     final = mean vout over the last 5 us, which must be quiet within 2 mV
     p-p and lie within 1.164 to 1.236 V (a regulator stuck at its input, or
@@ -658,7 +665,9 @@ def startup_settle(t: np.ndarray, vout: np.ndarray, t_ramp_start: float,
     if abs(v_start - final) <= band:
         raise FigureError(f"vout = {v_start:.6g} V at the ramp's start is already within 2% of final "
                           f"({final:.6g} V): no start-up to time")
-    return {"settle_us": settling_time(t, vout, t_ramp_start, t_end, final, band) * 1e6}
+    _, v_run = window(t, vout, t_ramp_start, t_end, label="the run from the ramp's start")
+    return {"settle_us": settling_time(t, vout, t_ramp_start, t_end, final, band) * 1e6,
+            "peak_v": float(np.max(v_run))}
 
 
 # --------------------------------------------------------------------------

@@ -141,6 +141,8 @@ def test_undershoot_and_overshoot_unequal(tmp_path, under, over):
     assert got["rise_up_mv"] == pytest.approx(20, abs=0.01)
     assert got["rise_down_mv"] == pytest.approx(over, abs=0.01)
     assert got["dip_down_mv"] == pytest.approx(20, abs=0.01)
+    # the highest output, an absolute level (review E1): the release's bump on the light level
+    assert got["peak_v"] == pytest.approx(LEVEL_LIGHT + (over - 5) * 1e-3, abs=1e-5)
 
 
 def test_largest_excursions_may_come_from_the_other_edge(tmp_path):
@@ -153,6 +155,8 @@ def test_largest_excursions_may_come_from_the_other_edge(tmp_path):
     assert got["rise_up_mv"] == pytest.approx(150, abs=0.01)
     assert got["rise_down_mv"] == pytest.approx(90, abs=0.01)
     assert got["overshoot_mv"] == pytest.approx(150, abs=0.01)
+    # the highest output is the load edge's ring here, on the heavy level
+    assert got["peak_v"] == pytest.approx(LEVEL_HEAVY + 155e-3, abs=1e-5)
 
 
 def test_deep_dip_after_release(tmp_path):
@@ -299,7 +303,15 @@ def test_startup_settle_known_answer(tmp_path):
     result = _startup(tmp_path, lambda t, vin: 1.2 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau)))
     assert result.rc == 0, result
     expected = (t0 + tau * math.log(50) - T_START) * 1e6
-    assert result.figures == {"settle_us": pytest.approx(expected, abs=0.005)}
+    assert result.figures == {"settle_us": pytest.approx(expected, abs=0.005),
+                              "peak_v": pytest.approx(1.2 * (1 - math.exp(-(T_SU_END - t0) / tau)), abs=1e-6)}
+
+
+def test_startup_peak_known_answer(tmp_path):
+    """The output tracks the input to 1.2 V and overshoots by 80 mV at 20 us: peak_v = 1.28 V (review E2)."""
+    result = _startup(tmp_path, lambda t, vin: np.minimum(vin, 1.2) + 80e-3 * _bump(t, 20e-6, 1e-6))
+    assert result.rc == 0, result
+    assert result.figures["peak_v"] == pytest.approx(1.28, abs=1e-5)
 
 
 def test_startup_stuck_at_input_level_fails(tmp_path):

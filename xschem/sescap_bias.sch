@@ -196,3 +196,23 @@ N 2120 20 2400 20 {lab=ib_hp}
 T {M6: about 1.2 uA (tt) into
 the high-pass network's
 diode; 1:1 copy of M4} 2135 -80 0 0 0.2 0.2 {}
+C {opin.sym} 2400 -60 0 0 {name=p5 lab=ib_rel}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -220 0 0 {name=M7
+w=3.125u
+l=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2120 -320 2280 -320 {lab=vdd}
+N 2280 -320 2280 -250 {lab=vdd}
+N 2280 -250 2280 -220 {lab=vdd}
+N 2060 -100 2240 -100 {lab=p}
+N 2240 -100 2240 -220 {lab=p}
+N 2280 -190 2280 -60 {lab=ib_rel}
+N 2280 -60 2400 -60 {lab=ib_rel}
+T {M7: the release path's threshold, 3.125 um / 2 um:
+0.375 uA (tt), 1.25 times the release sensor's
+rest current; a copy of M4 as the high-pass
+network's diode is, so the ratio holds over corners} 2300 -300 0 0 0.2 0.2 {}

@@ -23,5 +23,8 @@ T {ib_ea} 65 -26 0 1 0.2 0.2 {}
 L 4 70 20 90 20 {}
 B 5 87.5 17.5 92.5 22.5 {name=ib_hp dir=out}
 T {ib_hp} 65 14 0 1 0.2 0.2 {}
+L 4 70 40 90 40 {}
+B 5 87.5 37.5 92.5 42.5 {name=ib_rel dir=out}
+T {ib_rel} 65 34 0 1 0.2 0.2 {}
 T {@symname} -70 55 0 0 0.3 0.3 {}
 T {@name} -70 -75 0 0 0.3 0.3 {}

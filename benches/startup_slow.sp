@@ -1,0 +1,19 @@
+* startup_slow: a 100 us input ramp, at the load {iload} (review E2)
+* The input ramps 0 -> {vdd} in 100 us from 1 us; the run ends at 200 us. Read for
+* peak_v, the highest output from the ramp's start (the loop leaves dropout as the
+* input passes about 1.3 V, and the output must not pass 1.320 V there); settle_us is
+* printed as startup's, from the ramp's start, and read by no row. Nothing is printed
+* unless the last 5 us are quiet within 2 mV and lie within 1.164-1.236 V.
+.include $ROOT/spice/sescap.spice
+.include $ROOT/benches/rail.inc
+Visink isink 0 {iload}
+Vin vin 0 PWL(0 0 1u 0 101u {vdd})
+Vr vr 0 1.0
+Rr vr vref 10k
+Xdut vin vout vref 0 sescap
+.control
+tran 20n 200u 0 50n
+let vout = v(vout)
+write tran.raw vout
+.endc
+.end
