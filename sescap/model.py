@@ -16,7 +16,8 @@ datasheet's (Sescap datasheet, section "Model"):
     Iea(vg, vd, vhp)        amplifier's current into the gate: vd = fb - ref, vhp the boost node
     alpha, tau_hp           the boost network: vhp - vhp_rest = alpha * high-pass(vout), tau_hp
     tau_ea                  the amplifier's delay: its inputs reach its output stage through one pole
-    T(f)                    loop gain (the loop bench)
+    T(f)                    loop gain at the pass gate: the model's own (`loop_gain`), from
+                            the blocks' slopes at the rest point; the loop bench measures it
 
 The parameters come from block benches at the same corner (sescap/model_bench.py);
 this module holds only equations and fits, and runs no simulator.
@@ -78,8 +79,9 @@ def noise_to_output(f: np.ndarray, t_loop: np.ndarray, beta: float) -> np.ndarra
     A source in series with fb (the amplifier's input-referred noise, the divider's
     noise at fb, the reference's resistor at ref) reaches vout as the closed loop
     carries a change of ref: 1/beta inside the loop's bandwidth, falling past it.
-    T is the measured loop gain, held as python-control frequency-response data; the
-    closed loop is control's feedback of T around a unity return path.
+    T is the model's own loop gain (`loop_gain`), held as python-control
+    frequency-response data; the closed loop is control's feedback of T around a unity
+    return path.
     """
     f = np.asarray(f, dtype=float)
     loop = ct.frd(np.asarray(t_loop, dtype=complex), 2 * np.pi * f)
@@ -252,6 +254,144 @@ def fit_amplifier_delay(t: np.ndarray, i_tran: np.ndarray, vhp: np.ndarray, stat
     if not sol.success:
         raise ModelError("the amplifier's delay fit did not converge")
     return float(np.exp(sol.x))
+
+
+# --------------------------------------------------------------------------- loop
+
+@dataclass
+class LoopParams:
+    """The loop's small-signal parameters at one load: the block tables' slopes at the
+    model's rest point (`loop_params`) and the passive elements.
+
+    gm_ea    dIea/dvd, the amplifier's transconductance from fb - ref to the gate
+    go_ea    -dIea/dvg, the amplifier's output conductance
+    tau_ea   the amplifier's pole on its input (as in the load-step model)
+    gm_p     -dIp/dvg, the pass device's transconductance
+    gds_p    -dIp/dvout, its output conductance
+    cgg, cgd, cdg   the pass device's capacitances at the rest gate level
+    g_load   the load's own conductance at the rail (the bench's sink: nil)
+    """
+
+    gm_ea: float
+    go_ea: float
+    tau_ea: float
+    gm_p: float
+    gds_p: float
+    cgg: float
+    cgd: float
+    cdg: float
+    cc: float
+    cz: float
+    rz: float
+    beta: float
+    r_div: float
+    c_load: float
+    g_load: float = 0.0
+    vout: float = float("nan")
+    vg: float = float("nan")
+
+
+def _slope(fun, x: float, h: float) -> float:
+    """Central difference (fun(x + h) - fun(x - h)) / 2h."""
+    return (fun(x + h) - fun(x - h)) / (2 * h)
+
+
+def loop_params(reg: Regulator, i_load: float, g_load: float = 0.0) -> LoopParams:
+    """The loop's small-signal parameters at the load i_load.
+
+    The rest point (vout, vg) is `equilibrium`'s, vd = beta vout - Vref. The slopes are
+    central differences of the tables over one grid step either side of it (the tables
+    are linear between grid points, so one step is the finest slope they hold):
+
+        gm_ea = dIea/dvd (vg, vd, vhp_rest),      go_ea = -dIea/dvg (vg, vd, vhp_rest)
+        gm_p  = -dIp/dvg (vg, vout),               gds_p = -dIp/dvout (vg, vout)
+
+    and (Cgg, Cgd, Cdg) at vg.
+    """
+    vo, vg = equilibrium(reg, i_load)
+    vd = reg.beta * vo - reg.vref
+
+    def step(grid):
+        return float(np.median(np.diff(grid)))
+
+    gm_ea = _slope(lambda x: reg.amp.current(vg, x, reg.vhp_rest), vd, step(reg.amp.vd))
+    go_ea = -_slope(lambda x: reg.amp.current(x, vd, reg.vhp_rest), vg, step(reg.amp.vo))
+    gm_p = -_slope(lambda x: reg.pas.current(x, vo), vg, step(reg.pas.vg))
+    gds_p = -_slope(lambda x: reg.pas.current(vg, x), vo, step(reg.pas.vd))
+    if not (gm_ea > 0 and go_ea > 0 and gm_p > 0 and gds_p >= 0):
+        raise ModelError(f"the tables' slopes at {i_load:.4g} A are not those of a "
+                         f"negative-feedback loop: gm_ea {gm_ea:.4g}, go_ea {go_ea:.4g}, "
+                         f"gm_p {gm_p:.4g}, gds_p {gds_p:.4g}")
+    cgg, cgd, cdg = reg.pas.caps(vg)
+    return LoopParams(gm_ea=gm_ea, go_ea=go_ea, tau_ea=reg.tau_ea, gm_p=gm_p, gds_p=gds_p,
+                      cgg=cgg, cgd=cgd, cdg=cdg, cc=reg.cc, cz=reg.cz, rz=reg.rz,
+                      beta=reg.beta, r_div=reg.r_div, c_load=reg.c_load, g_load=g_load,
+                      vout=vo, vg=vg)
+
+
+def loop_gain(p: LoopParams, f: np.ndarray) -> np.ndarray:
+    """T(f), the loop gain broken at the pass gate as the `loop` bench's probe breaks it.
+
+    The small-signal network of the regulator, four nodes: x the amplifier's output
+    (the probe's driver side), y the pass gate (its driven side), z the node between Cc
+    and Rz || Cz, o the rail. The divider loads only the rail (fb = beta vout; the
+    amplifier's input draws no current). With s = j 2 pi f, yz = 1/Rz + s Cz and
+    G(s) = 1 / (1 + s tau_ea), the currents that the probe pushes into x and y:
+
+        x:  (go_ea) vx - G gm_ea beta vo                                   = i_x
+        y:  s Cgg vy - s Cgd vo + yz (vy - vz)                             = i_y
+        z:  yz (vz - vy) + s Cc (vz - vo)                                  = 0
+        o:  (1/Rdiv + g_load + gds_p + s CL) vo + (gm_p - s Cdg) vy
+              + s Cc (vo - vz)                                             = 0
+
+    (the load-step model's charge balance, `rail_derivatives`, linearised). Eliminating
+    z and o leaves the two-port Y at the probe, [i_x, i_y] = Y [vx, vy], and Tian's
+    result at this probe (sescap.measure.tian_loop_gain):
+
+        T = (y12 + y21) / (y11 + y22)
+
+    Here y21 = 0 (nothing but the probe joins x to y), so T = y12 / (go_ea + y22): the
+    return ratio with the amplifier's output conductance and the gate's whole load,
+    Miller path included. At DC, T0 = gm_ea beta gm_p / (go_ea (gds_p + 1/Rdiv + g_load)).
+    """
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    one = np.ones_like(s)
+    g = 1.0 / (1.0 + s * p.tau_ea)
+    yz = 1.0 / p.rz + s * p.cz
+    y = np.zeros((f.size, 4, 4), dtype=complex)
+    X, Y, Z, O = range(4)
+    y[:, X, X] = p.go_ea * one
+    y[:, X, O] = -g * p.gm_ea * p.beta
+    y[:, Y, Y] = s * p.cgg + yz
+    y[:, Y, Z] = -yz
+    y[:, Y, O] = -s * p.cgd
+    y[:, Z, Z] = yz + s * p.cc
+    y[:, Z, Y] = -yz
+    y[:, Z, O] = -s * p.cc
+    y[:, O, O] = 1.0 / p.r_div + p.g_load + p.gds_p + s * (p.c_load + p.cc)
+    y[:, O, Y] = p.gm_p - s * p.cdg
+    y[:, O, Z] = -s * p.cc
+    a, b = [X, Y], [Z, O]
+    yab = y[:, a][:, :, b]
+    yba = y[:, b][:, :, a]
+    ybb = y[:, b][:, :, b]
+    y2 = y[:, a][:, :, a] - yab @ np.linalg.solve(ybb, yba)
+    return (y2[:, 0, 1] + y2[:, 1, 0]) / (y2[:, 0, 0] + y2[:, 1, 1])
+
+
+LOOP_F = np.logspace(1, 9, 8 * 40 + 1)     # the loop bench's sweep: 10 Hz to 1 GHz, 40 a decade
+
+
+def loop_margins(p: LoopParams, f: np.ndarray = LOOP_F) -> dict[str, float]:
+    """Crossover, phase margin (and gain margin, DC gain) of `loop_gain`, by the figures
+    the `loop` bench prints (sescap.measure.loop_figures): fc where |T| falls through 1,
+    pm = 180 deg + phase(T(fc))."""
+    from .measure import FigureError, loop_figures
+    try:
+        return loop_figures(f, loop_gain(p, f))
+    except FigureError as exc:
+        raise ModelError(f"the model's loop gain: {exc}") from None
 
 
 # --------------------------------------------------------------------------- undershoot

@@ -19,7 +19,13 @@ Figures (sescap/model.py has the equations):
     undershoot_mv           model's undershoot, 50 uA to 5 mA in 500 ns
     undershoot_tran_mv      the transistors' (load_step deck at this corner)
     undershoot_error_pct    |model - transistors| / transistors x 100
-    noise_uvrms             model's output noise, 100 Hz to 100 kHz, at 5 mA
+    model_pm_0ma_deg, model_fc_0ma_khz, model_pm_5ma_deg, model_fc_5ma_khz
+                            the model's own loop (model.loop_gain, from the blocks' slopes
+                            at its rest point): phase margin and crossover at 0 and 5 mA
+    loop_pm_0ma_deg, loop_fc_0ma_khz, loop_pm_5ma_deg, loop_fc_5ma_khz
+                            the same of the transistors (benches/loop.sp at this corner)
+    noise_uvrms             model's output noise, 100 Hz to 100 kHz, at 5 mA, through the
+                            model's own loop
     noise_reg_uvrms         .noise of the whole regulator at 5 mA, same band
     vout_0ma_v, vout_5ma_v  model's DC output (no mismatch)
     vout_3sigma_mv          3 sigma of the output from offset and divider mismatch
@@ -410,10 +416,32 @@ def run(env: dict) -> dict[str, float]:
                 "sigma_vos_mv": sig_vos * 1e3, "sigma_beta_ppm": sig_beta / p["beta"] * 1e6,
                 "vout_3sigma_mv": 3e3 * model.dc_spread(1.0, p["beta"], sig_vos, sig_beta)})
 
-    # Noise at 5 mA.
+    # The loop: the model's own, from the blocks' slopes at its rest points, and the
+    # transistors' (the loop bench) at 0 and 5 mA.
+    loops = {}
+    for tag, i_load in (("0ma", 0.0), ("5ma", NOISE_LOAD)):
+        lpar = model.loop_params(reg, i_load)
+        mine = model.loop_margins(lpar)
+        bench = loop_block(env, i_load)
+        loops[tag] = lpar
+        fig.update({f"gm_ea_{tag}_us": lpar.gm_ea * 1e6, f"go_ea_{tag}_ns": lpar.go_ea * 1e9,
+                    f"gm_pass_{tag}_ms": lpar.gm_p * 1e3, f"gds_pass_{tag}_us": lpar.gds_p * 1e6,
+                    f"cgg_{tag}_pf": lpar.cgg * 1e12, f"cgd_{tag}_pf": lpar.cgd * 1e12,
+                    f"cdg_{tag}_pf": lpar.cdg * 1e12,
+                    f"model_pm_{tag}_deg": mine["pm_deg"], f"model_fc_{tag}_khz": mine["fc_hz"] / 1e3,
+                    f"loop_pm_{tag}_deg": bench["pm_deg"], f"loop_fc_{tag}_khz": bench["fc_hz"] / 1e3,
+                    f"model_dc_gain_{tag}_db": mine["dc_gain_db"],
+                    f"loop_dc_gain_{tag}_db": bench["dc_gain_db"]})
+        np.savetxt(env["workdir"] / f"loop_{tag}.csv",
+                   np.c_[bench["f"], np.abs(bench["t"]), np.degrees(np.unwrap(np.angle(bench["t"]))),
+                         np.abs(model.loop_gain(lpar, bench["f"])),
+                         np.degrees(np.unwrap(np.angle(model.loop_gain(lpar, bench["f"]))))],
+                   delimiter=",", header="f_hz,loop_mag,loop_deg,model_mag,model_deg",
+                   comments="", fmt="%.6g")
+
+    # Noise at 5 mA, through the model's own loop.
     vd_bal = balance_vd(reg, vg5)
     nz = noise_block(env, vd_bal, vg5, p["vhp_rest"], p["ib_ea"])
-    lp = loop_block(env, NOISE_LOAD)
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     # the kit's note: rppd must make thermal noise in .noise; the divider's density at
     # 100 kHz against 4 k T (R_top || R_bottom), R_top = Rdiv (1 - beta), R_bottom = Rdiv beta
@@ -424,7 +452,7 @@ def run(env: dict) -> dict[str, float]:
     if not 0.8 <= ratio <= 1.25:
         raise BenchError(f"the divider's .noise at 100 kHz is {ratio:.3g} x 4kTR: the rppd model's "
                          f"thermal noise is not trusted (the kit's note)")
-    h2 = model.noise_to_output(nz["f"], interp_loop(lp["f"], lp["t"], nz["f"]), p["beta"])
+    h2 = model.noise_to_output(nz["f"], model.loop_gain(loops["5ma"], nz["f"]), p["beta"])
     s_model = h2 * (nz["ea_full"] + nz["div"] + nz["ref"])
     fig["noise_uvrms"] = model.integrate_noise(nz["f"], s_model) * 1e6
     fig["noise_reg_uvrms"] = model.integrate_noise(nz["f"], nz["reg"]) * 1e6
@@ -437,8 +465,6 @@ def run(env: dict) -> dict[str, float]:
     fig["noise_boost_uvrms"] = np.sqrt(max(part["ea_full"] ** 2 - part["ea_bias"] ** 2, 0.0)) * 1e6
     fig["noise_div_uvrms"] = part["div"] * 1e6
     fig["noise_ref_uvrms"] = part["ref"] * 1e6
-    fig["loop_fc_5ma_khz"] = lp["fc_hz"] / 1e3
-    fig["loop_pm_5ma_deg"] = lp["pm_deg"]
     np.savetxt(env["workdir"] / "noise_density.csv",
                np.c_[nz["f"], np.sqrt(s_model) * 1e9, np.sqrt(nz["reg"]) * 1e9],
                delimiter=",", header="f_hz,model_nv_rthz,regulator_nv_rthz", comments="", fmt="%.6g")
@@ -453,16 +479,6 @@ def run(env: dict) -> dict[str, float]:
     np.savetxt(env["workdir"] / "undershoot_model.csv", np.c_[t * 1e9, vo, vg, ia * 1e6],
                delimiter=",", header="t_ns,vout_v,vg_v,iea_ua", comments="", fmt="%.9g")
     return fig
-
-
-def interp_loop(f: np.ndarray, t: np.ndarray, fn: np.ndarray) -> np.ndarray:
-    """T(f) at the frequencies fn: log magnitude and unwrapped phase, linear in log f."""
-    if fn[0] < f[0] * (1 - 1e-9) or fn[-1] > f[-1] * (1 + 1e-9):
-        raise BenchError("the loop gain does not cover the noise's frequencies")
-    lf, lfn = np.log(f), np.log(fn)
-    mag = np.interp(lfn, lf, np.log(np.abs(t)))
-    ph = np.interp(lfn, lf, np.unwrap(np.angle(t)))
-    return np.exp(mag + 1j * ph)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -180,3 +180,121 @@ def test_equilibrium_of_a_high_gain_loop():
         assert vo == pytest.approx(want, abs=c["abs_tol_v"]), i_load
         vd = c["beta"] * vo - c["vref"]
         assert vg == pytest.approx(c["vg_rest"] + c["g_ea"] / c["g_out"] * vd, abs=1e-6), i_load
+
+
+# --------------------------------------------------------------------------- the model's loop
+
+def _loop(c: dict, **over) -> model.LoopParams:
+    keys = ("gm_ea", "go_ea", "tau_ea", "gm_p", "gds_p", "cgg", "cgd", "cdg", "cc", "cz", "rz",
+            "beta", "r_div", "c_load")
+    v = {k: c[k] for k in keys if k in c}
+    v.setdefault("cdg", c.get("cgd", 0.0))
+    v.update(over)
+    return model.LoopParams(**v)
+
+
+def test_loop_params_read_the_tables_slopes():
+    c = _case("model_linear_loop.toml")
+    reg = _linear_regulator(c)
+    for i_load in (c["i0"], c["i1"]):
+        p = model.loop_params(reg, i_load)
+        assert p.gm_ea == pytest.approx(c["g_ea"], rel=1e-6)
+        assert p.go_ea == pytest.approx(c["g_out"], rel=1e-6)
+        assert p.gm_p == pytest.approx(c["gm_pass"], rel=1e-6)
+        assert p.gds_p == pytest.approx(0.0, abs=1e-12)
+        assert (p.cgg, p.cgd, p.cdg) == pytest.approx((c["cgg"], 0.0, 0.0))
+        assert (p.vout, p.vg) == pytest.approx(model.equilibrium(reg, i_load))
+        # at DC the loop gain is T0 = gm_ea beta gm_p / (go_ea (gds_p + 1/Rdiv))
+        t0 = c["g_ea"] * c["beta"] * c["gm_pass"] * c["r_div"] / c["g_out"]
+        assert model.loop_gain(p, np.array([1e-9]))[0] == pytest.approx(t0, rel=1e-6)
+
+
+def test_loop_gain_equals_tians_two_runs_of_the_same_network(tmp_path):
+    """The nodal solve against ngspice: the same network (tests/cases/model_loop.cir),
+    probed at the gate as the loop bench probes the regulator."""
+    from conftest import run_deck
+    from sescap.measure import tian_loop_gain
+    from sescap.raw import read_raw
+    c = _case("model_loop.toml")["probe"]
+    params = {k: v for k, v in c.items() if k != "rtol"}
+    folder = run_deck("model_loop.cir", tmp_path / "loop", **params)
+    rv = read_raw(folder / "tian_v.raw", ["vx", "vy", "ix"], scale="frequency")
+    ri = read_raw(folder / "tian_i.raw", ["vx", "vy", "ix"], scale="frequency")
+    f = np.asarray(rv["frequency"])
+    want = tian_loop_gain(rv["vy"], rv["ix"], ri["vy"], ri["ix"])
+    got = model.loop_gain(_loop(c), f)
+    np.testing.assert_allclose(got, want, rtol=c["rtol"])
+    # the network is the regulator's at no load: a loop with a crossover and a margin
+    m = model.loop_margins(_loop(c))
+    assert 100e3 < m["fc_hz"] < 10e6 and 30 < m["pm_deg"] < 90
+
+
+def _two_pole_figures(c: dict) -> tuple[float, float]:
+    """(fc in Hz, pm in deg) of T0 / ((1 + s/w1)(1 + s/w2)), from the quadratic in wc^2."""
+    gout = 1 / c["r_div"] + c["gds_p"]
+    t0 = c["gm_ea"] * c["beta"] * c["gm_p"] / (c["go_ea"] * gout)
+    w1, w2 = c["go_ea"] / c["cgg"], gout / c["c_load"]
+    a, b, cc = 1 / (w1 * w2) ** 2, 1 / w1 ** 2 + 1 / w2 ** 2, 1 - t0 ** 2
+    wc = math.sqrt((-b + math.sqrt(b * b - 4 * a * cc)) / (2 * a))
+    pm = 180 - math.degrees(math.atan(wc / w1) + math.atan(wc / w2))
+    return wc / (2 * math.pi), pm
+
+
+def test_two_pole_loop_margin_in_closed_form():
+    c = _case("model_loop.toml")["two_pole"]
+    p = _loop(c)
+    gout = 1 / c["r_div"] + c["gds_p"]
+    t0 = c["gm_ea"] * c["beta"] * c["gm_p"] / (c["go_ea"] * gout)
+    w1, w2 = c["go_ea"] / c["cgg"], gout / c["c_load"]
+    f = np.geomspace(10, 1e9, 200)
+    s = 2j * np.pi * f
+    np.testing.assert_allclose(model.loop_gain(p, f), t0 / ((1 + s / w1) * (1 + s / w2)), rtol=1e-6)
+    fc, pm = _two_pole_figures(c)
+    m = model.loop_margins(p)
+    # 40 points a decade, interpolated in log f: fc within 0.1 %, pm within 0.05 deg
+    assert m["fc_hz"] == pytest.approx(fc, rel=1e-3)
+    assert m["pm_deg"] == pytest.approx(pm, abs=0.05)
+    assert 60 < pm < 70 and "gm_db" not in m
+    # the amplifier's pole: one more factor, and the phase at fc falls by atan(wc tau)
+    tau = c["tau_third"]
+    p3 = _loop(c, tau_ea=tau)
+    np.testing.assert_allclose(model.loop_gain(p3, f),
+                               t0 / ((1 + s / w1) * (1 + s / w2) * (1 + s * tau)), rtol=1e-6)
+
+
+def test_miller_pole_split_with_rz():
+    c = _case("model_loop.toml")["miller"]
+    r1, c1 = 1 / c["go_ea"], c["cgg"]
+    r2, c2 = 1 / (1 / c["r_div"] + c["gds_p"]), c["c_load"]
+    gm1, gm2, cc, beta = c["gm_ea"], c["gm_p"], c["cc"], c["beta"]
+    f = np.geomspace(10, 1e9, 321)
+    s = 2j * np.pi * f
+    for rz in (c["rz_cancel"], c["rz_lhp"]):
+        p = _loop(c, rz=rz)
+        b1 = (1 + gm2 * r2) * cc * r1 + r1 * c1 + r2 * (c2 + cc) + rz * cc
+        b2 = r1 * r2 * (c1 * c2 + cc * c1 + cc * c2) + rz * cc * (r1 * c1 + r2 * c2)
+        b3 = r1 * r2 * rz * c1 * c2 * cc
+        t0 = beta * gm1 * r1 * gm2 * r2
+        want = t0 * (1 - s * cc * (1 / gm2 - rz)) / (1 + s * b1 + s ** 2 * b2 + s ** 3 * b3)
+        np.testing.assert_allclose(model.loop_gain(p, f), want, rtol=1e-6)
+        # the pole split: the three poles of D against their hand estimates, which take the
+        # poles as far apart (p3 is only 40 times p2 with rz_lhp: p2 within 10 %)
+        poles = np.sort(np.abs(np.roots([b3, b2, b1, 1.0])))
+        assert poles[0] == pytest.approx(1 / ((1 + gm2 * r2) * cc * r1), rel=0.01)
+        assert poles[1] == pytest.approx(gm2 * cc / (c1 * c2 + cc * (c1 + c2)), rel=0.1)
+        assert poles[2] == pytest.approx((1 / c1 + 1 / cc + 1 / c2) / rz, rel=0.05)
+        # the margin: above p1, T ~ (wu / s) / (1 + s / p2), wu = T0 p1 (beta gm1 / Cc less
+        # the Miller gain's 1 / (1 + gm2 R2)), which crosses 1 at
+        # wc^2 (1 + wc^2 / p2^2) = wu^2; pm from the poles and the zero
+        m = model.loop_margins(p)
+        wu, p2 = beta * gm1 / cc * gm2 * r2 / (1 + gm2 * r2), poles[1]
+        wc = math.sqrt(p2 ** 2 * (-1 + math.sqrt(1 + 4 * wu ** 2 / p2 ** 2)) / 2)
+        assert m["fc_hz"] == pytest.approx(wc / (2 * np.pi), rel=0.01)
+        wc = 2 * np.pi * m["fc_hz"]
+        zero = 1 / (cc * (rz - 1 / gm2)) if abs(rz * gm2 - 1) > 1e-9 else np.inf
+        pm = 180 - sum(math.degrees(math.atan(wc / q)) for q in poles) + math.degrees(math.atan(wc / zero))
+        assert m["pm_deg"] == pytest.approx(pm, abs=0.05)
+    # with Rz = 1/gm_p the right half-plane zero is gone: more margin than with Rz = 0,
+    # whose zero at gm_p / Cc takes phase
+    assert model.loop_margins(_loop(c, rz=c["rz_cancel"]))["pm_deg"] > \
+        model.loop_margins(_loop(c, rz=1e-3))["pm_deg"] + 0.5
