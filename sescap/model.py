@@ -1,4 +1,4 @@
-"""Sescap's model: DC error, output noise and load-step undershoot.
+"""Sescap's model: DC error, its own small-signal loop, output noise and load-step undershoot.
 
 Each effect is one function, with its equation in its docstring. The symbols are the
 datasheet's (Sescap datasheet, section "Model"):
@@ -6,7 +6,7 @@ datasheet's (Sescap datasheet, section "Model"):
     Vref     reference at the amplifier's ref input (1.0 V)
     beta     divider ratio fb / vout (5/6)
     Vos      amplifier's input-referred offset, fb - ref at balance
-    A0       the amplifier's and pass device's DC gain from fb to vout: the loop's DC gain
+    A0       the amplifier's and pass device's DC gain from fb to vout (A0 beta = T at DC)
     Rdiv     the divider's total resistance
     CL       rail capacitance at the corner (100 pF of cap_cmim on the bench)
     Cc       Miller capacitor, vout to gz;  Cz, Rz   zero network, gz to gate (in parallel)
@@ -18,6 +18,8 @@ datasheet's (Sescap datasheet, section "Model"):
     tau_ea                  the amplifier's delay: its inputs reach its output stage through one pole
     T(f)                    loop gain at the pass gate: the model's own (`loop_gain`), from
                             the blocks' slopes at the rest point; the loop bench measures it
+    gm_ea, go_ea            the amplifier's dIea/dvd and -dIea/dvg at the rest point
+    gm_p, gds_p             the pass device's -dIp/dvg and -dIp/dvout at the rest point
 
 The parameters come from block benches at the same corner (sescap/model_bench.py);
 this module holds only equations and fits, and runs no simulator.

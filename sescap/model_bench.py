@@ -432,10 +432,10 @@ def run(env: dict) -> dict[str, float]:
                     f"loop_pm_{tag}_deg": bench["pm_deg"], f"loop_fc_{tag}_khz": bench["fc_hz"] / 1e3,
                     f"model_dc_gain_{tag}_db": mine["dc_gain_db"],
                     f"loop_dc_gain_{tag}_db": bench["dc_gain_db"]})
+        t_model = model.loop_gain(lpar, bench["f"])
         np.savetxt(env["workdir"] / f"loop_{tag}.csv",
                    np.c_[bench["f"], np.abs(bench["t"]), np.degrees(np.unwrap(np.angle(bench["t"]))),
-                         np.abs(model.loop_gain(lpar, bench["f"])),
-                         np.degrees(np.unwrap(np.angle(model.loop_gain(lpar, bench["f"]))))],
+                         np.abs(t_model), np.degrees(np.unwrap(np.angle(t_model)))],
                    delimiter=",", header="f_hz,loop_mag,loop_deg,model_mag,model_deg",
                    comments="", fmt="%.6g")
 

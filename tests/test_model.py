@@ -9,6 +9,10 @@
   loop against its closed form;
 - the fits of the boost network's high-pass and of the amplifier's delay, on
   synthetic data with known answers.
+- the model's own loop: its slopes read from linear tables, its loop gain against
+  Tian's two runs of the same network in ngspice (tests/cases/model_loop.cir), a
+  two-pole loop whose margin is known in closed form, and the Miller pole split with
+  Rz against the textbook two-stage gain (tests/cases/model_loop.toml).
 """
 
 import math

@@ -201,11 +201,11 @@ The drawn core and the schematics (`make layout-png`, `make schematic-png`):
 
 `sescap/model.py` holds one function an effect, each with its equation in its
 docstring; `sescap/model_bench.py` is the `model` bench, which signoff runs once a
-corner: it simulates the block benches (`benches/model/*.sp`, `benches/boost_ramp.sp`,
-`benches/loop.sp`) through the corner's header and the signed-off netlists (the drawn
-core extracted), fits the parameters, runs the model, and then simulates the
-transistors' `load_step` at the same corner to compare. Nothing is cached between
-benches or runs.
+corner: it simulates the block benches (`benches/model/*.sp`, `benches/boost_ramp.sp`)
+through the corner's header and the signed-off netlists (the drawn core extracted),
+fits the parameters, runs the model, and then simulates the transistors' `loop` at 0
+and 5 mA and `load_step` at the same corner to compare. The model's loop and its noise
+use no figure of the whole regulator. Nothing is cached between benches or runs.
 
 ### Symbols
 
@@ -214,7 +214,9 @@ benches or runs.
 | Vref | reference at the amplifier's ref input, 1.0 V | the bench |
 | beta | divider ratio fb / vout, 5/6 | `model/pass` (the pass cell with its gate off) |
 | Vos | the amplifier's input-referred offset, fb - ref at balance | `model/offset`, at the model's gate levels for 0 and 5 mA |
-| A0, T(f) | the loop's DC gain and loop gain | `loop` (Tian's probe at the pass gate) |
+| A0, T(f) | A0 the amplifier's and pass device's DC gain (A0 beta = T at DC); T the loop gain, broken at the pass gate where the `loop` bench's probe breaks it | the model's own (`loop_gain`), from the slopes and elements below at the rest point |
+| gm_ea, go_ea | the amplifier's transconductance dIea/dvd and output conductance -dIea/dvg | slopes of `model/ea`'s table at the model's rest point |
+| gm_p, gds_p | the pass device's -dIp/dvg and -dIp/dvout | slopes of `model/pass`'s grid at the model's rest point |
 | Rdiv | the divider's total resistance | `model/pass` |
 | CL | rail capacitance at the corner | `model/rail` (100 pF of cap_cmim at tt) |
 | Cc; Cz, Rz | Miller capacitor vout to gz; the zero network, gz to gate | `model/pass` (AC of each element alone) |
@@ -224,17 +226,33 @@ benches or runs.
 | alpha, tau_hp | the boost network: vhp - vhp_rest = alpha x high-pass(vout) with time constant tau_hp | `model/hpf`, fit of a first-order high-pass |
 | tau_ea | the amplifier's delay: its inputs reach its output stage through one pole | `boost_ramp`, fit of the table's current through one pole to the transistors' |
 
-The three effects:
+The four effects:
 
 - **DC error**: vout = (Vref + Vos) / beta - I_load Rout_ol / (1 + A0 beta), and the
   spread sigma_vout^2 = (sigma_Vos / beta)^2 + (Vref sigma_beta / beta^2)^2 from 30
   fixed-seed mismatch runs of `model/offset` (the amplifier with its bias cell and
   boost network, and the divider; the kit's mismatch sections).
+- **Loop**: the small-signal network of the regulator at its rest point (`equilibrium`)
+  at 0 and 5 mA, four nodes (the amplifier's output, the pass gate, the node between
+  Cc and Rz || Cz, the rail), with G = 1 / (1 + s tau_ea) and yz = 1/Rz + s Cz:
+
+      amplifier's output:  go_ea vx - G gm_ea beta vout                     = i_x
+      gate:                s Cgg vg - s Cgd vout + yz (vg - vz)             = i_g
+      gz:                  yz (vz - vg) + s Cc (vz - vout)                  = 0
+      rail:                (1/Rdiv + gds_p + s CL) vout + (gm_p - s Cdg) vg + s Cc (vout - vz) = 0
+
+  solved at each frequency for the two-port [i_x, i_g] = Y [vx, vg] seen by the probe,
+  and T = (y12 + y21) / (y11 + y22), Tian's result at this probe (the same formula
+  reads the `loop` bench). At DC, A0 beta = gm_ea beta gm_p / (go_ea (gds_p + 1/Rdiv)).
+  The bench's sink is an ideal current (its conductance at 1.2 V is nil); the load
+  enters through the rest point, gm_p and gds_p. Crossover and phase margin are read
+  from T over 10 Hz to 1 GHz, 40 points a decade, as the `loop` bench reads its own.
 - **Output noise**: S_out(f) = |H(f)|^2 (S_ea + S_div + S_ref), H = (1/beta) T / (1 + T)
-  (python-control's feedback of the measured T), integrated over 100 Hz to 100 kHz;
-  the densities are each block's `.noise` at the corner (`model/noise`), and the bench
-  first checks that the divider's rppd units make thermal noise in `.noise` (within 0.8
-  to 1.25 of 4kT(R_top || R_bottom) at 100 kHz; 1.011 to 1.021 in the full run).
+  (python-control's feedback of the model's own T at 5 mA), integrated over 100 Hz to
+  100 kHz; the densities are each block's `.noise` at the corner (`model/noise`), and
+  the bench first checks that the divider's rppd units make thermal noise in `.noise`
+  (within 0.8 to 1.25 of 4kT(R_top || R_bottom) at 100 kHz; 1.011 to 1.021 in the full
+  run).
 - **Load-step undershoot**: the charge balance on the rail, the gate and the Miller
   node in time (six states: vout, vg, the node between Cc and Rz || Cz, the high-pass's
   state, and the amplifier's two lagged inputs), solved with scipy's `solve_ivp` for the
@@ -293,25 +311,61 @@ takes the offset with the gate held at its nominal level and adds offset and rat
 independent. No run has separated the two. The offset dominates: the divider's ratio
 gives 0.5 mV of sigma against 2.3 mV from the offset.
 
-### Output noise: the model against `.noise`
+### Loop and output noise: the model against the transistors
+
+From `signoff sim -j 2 signoff/sescap.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
+on 2026-12-24 (commit ab4a8c2; two corners at a time; the model's block parameters
+printed by this run equal the full run's above to their digits). Model / transistors;
+the transistors' loop is the `loop` bench (Tian's probe at the pass gate) at this
+corner, their noise the whole regulator's `.noise` (`model/noise_reg`), 100 Hz to
+100 kHz at 5 mA.
+
+| corner | pm, 0 mA (deg) | fc, 0 mA (kHz) | pm, 5 mA (deg) | fc, 5 mA (kHz) | noise (uVrms) |
+|---|---|---|---|---|---|
+| tt | 59.3 / 56.7 | 483 / 480 | 92.5 / 89.7 | 581 / 581 | 27.99 / 28.00 |
+| ss_cold | 65.3 / 63.9 | 407 / 405 | 91.5 / 90.3 | 444 / 445 | 26.04 / 26.05 |
+| ss_hot | 56.5 / 54.3 | 370 / 367 | 92.6 / 90.3 | 441 / 440 | 32.67 / 32.68 |
+| ff_cold | 63.4 / 60.3 | 641 / 637 | 92.1 / 88.9 | 738 / 737 | 23.11 / 23.12 |
+| ff_hot | 54.6 / 51.3 | 566 / 561 | 92.8 / 88.7 | 726 / 725 | 29.28 / 29.29 |
+
+The crossovers agree within 1 % at every corner and load, and the DC loop gains within
+0.3 dB except at ff_hot with no load (79.2 against 77.4 dB: the gate rests there at
+1.689 V, past the amplifier's table, which ends at vdd - 0.35 V = 1.65 V, so go_ea is
+extrapolated). The model's phase margin reads 1.2 to 4.1 deg high, more as tau_ea
+falls (1.2 to 1.4 deg at ss_cold, tau_ea 18.8 ns; 3.3 to 4.1 deg at ff_hot, 7.3 ns).
+The model gives the amplifier one pole, tau_ea, fitted on the boost path
+(`boost_ramp`); the signal path from fb through the input pair and the mirrors lags
+more. A hand run at tt (the amplifier, its bias and its high-pass network as in
+`model/noise`'s circuit a, output held at the 5 mA gate level, AC on fb; not part of
+any bench) gave 23 ns of phase delay from fb to the output current between 100 kHz
+and 3 MHz, against tau_ea's 11.1 ns, and the model with 25 ns in place of tau_ea came
+within 0.2 deg of the `loop` bench at both loads at tt. Past about 2 MHz the model's
+phase falls later than the transistors' (curves of both, `loop_0ma.csv` and
+`loop_5ma.csv` in each corner's run folder).
+
+The noise agrees within 0.05 %. Inside the band the loop gain is high (|T| is 12.8 to
+17.2 dB at 100 kHz at 5 mA over the corners), so |H| is 1/beta within 3 % and the
+figure checks the blocks' densities more than the loop; the loop shows past the band,
+where the model's density is 1 to 8 % below `.noise` from 300 kHz to 5 MHz and 8 to
+15 % above it at 10 MHz (tt and ff_hot, `noise_density.csv`).
 
 | corner | model (uVrms) | whole regulator's `.noise` (uVrms) | amplifier alone | divider | reference's 10 kOhm | bias | boost path |
 |---|---|---|---|---|---|---|---|
-| tt | 28.00 | 28.00 | 27.25 | 4.22 | 4.86 | 0.14 | 0 |
-| ss_cold | 26.05 | 26.05 | 25.40 | 3.91 | 4.27 | 0.18 | 0 |
-| ss_hot | 32.68 | 32.68 | 31.89 | 4.79 | 5.29 | 0.19 | 0 |
-| ff_cold | 23.12 | 23.12 | 22.43 | 3.59 | 4.29 | 0.12 | 0 |
-| ff_hot | 29.29 | 29.29 | 28.46 | 4.39 | 5.32 | 0.14 | 0 |
+| tt | 27.99 | 28.00 | 27.24 | 4.22 | 4.86 | 0.14 | 0 |
+| ss_cold | 26.04 | 26.05 | 25.39 | 3.90 | 4.27 | 0.17 | 0 |
+| ss_hot | 32.67 | 32.68 | 31.88 | 4.79 | 5.28 | 0.19 | 0 |
+| ff_cold | 23.11 | 23.12 | 22.43 | 3.59 | 4.29 | 0.12 | 0 |
+| ff_hot | 29.28 | 29.29 | 28.46 | 4.39 | 5.32 | 0.14 | 0 |
 
-100 Hz to 100 kHz at 5 mA; the stretch row reads tt, 28.0 uVrms against at most 60. The
-shares are each source through the closed loop, integrated alone; the bias's and the
+The same run. 100 Hz to 100 kHz at 5 mA; the stretch row reads tt, 28.0 uVrms against
+at most 60. The shares are each source through the model's closed loop, integrated
+alone; the bias's and the
 boost path's are the quadrature differences of circuits with and without them (the
 boost path at rest adds nothing to the printed digits: its devices are off, review
 R9). The amplifier dominates. Its density at the output falls as 1/sqrt(f) up to
 about 1 kHz and flattens near 70 nV/sqrt(Hz) toward 100 kHz (curve "output noise"), so
-within the band its 1/f part and its white floor give about equal shares. Above about
-2 MHz, outside the band, the model reads lower than `.noise`; it leaves out the pass
-device's and Rz's own noise.
+within the band its 1/f part and its white floor give about equal shares. The model
+leaves out the pass device's and Rz's own noise.
 
 ### The model's planted fault
 
