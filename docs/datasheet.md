@@ -359,10 +359,9 @@ where the model's density is 1 to 8 % below `.noise` from 300 kHz to 5 MHz and 8
 
 The same run. 100 Hz to 100 kHz at 5 mA; the stretch row reads tt, 28.0 uVrms against
 at most 60. The shares are each source through the model's closed loop, integrated
-alone; the bias's and the
-boost path's are the quadrature differences of circuits with and without them (the
-boost path at rest adds nothing to the printed digits: its devices are off, review
-R9). The amplifier dominates. Its density at the output falls as 1/sqrt(f) up to
+alone; the bias's and the boost path's are the quadrature differences of circuits with
+and without them (the boost path at rest adds nothing to the printed digits: its
+devices are off, review R9). The amplifier dominates. Its density at the output falls as 1/sqrt(f) up to
 about 1 kHz and flattens near 70 nV/sqrt(Hz) toward 100 kHz (curve "output noise"), so
 within the band its 1/f part and its white floor give about equal shares. The model
 leaves out the pass device's and Rz's own noise.
