@@ -9,5 +9,5 @@ Vlp ea_out gate DC 0 AC {lpv}
 Ilp vss gate DC 0 AC {lpi}
 xhpf vss vout vhp ib_hp sescap_hpf
 xpass vin vss gate vout fb sescap_pass
-xrel vin vss vout vhp ib_rel sescap_rel    ; release path: a rail sink while vout rises fast
+xrel vin vss vout vhp ib_rel fb vref sescap_rel    ; release path: a rail sink while vout rises fast
 .ends

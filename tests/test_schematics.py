@@ -29,7 +29,7 @@ CELLS = {
     "sescap_ea": ["vdd", "vss", "ref", "fb", "out", "vhp", "ib"],
     "sescap_hpf": ["vss", "vout", "vhp", "ib"],
     "sescap_pass": ["vdd", "vss", "gate", "vout", "fb"],
-    "sescap_rel": ["vdd", "vss", "vout", "vhp", "ith"],
+    "sescap_rel": ["vdd", "vss", "vout", "vhp", "ith", "fb", "ref"],
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 # Pin offsets of the kit's symbols at rotation 0, no flip (sg13g2_pr/*.sym).

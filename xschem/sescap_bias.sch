@@ -197,8 +197,8 @@ T {M6: about 1.2 uA (tt) into
 the high-pass network's
 diode; 1:1 copy of M4} 2135 -80 0 0 0.2 0.2 {}
 C {opin.sym} 2400 -60 0 0 {name=p5 lab=ib_rel}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -220 0 0 {name=M7
-w=3.125u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -220 0 0 {name=M8
+w=3.05u
 l=2u
 ng=1
 m=1
@@ -212,7 +212,8 @@ N 2060 -100 2240 -100 {lab=p}
 N 2240 -100 2240 -220 {lab=p}
 N 2280 -190 2280 -60 {lab=ib_rel}
 N 2280 -60 2400 -60 {lab=ib_rel}
-T {M7: the release path's threshold, 3.125 um / 2 um:
-0.375 uA (tt), 1.25 times the release sensor's
-rest current; a copy of M4 as the high-pass
+T {M8: the release path's threshold, 3.05 um / 2 um:
+0.37 uA (tt), 1.3 times the release sensor's rest
+current (1.07 times let a 0.85 um sensor conduct at
+rest at ff_cold); a copy of M4 as the high-pass
 network's diode is, so the ratio holds over corners} 2300 -300 0 0 0.2 0.2 {}

@@ -4,21 +4,30 @@ K {}
 V {}
 S {}
 E {}
-T {sescap_rel: release path, a rail sink that is off at rest} -40 -480 0 0 0.45 0.45 {}
-T {A fast rise of vout lifts vhp (the high-pass network's node). The sensor MS copies the network's diode from vhp
-against the threshold current ith (1.25 times its rest current, from the bias); only the excess flows in the
-diode MX, and MR, MD and MK copy it 20 x 250 times into a sink from vout to vss. R1 with MK's gate lets the sink
-build up over about 0.15 us, so it eases the rail's rise rather than notching it (design notes, 16).} -40 -430 0 0 0.25 0.25 {}
+T {sescap_rel: release path, a rail sink that is off at rest} -40 -560 0 0 0.45 0.45 {}
+T {A fast rise of vout lifts vhp (the high-pass network's node). The sensor MS copies the network's diode from vhp against
+the threshold current ith (1.3 times its rest current, from the bias); only the excess flows in the diode MX. MR and MD copy
+it 400 times to MT2, the tail of a pair that sends it to the sink while fb is above ref + 20 mV (vout over about 1.225 V) and
+dumps it to vdd otherwise, so the sink never fights a recovery from a dip. MPD and MSK copy it 80 times from vout to vss.
+R1 with MSK's gate lets the sink build up over about 0.15 us (design notes, 16).} -40 -510 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -320 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -40 400 0 1 {name=p2 lab=vss}
-C {iopin.sym} 1400 0 0 0 {name=p3 lab=vout}
-C {ipin.sym} -40 160 0 0 {name=p4 lab=vhp}
+C {iopin.sym} 1800 -200 0 0 {name=p3 lab=vout}
+C {ipin.sym} -40 240 0 0 {name=p4 lab=vhp}
 C {ipin.sym} -40 -100 0 0 {name=p5 lab=ith}
+C {ipin.sym} -40 60 0 0 {name=p6 lab=fb}
+C {ipin.sym} -40 140 0 0 {name=p7 lab=ref}
+N -40 60 0 60 {lab=fb}
+C {lab_pin.sym} 0 60 0 1 {name=l3 sig_type=std_logic lab=fb}
+N -40 140 0 140 {lab=ref}
+C {lab_pin.sym} 0 140 0 1 {name=l4 sig_type=std_logic lab=ref}
 N -40 -320 320 -320 {lab=vdd}
 N 320 -320 620 -320 {lab=vdd}
+N 620 -320 1100 -320 {lab=vdd}
 N -40 400 320 400 {lab=vss}
 N 320 400 620 400 {lab=vss}
-N 620 400 1140 400 {lab=vss}
+N 620 400 900 400 {lab=vss}
+N 900 400 1640 400 {lab=vss}
 N -40 -100 240 -100 {lab=ith}
 N 240 -100 320 -100 {lab=ith}
 N 320 -100 540 -100 {lab=ith}
@@ -38,26 +47,28 @@ N 240 -220 240 -100 {lab=ith}
 T {MX: diode of the excess, 1 um / 0.5 um:
 small, so that its node moves fast; off at
 rest (ith holds the node at vdd)} 40 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 160 0 0 {name=MS
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MS
 w=1u
-l=2u
+l=2.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 320 -100 320 130 {lab=ith}
-N -40 160 280 160 {lab=vhp}
-N 320 160 320 190 {lab=vss}
-N 320 190 320 400 {lab=vss}
-T {MS: sensor, 1 um / 2 um against the network's
-4 um / 2 um diode: 0.3 uA at rest (tt), the path's
-whole standing current; L = 2 um as the diode's,
-so the ratio to ith holds over the corners} 340 200 0 0 0.2 0.2 {}
+N 320 -100 320 210 {lab=ith}
+N -40 240 280 240 {lab=vhp}
+N 320 240 320 270 {lab=vss}
+N 320 270 320 400 {lab=vss}
+T {MS: sensor, 1 um / 2.5 um against the network's
+4 um / 2 um diode: 0.29 uA at rest (tt), the path's
+whole standing current (0.3 uA budget); ith is 1.3
+times it at every corner, 0.24 to 0.30 uA over 16
+mismatch samples at ff_cold with ith's node held
+within 80 mV of vdd (no sample conducts at rest)} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -220 0 0 {name=MR
-w=20u
+w=10u
 l=0.5u
-ng=2
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -66,11 +77,15 @@ N 620 -320 620 -250 {lab=vdd}
 N 620 -250 620 -220 {lab=vdd}
 N 580 -220 540 -220 {lab=ith}
 N 540 -220 540 -100 {lab=ith}
-N 620 -190 620 60 {lab=w}
-T {MR: first copy, 20 x MX (20 um / 0.5 um):
-carries the current gain where the currents
-are small, so that MX's node stays light} 650 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 160 0 1 {name=MD
+N 620 -190 620 100 {lab=w}
+N 620 100 620 210 {lab=w}
+N 620 100 700 100 {lab=w}
+C {lab_wire.sym} 660 100 0 0 {name=l1 sig_type=std_logic lab=w}
+T {MR: first copy, 10 x MX (10 um / 0.5 um):
+kept small so that MX's node stays light and
+swings fast when the excess begins (30 x
+notched the rise: design notes, 16)} 650 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 240 0 1 {name=MD
 w=2u
 l=0.5u
 ng=1
@@ -78,14 +93,80 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 620 60 620 130 {lab=w}
-N 660 160 700 160 {lab=w}
-N 700 160 700 60 {lab=w}
-N 620 60 700 60 {lab=w}
-N 620 160 620 190 {lab=vss}
-N 620 190 620 400 {lab=vss}
-T {MD: diode of the sink mirror, 2 um / 0.5 um} 700 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 120 0 0 {name=R1
+N 660 240 700 240 {lab=w}
+N 700 240 700 100 {lab=w}
+N 620 240 620 270 {lab=vss}
+N 620 270 620 400 {lab=vss}
+T {MD: diode of the tail's
+mirror, 2 um / 0.5 um} 640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 240 0 0 {name=MT2
+w=80u
+l=0.5u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 700 240 860 240 {lab=w}
+N 900 210 900 120 {lab=tail}
+N 900 240 900 270 {lab=vss}
+N 900 270 900 400 {lab=vss}
+T {MT2: the pair's tail, 40 x MD
+(80 um / 0.5 um, 8 fingers); 60 x
+rang 34 mV after the peak (ss_hot)} 920 280 0 0 0.2 0.2 {}
+N 900 120 1100 120 {lab=tail}
+N 1100 120 1300 120 {lab=tail}
+C {lab_wire.sym} 1000 120 0 0 {name=l2 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 60 0 0 {name=MOFF
+w=8u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1100 30 1100 -320 {lab=vdd}
+N 1100 90 1100 120 {lab=tail}
+N 1100 60 1140 60 {lab=vss}
+C {lab_pin.sym} 1140 60 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 60 0 0 {name=l5 sig_type=std_logic lab=ref}
+N 1020 60 1060 60 {lab=ref}
+T {MOFF: dump side, twice MON (8 um / 1 um):
+the pair splits evenly at fb = ref + n Ut ln 2,
+about 20 mV; below ref the current goes to vdd} 820 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 60 0 0 {name=MON
+w=4u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1300 30 1300 -60 {lab=pd}
+N 1300 90 1300 120 {lab=tail}
+N 1300 60 1340 60 {lab=vss}
+C {lab_pin.sym} 1340 60 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 60 0 0 {name=l6 sig_type=std_logic lab=fb}
+N 1220 60 1260 60 {lab=fb}
+T {MON: sink side, 4 um / 1 um:
+small gates on fb and ref} 1320 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -120 0 0 {name=MPD
+w=4u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1300 -150 1300 -200 {lab=vout}
+N 1300 -150 1300 -120 {lab=vout}
+N 1300 -90 1300 -60 {lab=pd}
+N 1260 -120 1220 -120 {lab=pd}
+N 1220 -120 1220 -60 {lab=pd}
+N 1220 -60 1300 -60 {lab=pd}
+T {MPD: diode of the sink, on vout,
+4 um / 0.5 um in vout's own well} 1060 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1450 -30 0 0 {name=R1
 w=0.5e-6
 l=292e-6
 model=rppd
@@ -95,29 +176,27 @@ b=0
 m=1
 value=150k
 }
-N 700 60 900 60 {lab=w}
-C {lab_wire.sym} 780 60 0 0 {name=l1 sig_type=std_logic lab=w}
-N 900 60 900 90 {lab=w}
-N 900 150 900 160 {lab=wf}
+N 1300 -60 1450 -60 {lab=pd}
+C {lab_wire.sym} 1380 -60 0 0 {name=l7 sig_type=std_logic lab=pd}
+N 1450 0 1450 20 {lab=pdf}
+N 1450 20 1600 20 {lab=pdf}
+C {lab_wire.sym} 1530 20 0 0 {name=l8 sig_type=std_logic lab=pdf}
 T {R1: 150 kOhm (584 squares) with
-MK's gate, about 0.15 us: the sink
-eases in; 50 kOhm notched the rise
-and 600 kOhm came too late
-(design notes, 16)} 920 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 160 0 0 {name=MK
-w=500u
+MSK's gate, about 0.15 us: the sink
+eases in (design notes, 16)} 1470 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 20 0 0 {name=MSK
+w=320u
 l=0.5u
-ng=50
+ng=32
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-N 900 160 1100 160 {lab=wf}
-C {lab_wire.sym} 1000 160 0 0 {name=l2 sig_type=std_logic lab=wf}
-N 1140 130 1140 0 {lab=vout}
-N 1140 0 1400 0 {lab=vout}
-N 1140 160 1140 190 {lab=vss}
-N 1140 190 1140 400 {lab=vss}
-T {MK: the sink, 250 x MD (500 um / 0.5 um, 50 fingers):
-up to 0.5 mA out of the rail on the release
-(load_step, every corner); off at rest} 1160 200 0 0 0.2 0.2 {}
+N 1640 -10 1640 -200 {lab=vout}
+N 1640 -10 1640 20 {lab=vout}
+N 1640 50 1640 400 {lab=vss}
+N 1300 -200 1640 -200 {lab=vout}
+N 1640 -200 1800 -200 {lab=vout}
+T {MSK: the sink, 80 x MPD (320 um / 0.5 um,
+32 fingers): up to about 0.5 mA out of the
+rail on the release; off at rest} 1660 60 0 0 0.2 0.2 {}
