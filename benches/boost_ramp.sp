@@ -26,7 +26,9 @@ Vdd vdd 0 {vdd}
 Vr r 0 1.0
 
 * copy d: the dip
-Xbd vdd 0 ibead ibhpd sescap_bias
+* The bias enabled: its en_v at vdd and enb_v at 0, the levels that sescap_en gives it
+* while en is high (the input's domain, present from the operating point on).
+Xbd vdd 0 ibead ibhpd vdd 0 sescap_bias
 Vibd ibead ibeadi 0
 Xead vdd 0 r r outd vhpd ibeadi sescap_ea
 Xhd 0 hvd vhpd ibhpd sescap_hpf
@@ -34,7 +36,7 @@ Vhd hvd 0 PWL(0 1.2 {t0} 1.2 {t0+tr} {1.2-dv})
 Vgd outd 0 1.0
 
 * copy r: the rise
-Xbr vdd 0 ibear ibhpr sescap_bias
+Xbr vdd 0 ibear ibhpr vdd 0 sescap_bias
 Vibr ibear ibeari 0
 Xear vdd 0 r r outr vhpr ibeari sescap_ea
 Xhr 0 hvr vhpr ibhpr sescap_hpf

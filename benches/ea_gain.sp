@@ -17,7 +17,9 @@
 * fb_offset_high_mv (fb - ref at those points, mV). A figure that is not found is not
 * printed; a line starting "ea_gain: no" says which and why.
 Vdd vdd 0 {vdd}
-Xb vdd 0 ib_ea ib_hp sescap_bias
+* The bias enabled: its en_v at vdd and enb_v at 0, the levels that sescap_en gives it
+* while en is high (the input's domain, present from the operating point on).
+Xb vdd 0 ib_ea ib_hp vdd 0 sescap_bias
 Vib ib_ea ib_ea_in 0
 Xea vdd 0 ref fb out vhp ib_ea_in sescap_ea
 Xh 0 hvo vhp ib_hp sescap_hpf

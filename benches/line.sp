@@ -10,7 +10,10 @@ Visink isink 0 {iload}
 Vin vin 0 PWL(0 2.0 20u 2.0 120u 1.5 130u 1.5)
 Vr vr 0 1.0
 Rr vr vref 10k
-Xdut vin vout vref 0 sescap
+* en high: the chip's 1.2 V logic supply is up before the input, so en sits at 1.2 V
+* throughout, with the input present from the operating point on.
+Ven en 0 1.2
+Xdut vin vout vref 0 en sescap
 .nodeset v(vout)=1.2
 .control
 tran 50n 130u 0 100n

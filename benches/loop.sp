@@ -9,7 +9,10 @@ Visink isink 0 {iload}
 Vin vin 0 {vdd}
 Vr vr 0 1.0
 Rr vr vref 10k
-Xdut vin vout vref 0 sescap lpv={lp_v} lpi={lp_i}
+* en high: the chip's 1.2 V logic supply is up before the input, so en sits at 1.2 V
+* throughout, with the input present from the operating point on.
+Ven en 0 1.2
+Xdut vin vout vref 0 en sescap lpv={lp_v} lpi={lp_i}
 .nodeset v(vout)=1.2
 .control
 op

@@ -8,7 +8,10 @@ Visink isink 0 {iload}
 Vin vin 0 PWL(0 0 1u 0 11u {vdd})
 Vr vr 0 1.0
 Rr vr vref 10k
-Xdut vin vout vref 0 sescap
+* en high: the chip's 1.2 V logic supply is up before the input ramps, so en sits at
+* 1.2 V from the start and the regulator starts with its input, as before the enable.
+Ven en 0 1.2
+Xdut vin vout vref 0 en sescap
 .control
 tran 10n 100u 0 20n
 let vout = v(vout)

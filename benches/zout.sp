@@ -14,7 +14,10 @@ Vzm zi vout DC 0
 Vin vin 0 {vdd}
 Vr vr 0 1.0
 Rr vr vref 10k
-Xdut vin vout vref 0 sescap
+* en high: the chip's 1.2 V logic supply is up before the input, so en sits at 1.2 V
+* throughout, with the input present from the operating point on.
+Ven en 0 1.2
+Xdut vin vout vref 0 en sescap
 .nodeset v(vout)=1.2
 .control
 op

@@ -14,9 +14,11 @@ SIGNOFF_DIR when it is set, else against the current folder)::
     python -m sescap.measure line      --t-ramp-start S --t-ramp-end S
                                        [--vin-high 2.0] [--vin-low 1.5] [--tran tran.raw]
     python -m sescap.measure startup   --t-ramp-start S [--ramp 10e-6] [--tran tran.raw]
+    python -m sescap.measure iq_off    [--window 20e-6] [--tran tran.raw]
+    python -m sescap.measure enable    --t-en S [--tran tran.raw]
 
 Each figure is printed as ``name = number`` on stdout, in SI base units
-unless its name ends in _mv, _us, _ua, _db, _deg, _hz or _ohm. On a bad input or a
+unless its name ends in _mv, _us, _ua, _na, _db, _deg, _hz, _ohm or _v (volts). On a bad input or a
 failed check the command prints ``error: FILE: what is wrong`` on stderr,
 prints no figure of that bench and exits 1.
 
@@ -62,6 +64,11 @@ MIN_WINDOW_POINTS = 10      # samples a window must hold
 MIN_TRAN_POINTS = 20        # points a transient raw file must hold
 MIN_AC_POINTS = 10          # points an AC raw file must hold
 SWEEP_LOW_HZ, SWEEP_HIGH_HZ = 10.0, 100e6   # Hz: the band that psr_min_db and zout cover (review D1)
+OFF_VOUT_MAX = 0.1          # V: vout below this is a regulator that is off (iq_off, enable)
+OFF_WINDOW = 20e-6          # s: iq_off's window at the end of the run
+OFF_SETTLED_REL = 0.10      # iq_off: the window's two halves agree within this fraction ...
+OFF_SETTLED_ABS = 0.5e-9    # A: ... or within this much, whichever is larger
+ENABLE_PRE_WINDOW = 5e-6    # s: before en's edge, vout off and quiet, vin steady
 SWEEP_END_RTOL = 1e-6       # relative slack on the sweep's ends (ngspice's last frequency is rounded)
 
 
@@ -662,6 +669,78 @@ def startup_settle(t: np.ndarray, vout: np.ndarray, t_ramp_start: float,
 
 
 # --------------------------------------------------------------------------
+# The enable: off current and the start from en
+
+
+def iq_off_figures(t: np.ndarray, vout: np.ndarray, iin: np.ndarray,
+                   window_s: float = OFF_WINDOW) -> dict[str, float]:
+    """iq_off_na: time-weighted mean of the input current over the last window_s, in nA.
+
+    For the regulator with en low. No figure if vout moves more than 2 mV
+    p-p in the window (R6) or its mean is 0.1 V or more (the regulator is not
+    off: the enable failed or powered up on), if the mean current is not
+    positive (drawn from the input), or if the current is not settled: the
+    mean over the window's second half must lie within 10 % (or 0.5 nA,
+    whichever is larger) of the first half's. A current that falls slowly
+    (capacitances charging through off devices) passes, and the figure then
+    bounds the settled current from above.
+    """
+    t1 = float(t[-1])
+    t0 = t1 - window_s
+    quiet_check(t, vout, t0, t1, QUIET_DC_V, "vout in the last window")
+    v = time_mean(t, vout, t0, t1)
+    if not v < OFF_VOUT_MAX:
+        raise FigureError(f"vout = {v:.6g} V in the last window is not below {OFF_VOUT_MAX:g} V: "
+                          f"the regulator is not off")
+    tm = 0.5 * (t0 + t1)
+    i1 = time_mean(t, iin, t0, tm, label="the window's first half")
+    i2 = time_mean(t, iin, tm, t1, label="the window's second half")
+    if abs(i2 - i1) > max(OFF_SETTLED_REL * abs(i1), OFF_SETTLED_ABS):
+        raise FigureError(f"the input current is not settled: {i1 * 1e9:.4g} nA then {i2 * 1e9:.4g} nA "
+                          f"over the two halves of the last window")
+    i = time_mean(t, iin, t0, t1)
+    if not i > 0:
+        raise FigureError(f"the mean input current is {i:.6g} A: not a current drawn from the input")
+    return {"iq_off_na": i * 1e9}
+
+
+def enable_figures(t: np.ndarray, vout: np.ndarray, vin: np.ndarray, t_en: float) -> dict[str, float]:
+    """settle_us and peak_v of a start from en's rising edge at t_en, with the input present.
+
+    Before the edge (the 5 us before t_en) the input must be steady within
+    1 mV p-p and vout off: quiet within 2 mV p-p and below 0.1 V. final = mean
+    vout over the last 5 us of the run, quiet within 2 mV p-p and within 1.164
+    to 1.236 V (the regulator started). settle_us: from t_en until vout
+    stays within final +/- 2 % (`settling_time`); peak_v: the highest vout
+    from t_en to the run's end, in V.
+    """
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    t_end = float(t[-1])
+    t0 = t_end - STARTUP_FINAL_WINDOW
+    if not t_en - ENABLE_PRE_WINDOW >= t[0]:
+        raise FigureError(f"--t-en {t_en:.6g} s leaves no {ENABLE_PRE_WINDOW * 1e6:g} us before it in the run")
+    if not t_en < t0:
+        raise FigureError(f"the run ends at {t_end:.6g} s, leaving no {STARTUP_FINAL_WINDOW * 1e6:g} us "
+                          f"window after en's edge at {t_en:.6g} s")
+    tp = t_en - ENABLE_PRE_WINDOW
+    quiet_check(t, vin, tp, t_en, VIN_STEADY_V, "vin before en's edge")
+    quiet_check(t, vout, tp, t_en, QUIET_DC_V, "vout before en's edge")
+    v_pre = time_mean(t, vout, tp, t_en)
+    if not v_pre < OFF_VOUT_MAX:
+        raise FigureError(f"vout = {v_pre:.6g} V before en's edge is not below {OFF_VOUT_MAX:g} V: "
+                          f"the regulator was not off, so this is no start from en")
+    quiet_check(t, vout, t0, t_end, QUIET_DC_V, "vout in the last 5 us")
+    final = time_mean(t, vout, t0, t_end)
+    if not STARTUP_FINAL_MIN <= final <= STARTUP_FINAL_MAX:
+        raise FigureError(f"final vout = {final:.6g} V is outside {STARTUP_FINAL_MIN:g} to "
+                          f"{STARTUP_FINAL_MAX:g} V: the regulator did not start")
+    settle = settling_time(t, vout, t_en, t_end, final, STARTUP_BAND * final)
+    _, vw = window(t, vout, t_en, t_end, label="the run after en's edge")
+    return {"settle_us": settle * 1e6, "peak_v": float(np.max(vw))}
+
+
+# --------------------------------------------------------------------------
 # Command
 
 
@@ -736,6 +815,14 @@ def _parser() -> _Parser:
     p.add_argument("--t-ramp-start", type=float, required=True, help="start of the input ramp, s")
     p.add_argument("--ramp", type=float, default=10e-6, help="ramp duration, s (10e-6)")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout")
+
+    p = sub.add_parser("iq_off", help="iq_off_na: mean input current with en low over the last window")
+    p.add_argument("--window", type=float, default=OFF_WINDOW, help="window at the end of the run, s (20e-6)")
+    p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, iin")
+
+    p = sub.add_parser("enable", help="settle_us, peak_v: a start from en's rising edge")
+    p.add_argument("--t-en", type=float, required=True, help="en's rising edge, s")
+    p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, vin")
     return parser
 
 
@@ -763,10 +850,11 @@ def _op(path: Path, ib_design: float) -> None:
 
 def _figures(args) -> dict[str, float]:
     bench = args.bench
-    if bench in ("dc", "iq", "load_step", "line", "startup"):
+    if bench in ("dc", "iq", "load_step", "line", "startup", "iq_off", "enable"):
         path = _resolve(args.tran)
         names = {"dc": ["vout", "vin"], "iq": ["vout", "iin"], "load_step": ["vout"],
-                 "line": ["vin", "vout"], "startup": ["vout"]}[bench]
+                 "line": ["vin", "vout"], "startup": ["vout"], "iq_off": ["vout", "iin"],
+                 "enable": ["vout", "vin"]}[bench]
         t, vecs = _tran(path, names)
         try:
             if bench == "dc":
@@ -778,6 +866,10 @@ def _figures(args) -> dict[str, float]:
             if bench == "line":
                 return line_drop(t, vecs[0], vecs[1], args.t_ramp_start, args.t_ramp_end,
                                  args.vin_high, args.vin_low)
+            if bench == "iq_off":
+                return iq_off_figures(t, vecs[0], vecs[1], args.window)
+            if bench == "enable":
+                return enable_figures(t, vecs[0], vecs[1], args.t_en)
             return startup_settle(t, vecs[0], args.t_ramp_start, args.ramp)
         except FigureError as exc:
             raise RawFileError(path, str(exc)) from None

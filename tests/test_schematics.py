@@ -25,10 +25,11 @@ REPO = Path(__file__).resolve().parent.parent
 XSCHEM = REPO / "xschem"
 TOOLS = REPO / "tools"
 CELLS = {
-    "sescap_bias": ["vdd", "vss", "ib_ea", "ib_hp"],
+    "sescap_bias": ["vdd", "vss", "ib_ea", "ib_hp", "en_v", "enb_v"],
     "sescap_ea": ["vdd", "vss", "ref", "fb", "out", "vhp", "ib"],
     "sescap_hpf": ["vss", "vout", "vhp", "ib"],
     "sescap_pass": ["vdd", "vss", "gate", "vout", "fb"],
+    "sescap_en": ["vdd", "vss", "en", "vout", "gate", "en_v", "enb_v"],
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 # Pin offsets of the kit's symbols at rotation 0, no flip (sg13g2_pr/*.sym).
@@ -145,7 +146,7 @@ def test_every_device_is_hv_and_sized(netlists, cell):
 
 
 def test_netlists_load_in_ngspice(netlists, tmp_path):
-    """The four netlists and the hand-written top level load and solve with the kit's models."""
+    """The leaf netlists and the hand-written top level load and solve with the kit's models."""
     assert shutil.which("ngspice"), "ngspice not found on PATH: this test needs it"
     k = kit()
     models = k / "libs.tech" / "ngspice" / "models"
@@ -162,7 +163,8 @@ def test_netlists_load_in_ngspice(netlists, tmp_path):
 Vin vin 0 PWL(0 0 1u 0 11u 1.8)
 Vr vref 0 1.0
 Rl vout 0 1k
-Xdut vin vout vref 0 sescap
+Ven en 0 1.2
+Xdut vin vout vref 0 en sescap
 .control
 set num_threads=1
 tran 20n 40u

@@ -6,7 +6,8 @@ S {}
 E {}
 T {sescap_bias: constant-gm (beta-multiplier) bias on an rppd resistor, with start-up} -40 -440 0 0 0.45 0.45 {}
 T {Start-up: S1 pulls s up while the bias is off; S3 then pulls p down and feeds n1. Once n1 is up, S2 holds s low and S3 is off.
-Sizes are at the measured bias of about 1.2 uA (tt); s and I(S3) are from a transient of the regulator with a 10 us input ramp.} -40 -390 0 0 0.25 0.25 {}
+Sizes are at the measured bias of about 1.2 uA (tt); s and I(S3) are from a transient of the regulator with a 10 us input ramp.
+Enable (en_v, enb_v from sescap_en, in vdd's domain): while off, S1 is off, E1 holds p at vdd, E2 holds n1 and E3 holds s at vss, so no branch conducts.} -40 -390 0 0 0.25 0.25 {}
 N -40 -320 120 -320 {lab=vdd}
 N 120 -320 800 -320 {lab=vdd}
 N 800 -320 1400 -320 {lab=vdd}
@@ -30,13 +31,14 @@ spiceprefix=X
 N 120 -320 120 -250 {lab=vdd}
 N 120 -250 120 -220 {lab=vdd}
 N 80 -220 40 -220 {lab=vss}
-C {lab_pin.sym} 40 -220 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 -220 0 0 {name=l1 sig_type=std_logic lab=enb_v}
 N 120 -190 120 -20 {lab=s}
 N 120 -20 120 130 {lab=s}
 T {S1: pull-up, 0.3 um / 100 um so that it is
 weak: 62 nA at tt, 27 to 118 nA over
 corners once running (0.5/40 drew 0.1 to
-0.42 uA and beat S2 at ff_cold)} 210 -246 0 0 0.2 0.2 {}
+0.42 uA and beat S2 at ff_cold); its gate
+is enb_v, so the enable switches it off} 210 -246 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 160 0 1 {name=S2
 w=4u
 l=1u
@@ -196,3 +198,64 @@ N 2120 20 2400 20 {lab=ib_hp}
 T {M6: about 1.2 uA (tt) into
 the high-pass network's
 diode; 1:1 copy of M4} 2135 -80 0 0 0.2 0.2 {}
+T {Enable: the core held off while enb_v is high} -40 470 0 0 0.3 0.3 {}
+C {ipin.sym} -40 540 0 0 {name=p5 lab=en_v}
+N -40 540 60 540 {lab=en_v}
+C {lab_pin.sym} 60 540 0 1 {name=l8 sig_type=std_logic lab=en_v}
+C {ipin.sym} -40 600 0 0 {name=p6 lab=enb_v}
+N -40 600 60 600 {lab=enb_v}
+C {lab_pin.sym} 60 600 0 1 {name=l9 sig_type=std_logic lab=enb_v}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 640 0 0 {name=E1
+w=1u
+l=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 320 560 320 610 {lab=vdd}
+N 320 610 320 640 {lab=vdd}
+C {lab_pin.sym} 320 560 0 0 {name=l10 sig_type=std_logic lab=vdd}
+N 320 670 320 720 {lab=p}
+C {lab_pin.sym} 320 720 0 0 {name=l11 sig_type=std_logic lab=p}
+N 280 640 240 640 {lab=en_v}
+C {lab_pin.sym} 240 640 0 0 {name=l12 sig_type=std_logic lab=en_v}
+T {E1: holds p at vdd while off, 1 um / 1 um,
+so M3 to M6 are off; its leakage into M4
+while running is under 1 pA} 360 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 640 0 0 {name=E2
+w=1u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 820 560 820 610 {lab=n1}
+C {lab_pin.sym} 820 560 0 0 {name=l13 sig_type=std_logic lab=n1}
+N 820 640 820 670 {lab=vss}
+N 820 670 820 720 {lab=vss}
+C {lab_pin.sym} 820 720 0 0 {name=l14 sig_type=std_logic lab=vss}
+N 780 640 740 640 {lab=enb_v}
+C {lab_pin.sym} 740 640 0 0 {name=l15 sig_type=std_logic lab=enb_v}
+T {E2: holds n1 at vss while off, 1 um / 1 um,
+so M1, M2 and S2 are off and the core
+cannot hold its running state} 860 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 640 0 0 {name=E3
+w=1u
+l=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1320 560 1320 610 {lab=s}
+C {lab_pin.sym} 1320 560 0 0 {name=l16 sig_type=std_logic lab=s}
+N 1320 640 1320 670 {lab=vss}
+N 1320 670 1320 720 {lab=vss}
+C {lab_pin.sym} 1320 720 0 0 {name=l17 sig_type=std_logic lab=vss}
+N 1280 640 1240 640 {lab=enb_v}
+C {lab_pin.sym} 1240 640 0 0 {name=l18 sig_type=std_logic lab=enb_v}
+T {E3: holds s at vss while off, 1 um / 1 um,
+so the kick S3 stays off with p and n1
+clamped; S1 is off, so this leaks nothing} 1360 740 0 0 0.2 0.2 {}

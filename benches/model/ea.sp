@@ -15,7 +15,9 @@
 *     the current into the gate, i(Vo), written to table<k>.raw with vhp, vd and the
 *     output level.
 Vdd vdd 0 {vdd}
-Xb vdd 0 ibe ibh sescap_bias
+* The bias enabled: its en_v at vdd and enb_v at 0, the levels that sescap_en gives it
+* while en is high (the input's domain, present from the operating point on).
+Xb vdd 0 ibe ibh vdd 0 sescap_bias
 Vib ibe ibei 0
 Xe vdd 0 ref fb out vhp ibei sescap_ea
 Xh 0 hvo vhpf ibh sescap_hpf

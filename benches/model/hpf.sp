@@ -6,7 +6,9 @@
 * alpha s tau / (1 + s tau), to it.
 Vdd vdd 0 {vdd}
 Vr r 0 1.0
-Xb vdd 0 ibe ibh sescap_bias
+* The bias enabled: its en_v at vdd and enb_v at 0, the levels that sescap_en gives it
+* while en is high (the input's domain, present from the operating point on).
+Xb vdd 0 ibe ibh vdd 0 sescap_bias
 Vib ibe ibei 0
 Xe vdd 0 r r out vhp ibei sescap_ea
 Xh 0 hv vhp ibh sescap_hpf

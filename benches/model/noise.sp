@@ -19,7 +19,9 @@
 Vdd vdd 0 {vdd}
 
 * a. amplifier, bias and boost network
-Xba vdd 0 ibea ibha sescap_bias
+* The bias enabled: its en_v at vdd and enb_v at 0, the levels that sescap_en gives it
+* while en is high (the input's domain, present from the operating point on).
+Xba vdd 0 ibea ibha vdd 0 sescap_bias
 Xea vdd 0 refa fba outa vhpa ibea sescap_ea
 Xha 0 hva vhpa ibha sescap_hpf
 Vhva hva 0 1.2
@@ -29,7 +31,7 @@ Voa outa 0 {vg_5ma}
 Ha sa 0 Voa 1
 
 * b. amplifier and bias, vhp ideal
-Xbb vdd 0 ibeb ibhb sescap_bias
+Xbb vdd 0 ibeb ibhb vdd 0 sescap_bias
 Xeb vdd 0 refb fbb outb vhpb ibeb sescap_ea
 Xhb 0 hvb vhpx ibhb sescap_hpf
 Vhvb hvb 0 1.2
