@@ -92,7 +92,7 @@ N 720 190 720 400 {lab=vss}
 N 680 160 620 160 {lab=enb_v}
 C {lab_pin.sym} 620 160 0 0 {name=l3 sig_type=std_logic lab=enb_v}
 T {N2: holds en_v at 0 while off, 0.5 um / 2 um:
-nothing else holds it once vout is gone} 540 230 0 1 0.2 0.2 {}
+nothing else holds it once vout is gone} 740 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 160 0 0 {name=NR
 w=2u
 l=1u
@@ -108,7 +108,7 @@ N 920 190 920 400 {lab=vss}
 N 880 160 840 160 {lab=enl_b}
 C {lab_pin.sym} 840 160 0 0 {name=l4 sig_type=std_logic lab=enl_b}
 T {NR: reset, 2 um / 1 um: its gate at vout
-(1.2 V) overpowers P2 many times over} 860 290 0 0 0.2 0.2 {}
+(1.2 V) overpowers P2 many times over} 860 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 160 0 0 {name=NC
 w=4u
 l=4u
@@ -157,7 +157,7 @@ N 1420 190 1420 400 {lab=vss}
 N 1380 160 1340 160 {lab=en_v}
 C {lab_pin.sym} 1340 160 0 0 {name=l7 sig_type=std_logic lab=en_v}
 T {N1: holds enb_v at 0 while enabled,
-0.5 um / 2 um, beside NS} 1260 240 0 1 0.2 0.2 {}
+0.5 um / 2 um, beside NS} 1440 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 160 0 0 {name=NS
 w=4u
 l=1u
