@@ -2,11 +2,13 @@
 * en is held at 0.3 V throughout, the highest low level of the chip's 1.2 V logic, so the
 * enable powers up with its input and must come up off (sescap_en's latch). The input
 * ramps 0 -> {vdd} in 10 us from 1 us, no load; the run lasts 200 us. The post step
-* prints iq_off_na, the mean input current over the last 20 us, only if vout there is
-* quiet within 2 mV and below 0.1 V (the regulator is off), and if the current is settled:
-* the mean of the window's second half within 10 % (or 0.5 nA) of its first half's. The
-* current still falls slowly at the end (the pass gate's node charging to vin through
-* the off pull-ups), so the figure bounds the settled one from above.
+* prints iq_off_na, the mean input current over the last 20 us, and vout_off_mv, the mean
+* output there, if vout is quiet within 2 mV and the current is settled: the mean of the
+* window's second half within 10 % (or 0.5 nA) of its first half's. A regulator that runs
+* with en low gives its whole current as iq_off_na, which fails the rows by itself. At tt
+* the current still falls slowly at 200 us (1.0 nA at 200 us, 0.5 nA at 500 us and 0.4 nA
+* at 1 ms in a hand run of the first cut with en at 0 V), so the figure bounds the settled
+* one from above.
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 .param iload=0

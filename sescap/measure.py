@@ -64,7 +64,7 @@ MIN_WINDOW_POINTS = 10      # samples a window must hold
 MIN_TRAN_POINTS = 20        # points a transient raw file must hold
 MIN_AC_POINTS = 10          # points an AC raw file must hold
 SWEEP_LOW_HZ, SWEEP_HIGH_HZ = 10.0, 100e6   # Hz: the band that psr_min_db and zout cover (review D1)
-OFF_VOUT_MAX = 0.1          # V: vout below this is a regulator that is off (iq_off, enable)
+OFF_VOUT_MAX = 0.1          # V: vout below this before en's edge is a regulator that is off (enable)
 OFF_WINDOW = 20e-6          # s: iq_off's window at the end of the run
 OFF_SETTLED_REL = 0.10      # iq_off: the window's two halves agree within this fraction ...
 OFF_SETTLED_ABS = 0.5e-9    # A: ... or within this much, whichever is larger
@@ -674,24 +674,23 @@ def startup_settle(t: np.ndarray, vout: np.ndarray, t_ramp_start: float,
 
 def iq_off_figures(t: np.ndarray, vout: np.ndarray, iin: np.ndarray,
                    window_s: float = OFF_WINDOW) -> dict[str, float]:
-    """iq_off_na: time-weighted mean of the input current over the last window_s, in nA.
+    """iq_off_na: time-weighted mean of the input current over the last window_s, in nA;
+    vout_off_mv: the mean of vout there, in mV.
 
     For the regulator with en low. No figure if vout moves more than 2 mV
-    p-p in the window (R6) or its mean is 0.1 V or more (the regulator is not
-    off: the enable failed or powered up on), if the mean current is not
-    positive (drawn from the input), or if the current is not settled: the
-    mean over the window's second half must lie within 10 % (or 0.5 nA,
-    whichever is larger) of the first half's. A current that falls slowly
-    (capacitances charging through off devices) passes, and the figure then
-    bounds the settled current from above.
+    p-p in the window (R6), if the mean current is not positive (drawn from
+    the input), or if the current is not settled: the mean over the window's
+    second half must lie within 10 % (or 0.5 nA, whichever is larger) of the
+    first half's. A current that falls slowly (capacitances charging through
+    off devices) passes, and the figure then bounds the settled current from
+    above. A regulator that runs with en low (vout_off_mv near 1200) still
+    gives its figure: the current it draws is the off current, and fails the
+    row by itself.
     """
     t1 = float(t[-1])
     t0 = t1 - window_s
     quiet_check(t, vout, t0, t1, QUIET_DC_V, "vout in the last window")
     v = time_mean(t, vout, t0, t1)
-    if not v < OFF_VOUT_MAX:
-        raise FigureError(f"vout = {v:.6g} V in the last window is not below {OFF_VOUT_MAX:g} V: "
-                          f"the regulator is not off")
     tm = 0.5 * (t0 + t1)
     i1 = time_mean(t, iin, t0, tm, label="the window's first half")
     i2 = time_mean(t, iin, tm, t1, label="the window's second half")
@@ -701,7 +700,7 @@ def iq_off_figures(t: np.ndarray, vout: np.ndarray, iin: np.ndarray,
     i = time_mean(t, iin, t0, t1)
     if not i > 0:
         raise FigureError(f"the mean input current is {i:.6g} A: not a current drawn from the input")
-    return {"iq_off_na": i * 1e9}
+    return {"iq_off_na": i * 1e9, "vout_off_mv": v * 1e3}
 
 
 def enable_figures(t: np.ndarray, vout: np.ndarray, vin: np.ndarray, t_en: float) -> dict[str, float]:
@@ -816,7 +815,7 @@ def _parser() -> _Parser:
     p.add_argument("--ramp", type=float, default=10e-6, help="ramp duration, s (10e-6)")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout")
 
-    p = sub.add_parser("iq_off", help="iq_off_na: mean input current with en low over the last window")
+    p = sub.add_parser("iq_off", help="iq_off_na, vout_off_mv: mean input current and output with en low over the last window")
     p.add_argument("--window", type=float, default=OFF_WINDOW, help="window at the end of the run, s (20e-6)")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, iin")
 

@@ -41,7 +41,15 @@ def test_iq_off_mean_of_last_window(tmp_path):
     result = _off(tmp_path, lambda t: np.full_like(t, 2e-3),
                   lambda t: 5e-9 + 1e-9 * np.sin(2 * np.pi * 1e6 * t))
     assert result.rc == 0, result
-    assert result.figures == {"iq_off_na": pytest.approx(5.0, abs=1e-3)}
+    assert result.figures == {"iq_off_na": pytest.approx(5.0, abs=1e-3), "vout_off_mv": pytest.approx(2.0, abs=1e-6)}
+
+
+def test_iq_off_regulator_running_reads_its_current(tmp_path):
+    """A regulator that runs with en low (the enable's fault) gives its whole current as the
+    off current, 37 uA = 37000 nA, which fails the row by itself; vout_off_mv shows 1200."""
+    result = _off(tmp_path, lambda t: np.full_like(t, 1.2), lambda t: np.full_like(t, 37e-6))
+    assert result.rc == 0, result
+    assert result.figures == {"iq_off_na": pytest.approx(37000, rel=1e-6), "vout_off_mv": pytest.approx(1200, rel=1e-6)}
 
 
 def test_iq_off_slow_tail_reads_its_window_mean(tmp_path):
@@ -52,19 +60,17 @@ def test_iq_off_slow_tail_reads_its_window_mean(tmp_path):
     assert result.rc == 0, result
     expected = 100.0 * 100e-6 * math.log(200 / 180) / 20e-6
     assert result.figures["iq_off_na"] == pytest.approx(expected, rel=1e-4)
+    assert result.figures["vout_off_mv"] == 0
 
 
 @pytest.mark.parametrize("case, words", [
-    ("on", "not off"),                    # the regulator powered up on: 37 uA is no off current
     ("moving", "not quiet"),              # vout still moving in the window
     ("rising", "not settled"),            # a current rising in the window: something turning on
     ("negative", "not a current drawn"),
 ])
 def test_iq_off_refusals(tmp_path, case, words):
-    vout = {"on": lambda t: np.full_like(t, 1.2),
-            "moving": lambda t: 5e-3 * np.sin(2 * np.pi * 1e5 * t)}.get(case, lambda t: np.zeros_like(t))
-    iin = {"on": lambda t: np.full_like(t, 37e-6),
-           "rising": lambda t: 5e-9 + 20e-9 * np.clip((t - 185e-6) / 10e-6, 0, 1),
+    vout = {"moving": lambda t: 5e-3 * np.sin(2 * np.pi * 1e5 * t)}.get(case, lambda t: np.zeros_like(t))
+    iin = {"rising": lambda t: 5e-9 + 20e-9 * np.clip((t - 185e-6) / 10e-6, 0, 1),
            "negative": lambda t: np.full_like(t, -5e-9)}.get(case, lambda t: np.full_like(t, 5e-9))
     assert_refused(_off(tmp_path, vout, iin), "tran.raw", words)
 
