@@ -64,7 +64,7 @@ MIN_WINDOW_POINTS = 10      # samples a window must hold
 MIN_TRAN_POINTS = 20        # points a transient raw file must hold
 MIN_AC_POINTS = 10          # points an AC raw file must hold
 SWEEP_LOW_HZ, SWEEP_HIGH_HZ = 10.0, 100e6   # Hz: the band that psr_min_db and zout cover (review D1)
-OFF_VOUT_MAX = 0.1          # V: vout below this before en's edge is a regulator that is off (enable)
+OFF_VOUT_MAX = 0.1          # V: vout below this is a regulator that is off (iq_off, enable)
 OFF_WINDOW = 20e-6          # s: iq_off's window at the end of the run
 OFF_SETTLED_REL = 0.10      # iq_off: the window's two halves agree within this fraction ...
 OFF_SETTLED_ABS = 0.5e-9    # A: ... or within this much, whichever is larger
@@ -677,26 +677,31 @@ def iq_off_figures(t: np.ndarray, vout: np.ndarray, iin: np.ndarray,
     """iq_off_na: time-weighted mean of the input current over the last window_s, in nA;
     vout_off_mv: the mean of vout there, in mV.
 
-    For the regulator with en low. No figure if vout moves more than 2 mV
-    p-p in the window (R6), if the mean current is not positive (drawn from
-    the input), or if the current is not settled: the mean over the window's
-    second half must lie within 10 % (or 0.5 nA, whichever is larger) of the
-    first half's. A current that falls slowly (capacitances charging through
-    off devices) passes, and the figure then bounds the settled current from
-    above. A regulator that runs with en low (vout_off_mv near 1200) still
-    gives its figure: the current it draws is the off current, and fails the
-    row by itself.
+    For the regulator with en low. While vout's mean in the window is below
+    0.1 V (the regulator off), the figure is given only if vout is quiet
+    within 2 mV p-p there (R6) and the current is settled: the mean over the
+    window's second half must lie within 10 % (or 0.5 nA, whichever is
+    larger) of the first half's. A current that falls slowly (capacitances
+    charging through off devices) passes, and the figure then bounds the
+    settled current from above; a rising one is refused. Those checks guard
+    the figure of an off regulator, where a reading taken too early could
+    pass falsely. A regulator that is not off with en low (vout 0.1 V or
+    more: running, or relaxing between on and off) gives the mean current it
+    draws in the window, however vout moves: that current is its off current
+    and fails the rows by itself. No figure if the mean current is not
+    positive (drawn from the input).
     """
     t1 = float(t[-1])
     t0 = t1 - window_s
-    quiet_check(t, vout, t0, t1, QUIET_DC_V, "vout in the last window")
-    v = time_mean(t, vout, t0, t1)
-    tm = 0.5 * (t0 + t1)
-    i1 = time_mean(t, iin, t0, tm, label="the window's first half")
-    i2 = time_mean(t, iin, tm, t1, label="the window's second half")
-    if abs(i2 - i1) > max(OFF_SETTLED_REL * abs(i1), OFF_SETTLED_ABS):
-        raise FigureError(f"the input current is not settled: {i1 * 1e9:.4g} nA then {i2 * 1e9:.4g} nA "
-                          f"over the two halves of the last window")
+    v = time_mean(t, vout, t0, t1, label="the last window")
+    if v < OFF_VOUT_MAX:
+        quiet_check(t, vout, t0, t1, QUIET_DC_V, "vout in the last window")
+        tm = 0.5 * (t0 + t1)
+        i1 = time_mean(t, iin, t0, tm, label="the window's first half")
+        i2 = time_mean(t, iin, tm, t1, label="the window's second half")
+        if abs(i2 - i1) > max(OFF_SETTLED_REL * abs(i1), OFF_SETTLED_ABS):
+            raise FigureError(f"the input current is not settled: {i1 * 1e9:.4g} nA then {i2 * 1e9:.4g} nA "
+                              f"over the two halves of the last window")
     i = time_mean(t, iin, t0, t1)
     if not i > 0:
         raise FigureError(f"the mean input current is {i:.6g} A: not a current drawn from the input")

@@ -63,8 +63,21 @@ def test_iq_off_slow_tail_reads_its_window_mean(tmp_path):
     assert result.figures["vout_off_mv"] == 0
 
 
+def test_iq_off_relaxing_regulator_reads_its_mean_current(tmp_path):
+    """A regulator that relaxes between 0.4 and 0.9 V with en low (the enable's planted fault)
+    is not off: its mean current in the window is the figure, although vout is not quiet."""
+    def vout(t):
+        return 0.65 + 0.25 * np.sign(np.sin(2 * np.pi * 0.5e6 * t))
+    def iin(t):
+        return 3e-6 + 2e-6 * np.sign(np.sin(2 * np.pi * 0.5e6 * t))   # ten whole periods in 20 us
+    result = _off(tmp_path, vout, iin)
+    assert result.rc == 0, result
+    assert result.figures["iq_off_na"] == pytest.approx(3000, rel=2e-2)
+    assert result.figures["vout_off_mv"] == pytest.approx(650, rel=2e-2)
+
+
 @pytest.mark.parametrize("case, words", [
-    ("moving", "not quiet"),              # vout still moving in the window
+    ("moving", "not quiet"),              # an off vout still moving in the window
     ("rising", "not settled"),            # a current rising in the window: something turning on
     ("negative", "not a current drawn"),
 ])
