@@ -12,7 +12,10 @@ Visink isink 0 PWL(0 0 20u 0 20.5u 5m 40u 5m 40.5u 0)
 Vin vin 0 {vdd}
 Vr vr 0 1.0
 Rr vr vref 10k
-Xdut vin vout vref 0 sescap
+* en high: the chip's 1.2 V logic supply is up before the input, so en sits at 1.2 V
+* from the start.
+Ven en 0 1.2
+Xdut vin vout vref 0 en sescap
 .nodeset v(vout)=1.2
 .control
 tran 2n 60u 0 5n
