@@ -14,7 +14,7 @@
 # Included from the top Makefile; paths are relative to the repository root.
 # Neither target needs the Python environment, so both work on a fresh clone.
 
-CELLS ?= sescap_ea sescap_hpf sescap_pass sescap_bias
+CELLS ?= sescap_ea sescap_hpf sescap_pass sescap_bias sescap_ilim
 SCHEMATIC_DIR ?= xschem
 NETLIST_DIR ?= build/netlist
 PNG_DIR ?= docs

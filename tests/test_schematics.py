@@ -25,10 +25,11 @@ REPO = Path(__file__).resolve().parent.parent
 XSCHEM = REPO / "xschem"
 TOOLS = REPO / "tools"
 CELLS = {
-    "sescap_bias": ["vdd", "vss", "ib_ea", "ib_hp"],
+    "sescap_bias": ["vdd", "vss", "ib_ea", "ib_hp", "ib_lim"],
     "sescap_ea": ["vdd", "vss", "ref", "fb", "out", "vhp", "ib"],
     "sescap_hpf": ["vss", "vout", "vhp", "ib"],
     "sescap_pass": ["vdd", "vss", "gate", "vout", "fb"],
+    "sescap_ilim": ["vdd", "vss", "gate", "ref", "ib"],
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 # Pin offsets of the kit's symbols at rotation 0, no flip (sg13g2_pr/*.sym).

@@ -196,3 +196,24 @@ N 2120 20 2400 20 {lab=ib_hp}
 T {M6: about 1.2 uA (tt) into
 the high-pass network's
 diode; 1:1 copy of M4} 2135 -80 0 0 0.2 0.2 {}
+C {opin.sym} 2700 -60 0 0 {name=p5 lab=ib_lim}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -220 0 0 {name=M7
+w=2.5u
+l=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2120 -320 2500 -320 {lab=vdd}
+N 2500 -320 2500 -250 {lab=vdd}
+N 2500 -250 2500 -220 {lab=vdd}
+N 2060 -100 2440 -100 {lab=p}
+N 2440 -100 2440 -220 {lab=p}
+N 2440 -220 2460 -220 {lab=p}
+N 2500 -190 2500 -60 {lab=ib_lim}
+N 2500 -60 2700 -60 {lab=ib_lim}
+T {M7: about 0.3 uA (tt, 0.21 to 0.40
+over corners) into the current
+limit's tail diode: a quarter copy
+of M4 (W / 4, same L)} 2520 -170 0 0 0.2 0.2 {}
