@@ -14,9 +14,11 @@ SIGNOFF_DIR when it is set, else against the current folder)::
     python -m sescap.measure line      --t-ramp-start S --t-ramp-end S
                                        [--vin-high 2.0] [--vin-low 1.5] [--tran tran.raw]
     python -m sescap.measure startup   --t-ramp-start S [--ramp 10e-6] [--tran tran.raw]
+    python -m sescap.measure ilim_onset --t-ramp S [--tran tran.raw]
+    python -m sescap.measure ilim_short --t-short S --t-release S [--tran tran.raw]
 
 Each figure is printed as ``name = number`` on stdout, in SI base units
-unless its name ends in _mv, _us, _ua, _db, _deg, _hz or _ohm. On a bad input or a
+unless its name ends in _mv, _us, _ua, _ma, _db, _deg, _hz or _ohm (or _v, volts). On a bad input or a
 failed check the command prints ``error: FILE: what is wrong`` on stderr,
 prints no figure of that bench and exits 1.
 
@@ -59,6 +61,12 @@ STARTUP_FINAL_MIN, STARTUP_FINAL_MAX = 1.164, 1.236   # V: final level a startup
 REGULATED_MIN, REGULATED_MAX = 1.164, 1.236   # V: a settled level that line and load_step judge against
 LINE_VIN_TOLERANCE = 0.010  # V: the input is at its high and low levels where line reads them
 MIN_WINDOW_POINTS = 10      # samples a window must hold
+ILIM_ONSET_DROP = 0.02      # of the 0 mA level: the current limit's onset
+ILIM_LEVEL_WINDOW = 5e-6    # s: the 0 mA level before the onset ramp, and the settled level after a short
+ILIM_ONSET_TURNS = 6        # turns of more than 1 mV allowed on the way down to the onset (a limit cycle turns dozens of times)
+ILIM_QUIET_I = 0.1e-3       # A p-p: the input current in the last 2 us of a short (no limit cycle)
+ILIM_SHORT_VOUT_MAX = 0.5   # V: vout in a short must be below this (the short was applied)
+ILIM_RECOVER_BAND = 0.02    # of the settled level: recovery after a short's removal
 MIN_TRAN_POINTS = 20        # points a transient raw file must hold
 MIN_AC_POINTS = 10          # points an AC raw file must hold
 SWEEP_LOW_HZ, SWEEP_HIGH_HZ = 10.0, 100e6   # Hz: the band that psr_min_db and zout cover (review D1)
@@ -661,6 +669,92 @@ def startup_settle(t: np.ndarray, vout: np.ndarray, t_ramp_start: float,
     return {"settle_us": settling_time(t, vout, t_ramp_start, t_end, final, band) * 1e6}
 
 
+def ilim_onset(t: np.ndarray, vout: np.ndarray, iload: np.ndarray, t_ramp: float) -> dict[str, float]:
+    """ilim_onset_ma: the load at which vout falls for good 2 % below its 0 mA level, in mA.
+
+    level = mean vout over the 5 us before the load ramp starts at t_ramp,
+    which must be quiet within 1 mV p-p and regulating (1.164 to 1.236 V).
+    The onset is the last time after t_ramp at which vout falls through 98 %
+    of level, interpolated between samples; iload (the sink's current, A) is
+    read at that time. No figure if vout is never at or above 98 % after
+    t_ramp, if it does not end below it (the limit never acted within the
+    ramp), if it is not quiet within 1 mV p-p in the last 2 us of the run (a
+    limit cycle while limiting), or if it turns by more than 1 mV more than
+    six times between t_ramp and the onset (`turning_points`: a loop that
+    rings or cycles on the way down turns at every period; the regulator's
+    own response to the ramp's corners and its load regulation turn it a
+    few times, 3 at tt).
+    """
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    iload = np.asarray(iload, dtype=float)
+    t_end = float(t[-1])
+    quiet_check(t, vout, t_ramp - ILIM_LEVEL_WINDOW, t_ramp, QUIET_STEP_V, "vout at 0 mA before the ramp")
+    level = time_mean(t, vout, t_ramp - ILIM_LEVEL_WINDOW, t_ramp)
+    regulated_check(level, "vout at 0 mA before the ramp")
+    quiet_check(t, vout, t_end - STEP_WINDOW, t_end, QUIET_STEP_V, "vout at the end of the run")
+    threshold = (1 - ILIM_ONSET_DROP) * level
+    idx = np.flatnonzero(t >= t_ramp)
+    above = vout[idx] >= threshold
+    if not np.any(above):
+        raise FigureError(f"vout is below {threshold:.6g} V (98 % of its 0 mA level) from the ramp's start")
+    k = int(idx[np.flatnonzero(above)[-1]])
+    if k == idx[-1]:
+        raise FigureError(f"vout is still at or above {threshold:.6g} V (98 % of its 0 mA level) at the run's "
+                          f"end: the limit did not act within the ramp")
+    turns = turning_points(vout[idx[0]:k + 1])
+    if len(turns) > ILIM_ONSET_TURNS:
+        raise FigureError(f"vout turns {len(turns)} times by more than {RING_HYSTERESIS_V * 1e3:g} mV between "
+                          f"the ramp's start and the onset (at most {ILIM_ONSET_TURNS}): not a quiet onset")
+    frac = (vout[k] - threshold) / (vout[k] - vout[k + 1])
+    onset = iload[k] + frac * (iload[k + 1] - iload[k])
+    return {"ilim_onset_ma": float(onset) * 1e3, "ilim_level_v": level}
+
+
+def ilim_short(t: np.ndarray, vout: np.ndarray, iin: np.ndarray, t_short: float,
+               t_release: float) -> dict[str, float]:
+    """Figures of a short on vout from t_short to t_release, and of its removal.
+
+    ilim_short_ma: mean input current over the last 2 us of the short, in mA;
+    there vout must be quiet within 1 mV p-p (load_step's check) and the input
+    current within 0.1 mA p-p (no limit cycle), and vout below 0.5 V (the
+    short was applied). ilim_recover_us: from t_release until vout stays
+    within 2 % of its settled level (mean of the last 5 us, quiet within 1 mV
+    p-p and regulating). ilim_recover_peak_v: the highest vout after
+    t_release. No figure unless vout before the short (the 2 us before
+    t_short) is quiet within 1 mV p-p and regulating.
+    """
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    iin = np.asarray(iin, dtype=float)
+    t_end = float(t[-1])
+    if not t_short + STEP_WINDOW <= t_release:
+        raise FigureError(f"the short {t_short:.6g} to {t_release:.6g} s leaves no "
+                          f"{STEP_WINDOW * 1e6:g} us window to read")
+    if not t_release + ILIM_LEVEL_WINDOW < t_end:
+        raise FigureError(f"the run ends at {t_end:.6g} s, leaving no {ILIM_LEVEL_WINDOW * 1e6:g} us window "
+                          f"after the short's removal at {t_release:.6g} s")
+    t0 = t_short - STEP_WINDOW
+    quiet_check(t, vout, t0, t_short, QUIET_STEP_V, "vout before the short")
+    regulated_check(time_mean(t, vout, t0, t_short), "vout before the short")
+    t1 = t_release - STEP_WINDOW
+    quiet_check(t, vout, t1, t_release, QUIET_STEP_V, "vout in the short")
+    quiet_check(t, iin, t1, t_release, ILIM_QUIET_I, "the input current in the short")
+    v_short = time_mean(t, vout, t1, t_release)
+    if v_short > ILIM_SHORT_VOUT_MAX:
+        raise FigureError(f"vout in the short is {v_short:.6g} V, above {ILIM_SHORT_VOUT_MAX:g} V: "
+                          f"the output was not shorted")
+    i_short = time_mean(t, iin, t1, t_release)
+    t2 = t_end - ILIM_LEVEL_WINDOW
+    quiet_check(t, vout, t2, t_end, QUIET_STEP_V, "vout in the last 5 us")
+    final = time_mean(t, vout, t2, t_end)
+    regulated_check(final, "vout in the last 5 us")
+    recover = settling_time(t, vout, t_release, t_end, final, ILIM_RECOVER_BAND * final)
+    _, vw = window(t, vout, t_release, t_end, label="the run after the short's removal")
+    return {"ilim_short_ma": i_short * 1e3, "ilim_short_vout_mv": v_short * 1e3,
+            "ilim_recover_us": recover * 1e6, "ilim_recover_peak_v": float(np.max(vw))}
+
+
 # --------------------------------------------------------------------------
 # Command
 
@@ -736,6 +830,15 @@ def _parser() -> _Parser:
     p.add_argument("--t-ramp-start", type=float, required=True, help="start of the input ramp, s")
     p.add_argument("--ramp", type=float, default=10e-6, help="ramp duration, s (10e-6)")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout")
+
+    p = sub.add_parser("ilim_onset", help="ilim_onset_ma: the load at which vout falls 2%% below its 0 mA level")
+    p.add_argument("--t-ramp", type=float, required=True, help="start of the load ramp, s")
+    p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, iload")
+
+    p = sub.add_parser("ilim_short", help="ilim_short_ma, ilim_recover_us, ilim_recover_peak_v of a short on vout")
+    p.add_argument("--t-short", type=float, required=True, help="the short's start, s")
+    p.add_argument("--t-release", type=float, required=True, help="the short's removal, s")
+    p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, iin")
     return parser
 
 
@@ -763,10 +866,11 @@ def _op(path: Path, ib_design: float) -> None:
 
 def _figures(args) -> dict[str, float]:
     bench = args.bench
-    if bench in ("dc", "iq", "load_step", "line", "startup"):
+    if bench in ("dc", "iq", "load_step", "line", "startup", "ilim_onset", "ilim_short"):
         path = _resolve(args.tran)
         names = {"dc": ["vout", "vin"], "iq": ["vout", "iin"], "load_step": ["vout"],
-                 "line": ["vin", "vout"], "startup": ["vout"]}[bench]
+                 "line": ["vin", "vout"], "startup": ["vout"], "ilim_onset": ["vout", "iload"],
+                 "ilim_short": ["vout", "iin"]}[bench]
         t, vecs = _tran(path, names)
         try:
             if bench == "dc":
@@ -778,6 +882,10 @@ def _figures(args) -> dict[str, float]:
             if bench == "line":
                 return line_drop(t, vecs[0], vecs[1], args.t_ramp_start, args.t_ramp_end,
                                  args.vin_high, args.vin_low)
+            if bench == "ilim_onset":
+                return ilim_onset(t, vecs[0], vecs[1], args.t_ramp)
+            if bench == "ilim_short":
+                return ilim_short(t, vecs[0], vecs[1], args.t_short, args.t_release)
             return startup_settle(t, vecs[0], args.t_ramp_start, args.ramp)
         except FigureError as exc:
             raise RawFileError(path, str(exc)) from None

@@ -1,0 +1,24 @@
+* ilim_onset: the load at which the current limit pulls the output 2 % below its 0 mA level
+* The sink is 0 mA until 20 us (the 0 mA level is read over 15-20 us), rises slowly to
+* 0.5 mA at 70 us (0.01 mA/us: the no-load loop follows without a dip), then at 0.1 mA/us
+* to 16 mA at 225 us, past the limit, and holds 16 mA to 235 us. The input is the corner's
+* (1.5 V on the slow corners: the limit must not cut in at dropout). The post step reads
+* the load at the last time vout falls through 98 % of its 0 mA level (ilim_onset_ma);
+* no figure unless the 0 mA level is regulating (1.164 to 1.236 V) and quiet within 1 mV,
+* vout stays below 98 % from there to the end, is quiet in the last 2 us (no limit cycle
+* while limiting), and turns at most six times by more than 1 mV on the way down.
+.include $ROOT/spice/sescap.spice
+.include $ROOT/benches/rail.inc
+Visink isink 0 PWL(0 0 20u 0 70u 0.5m 225u 16m 235u 16m)
+Vin vin 0 {vdd}
+Vr vr 0 1.0
+Rr vr vref 10k
+Xdut vin vout vref 0 sescap
+.nodeset v(vout)=1.2
+.control
+tran 10n 235u 0 50n
+let vout = v(vout)
+let iload = v(isink)
+write tran.raw vout iload
+.endc
+.end
