@@ -8,7 +8,7 @@ T {sescap_ilim: over-current limit: a replica of the pass device, its current ag
 T {MR carries 1/640 of the pass current into RS; once s passes ref (vref, 1.0 V, taken at MB's gate: no current from its 10 kOhm source)
 the pair steers the tail into the diode MD, and MO copies it 64 times into the pass gate. Threshold 640 x vref / RS, about 10 mA: rppd
 and vref only (not the bias current). At rest s is near 0 V, MA is off and the cell draws the tail and its diode: 2 x 0.3 uA (tt).
-Figures from hand runs of the regulator with this cell (short at 20-40 us, 1 Ohm; onset from a 0.1 mA/us ramp).} -40 -430 0 0 0.25 0.25 {}
+Figures from the limit's benches (ilim_short, ilim_onset) run on the regulator at each corner, and from hand runs (MR's ratio, the gate step).} -40 -430 0 0 0.25 0.25 {}
 N -40 -300 120 -300 {lab=vdd}
 N 120 -300 420 -300 {lab=vdd}
 N 420 -300 920 -300 {lab=vdd}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 120 160 0 0 {name=l2 sig_type=std_logic lab=vss}
 T {RS: threshold resistor, 488 squares (about
 64 kOhm): 640 x 1.0 V / RS = 10 mA; rppd only,
 so the threshold spreads as rppd does (short
-9.1 to 11.5 mA over the corners, not the bias
+9.1 to 11.7 mA over the corners, not the bias
 current's 1.86 times); 1 um wide for matching} 210 112 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MA
 w=4u
@@ -129,8 +129,8 @@ T {MT: tail, 1:1 with MN: 0.3 uA (tt); with
 MN the cell's whole rest current, 0.6 uA
 (no-load budget 0.8 uA at tt)} 600 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MD
-w=0.5u
-l=0.5u
+w=0.3u
+l=0.4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -149,12 +149,16 @@ N 860 -200 880 -200 {lab=a}
 C {lab_wire.sym} 700 -120 0 0 {name=l9 sig_type=std_logic lab=a}
 T {MD: the excess diode: MA's share of
 the tail flows here, never into a high-
-impedance node; 0.5 um / 0.5 um, small,
-so its pole stays far above the limit
-loop's crossover} 560 -250 0 0 0.2 0.2 {}
+impedance node; 0.3 um / 0.4 um, the
+kit's least, so that with MO its node's
+pole stays above the limit loop's
+crossover (a 1 uA step into the gate
+in a short overshoots 5 to 23 % over
+the corners; 37 to 49 % with MD at
+0.5 / 0.5 and MO at 32 / 0.5)} 560 -292 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MO
-w=32u
-l=0.5u
+w=19.2u
+l=0.4u
 ng=4
 m=1
 model=sg13_hv_pmos
@@ -165,8 +169,9 @@ N 920 -230 920 -200 {lab=vdd}
 N 920 -170 920 0 {lab=gate}
 N 920 0 1000 0 {lab=gate}
 C {lab_pin.sym} 1000 0 0 1 {name=l10 sig_type=std_logic lab=gate}
-T {MO: pull-up into the pass gate, 64 x MD:
-up to 64 x the tail, 19 uA at tt (13.6 at
+T {MO: pull-up into the pass gate, 64 x MD
+(19.2 um / 0.4 um in four fingers): up to
+64 x the tail, 19 uA at tt (13.6 at
 ss_cold, 25 at ff_hot), more than the
 amplifier at full imbalance (3 ib) and
 the dip boost (5 to 13 uA) together} 960 -100 0 0 0.2 0.2 {}
