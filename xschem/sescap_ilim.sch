@@ -39,7 +39,8 @@ in 10 um fingers, same L, so the ratio holds in
 every corner); its drain sits at s, about 1.0 V at
 the threshold, near vout's 1.18 V at onset (L =
 0.4 um: 7 % high at 1.5 V dropout, 4 % low in a
-short, tt). 5 um: sigma of the ratio about 3 %} -360 -170 0 0 0.2 0.2 {}
+short, tt). 5 um: the short's sigma over 10
+mismatch samples is 3.9 % (ff_cold)} -360 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 120 100 0 0 {name=RS
 w=1e-6
 l=244e-6
