@@ -28,7 +28,9 @@ Vr r 0 1.0
 * copy d: the dip
 * The bias enabled: its en_v at vdd and enb_v at 0, the levels that sescap_en gives it
 * while en is high (the input's domain, present from the operating point on).
-Xbd vdd 0 ibead ibhpd vdd 0 sescap_bias
+* Xbd's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
+* blocks are not in this bench, and an open PMOS copy carries no current.
+Xbd vdd 0 ibead ibhpd xbd_lim xbd_rel vdd 0 sescap_bias
 Vibd ibead ibeadi 0
 Xead vdd 0 r r outd vhpd ibeadi sescap_ea
 Xhd 0 hvd vhpd ibhpd sescap_hpf
@@ -36,7 +38,9 @@ Vhd hvd 0 PWL(0 1.2 {t0} 1.2 {t0+tr} {1.2-dv})
 Vgd outd 0 1.0
 
 * copy r: the rise
-Xbr vdd 0 ibear ibhpr vdd 0 sescap_bias
+* Xbr's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
+* blocks are not in this bench, and an open PMOS copy carries no current.
+Xbr vdd 0 ibear ibhpr xbr_lim xbr_rel vdd 0 sescap_bias
 Vibr ibear ibeari 0
 Xear vdd 0 r r outr vhpr ibeari sescap_ea
 Xhr 0 hvr vhpr ibhpr sescap_hpf

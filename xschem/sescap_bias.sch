@@ -198,8 +198,8 @@ N 2120 20 2400 20 {lab=ib_hp}
 T {M6: about 1.2 uA (tt) into
 the high-pass network's
 diode; 1:1 copy of M4} 2135 -80 0 0 0.2 0.2 {}
-C {opin.sym} 2400 -60 0 0 {name=p7 lab=ib_rel}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -220 0 0 {name=M8
+C {opin.sym} 2900 -140 0 0 {name=p7 lab=ib_rel}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 -220 0 0 {name=M8
 w=3.05u
 l=2u
 ng=1
@@ -207,18 +207,18 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 2120 -320 2280 -320 {lab=vdd}
-N 2280 -320 2280 -250 {lab=vdd}
-N 2280 -250 2280 -220 {lab=vdd}
-N 2060 -100 2240 -100 {lab=p}
-N 2240 -100 2240 -220 {lab=p}
-N 2280 -190 2280 -60 {lab=ib_rel}
-N 2280 -60 2400 -60 {lab=ib_rel}
+N 2500 -320 2760 -320 {lab=vdd}
+N 2760 -320 2760 -250 {lab=vdd}
+N 2760 -250 2760 -220 {lab=vdd}
+C {lab_pin.sym} 2680 -220 0 0 {name=l19 sig_type=std_logic lab=p}
+N 2680 -220 2720 -220 {lab=p}
+N 2760 -190 2760 -140 {lab=ib_rel}
+N 2760 -140 2900 -140 {lab=ib_rel}
 T {M8: the release path's threshold, 3.05 um / 2 um:
 0.37 uA (tt), 1.3 times the release sensor's rest
 current (1.07 times let a 0.85 um sensor conduct at
 rest at ff_cold); a copy of M4 as the high-pass
-network's diode is, so the ratio holds over corners} 2300 -300 0 0 0.2 0.2 {}
+network's diode is, so the ratio holds over corners} 2780 -300 0 0 0.2 0.2 {}
 T {Enable: the core held off while enb_v is high} -40 470 0 0 0.3 0.3 {}
 C {ipin.sym} -40 540 0 0 {name=p5 lab=en_v}
 N -40 540 60 540 {lab=en_v}
@@ -280,3 +280,24 @@ C {lab_pin.sym} 1240 640 0 0 {name=l18 sig_type=std_logic lab=enb_v}
 T {E3: holds s at vss while off, 1 um / 1 um,
 so the kick S3 stays off with p and n1
 clamped; S1 is off, so this leaks nothing} 1360 740 0 0 0.2 0.2 {}
+C {opin.sym} 2700 -60 0 0 {name=p5 lab=ib_lim}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -220 0 0 {name=M7
+w=2.5u
+l=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2120 -320 2500 -320 {lab=vdd}
+N 2500 -320 2500 -250 {lab=vdd}
+N 2500 -250 2500 -220 {lab=vdd}
+N 2060 -100 2440 -100 {lab=p}
+N 2440 -100 2440 -220 {lab=p}
+N 2440 -220 2460 -220 {lab=p}
+N 2500 -190 2500 -60 {lab=ib_lim}
+N 2500 -60 2700 -60 {lab=ib_lim}
+T {M7: about 0.3 uA (tt, 0.21 to 0.40
+over corners) into the current
+limit's tail diode: a quarter copy
+of M4 (W / 4, same L)} 2520 -170 0 0 0.2 0.2 {}
