@@ -16,7 +16,10 @@ Visink isink 0 {iload}
 Vin vin 0 {vdd}
 Vr vr 0 1.0
 Rr vr vref 10k
-Xdut vin vout vref 0 sescap
+* en high: the chip's 1.2 V logic supply is up before the input, so en sits at 1.2 V
+* throughout, with the input present from the operating point on.
+Ven en 0 1.2
+Xdut vin vout vref 0 en sescap
 Vsh ctl 0 PWL(0 0 20u 0 20.01u 1 40u 1 40.01u 0)
 Rsh vout nsh 1
 Ssh nsh 0 ctl 0 swsh
