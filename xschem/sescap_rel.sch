@@ -48,8 +48,8 @@ T {MX: diode of the excess, 1 um / 0.5 um:
 small, so that its node moves fast; off at
 rest (ith holds the node at vdd)} 40 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MS
-w=1u
-l=2.5u
+w=2u
+l=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -59,12 +59,12 @@ N 320 -100 320 210 {lab=ith}
 N -40 240 280 240 {lab=vhp}
 N 320 240 320 270 {lab=vss}
 N 320 270 320 400 {lab=vss}
-T {MS: sensor, 1 um / 2.5 um against the network's
+T {MS: sensor, 2 um / 5 um against the network's
 4 um / 2 um diode: 0.29 uA at rest (tt), the path's
 whole standing current (0.3 uA budget); ith is 1.3
-times it at every corner, 0.24 to 0.30 uA over 16
-mismatch samples at ff_cold with ith's node held
-within 80 mV of vdd (no sample conducts at rest)} 340 290 0 0 0.2 0.2 {}
+times it. 10 um2 of gate for matching: at 1 um / 2.5 um
+a mismatch sample widened the dead zone and the
+release peaked at 1.352 V (ff_hot, design notes, 16)} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -220 0 0 {name=MR
 w=10u
 l=0.5u
