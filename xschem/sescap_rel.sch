@@ -7,8 +7,9 @@ E {}
 T {sescap_rel: release path, a rail sink that is off at rest} -40 -560 0 0 0.45 0.45 {}
 T {A fast rise of vout lifts vhp (the high-pass network's node). The sensor MS copies the network's diode from vhp against
 the threshold current ith (1.3 times its rest current, from the bias); only the excess flows in the diode MX. MR and MD copy
-it 400 times to MT2, the tail of a pair that sends it to the sink while fb is above ref + 20 mV (vout over about 1.225 V) and
-dumps it to vdd otherwise, so the sink never fights a recovery from a dip. MPD and MSK copy it 80 times from vout to vss.
+it 400 times to MT2, the tail of a pair on fb and ref that sends it to the sink while fb is above ref and dumps it to vdd
+while fb is below, so the sink does not fight a recovery from a dip (at a release's hundreds of uA the pair is in strong
+inversion and steers over about +/- 0.2 V of fb, so a start from en still sinks near its end: design notes, 16). MPD and MSK copy it 80 times from vout to vss.
 R1 with MSK's gate lets the sink build up over about 0.15 us (design notes, 16).} -40 -510 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -320 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -40 400 0 1 {name=p2 lab=vss}
@@ -132,8 +133,9 @@ C {lab_pin.sym} 1140 60 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 60 0 0 {name=l5 sig_type=std_logic lab=ref}
 N 1020 60 1060 60 {lab=ref}
 T {MOFF: dump side, twice MON (8 um / 1 um):
-the pair splits evenly at fb = ref + n Ut ln 2,
-about 20 mV; below ref the current goes to vdd} 820 -60 0 0 0.2 0.2 {}
+the pair splits evenly a little above ref
+(n Ut ln 2 in weak inversion); below ref the
+current goes to vdd} 820 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 60 0 0 {name=MON
 w=4u
 l=1u
