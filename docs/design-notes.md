@@ -229,3 +229,165 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   figure, as `hpf_tau` does; the cut copy now prints "no figures: vhp at 0 V", and the
   rows' 90 samples read as before (0.031 to 0.038 uS, 0.15 to 0.27 fF). The `model`
   bench asserts the same two before it takes the amplifier's tables.
+
+## 16. Every release took the rail over 1.320 V (review E1): the release path
+- **Failed:** in the CI runs of the drawn core the output rose for the whole 500 ns
+  release of the specification's step and peaked at its end at 1.34 V (ff_cold) to
+  1.398 V (ss_hot); released to no load at all (`load_step_zero`, hand runs of CI's
+  decks) 1.357 to 1.419 V, followed by a dip of up to 58 mV below the final level. The
+  rail feeds sg13_lv circuits and must stay at or under 1.320 V.
+- **Cause:** the pass device lags the falling load by only tens of microamperes on
+  average (hand run at tt: the input current follows the load ramp within the plot's
+  resolution), but the rail is 100 pF: 16.8 pC of excess charge is 168 mV. Most of it
+  comes at the end of the edge, where the pass device falls into weak inversion and
+  the gate's last 0.1 V comes late; the rise boost (K = 4 since note 8) adds little.
+- **Attempts** (hand runs of CI's `load_step` deck at ss_hot and ff_hot with the
+  extracted core, a subcircuit added to the top; then `signoff sim signoff/sescap.toml
+  load_step load_step_zero --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`):
+  1. A sink fed from the amplifier's rise sensor (its node x, the excess over its
+     threshold) through two mirrors into an NMOS from vout to vss. Gain 500 gave
+     1.337 V at ss_hot, gain 2000 1.301 V, but the sink came on in a step once x had
+     slewed the 0.6 V from the input to its diode, notched the rising output and the
+     main peak then counted as ring: ring_down 32 to 63 mV (limit 25). It also needed
+     a port on the drawn amplifier.
+  2. A capacitive sensor, 2 pF from vout into an NMOS diode copied 200 times: the idle
+     diode carries no current, so its node simply follows vout through the capacitor
+     (13 nA through it at the edge) and nothing is sunk; a bias large enough to make
+     that node a current input costs about 0.5 uA times the gain.
+  3. An own sensor on vhp (a copy of the network's diode) against a threshold current,
+     the excess copied into an NMOS sink with an RC at its gate: met the step in hand
+     runs (1.289 to 1.309 V) but, with the RC drawn in rppd, the sink also fired on
+     the recovery from the loading edge's dip and rang 81 mV at ff_hot; and the
+     sensor's real rest current was 0.35 uA against a 0.375 uA threshold (a dead zone
+     of 1.07, not the 1.25 sized), so a 0.85 um sensor conducted at rest at ff_cold
+     (71 uA of input current).
+- **Fix:** `sescap_rel`. The sensor MS (2 um / 5 um) against 1.3 times its rest
+  current (M8 in the bias); the excess copied 400 times into the tail of a pair on fb
+  and ref that passes it to the sink only while fb is above ref and dumps it to vdd
+  otherwise; MPD and MSK copy it 80 times from vout to vss, with R1 (150 kOhm) at
+  MSK's gate. 0.29 uA standing at tt (the sensor), 38.60 uA of input current at no
+  load with the limit (row iq at most 40). `signoff sim` at the five corners,
+  2026-12-24: `rail_peak` 1.298 to 1.306 V, `ring` 8.1 to 22.1 mV, `zero_peak` 1.300
+  to 1.308 V, `zero_undershoot` 118.9 to 192.3 mV; 10 mismatch samples at ss_hot and
+  ff_hot 1.289 to 1.313 V. With the sensor at 1 um / 2.5 um one ff_hot sample's dead
+  zone widened and its release peaked at 1.352 V; 2 um / 5 um halves the sensor's
+  mismatch.
+- **Why it does not ring:** the path only ever sinks, its trigger is the derivative
+  of vout above a dead zone, and the pair removes it as vout returns under 1.2 V, so
+  it cannot push charge back into the rail or fight the loop's recovery; R1 spreads
+  its onset over about 0.15 us so that it eases the rise instead of notching it. What
+  remains is the loop's own settling after the peak: ring 8.1 to 22.1 mV.
+- **Costs, measured:** the sensor's gate on vhp and the limit's replica raise the
+  specification step's undershoot by 0.3 to 0.8 mV (142.9 mV at ss_hot against 142.1
+  before; 0.37 mV of it is MS's gate, a hand run with that gate moved off vhp). A
+  start from en or after a short's removal now peaks at 1.25 to 1.26 V instead of
+  1.20 to 1.21 V: near the end of the start the pair, in strong inversion at a few
+  hundred microamperes, still passes part of the sink while fb is 0.1 to 0.2 V under
+  ref, the amplifier opens the pass device against it, and the output overshoots when
+  the sink lets go (hand run of `enable` at tt: 1.248 V, 1.204 V with the release
+  path removed). Every such peak is under 1.320 V; steering at the sensor's
+  microamperes, before the gain, would remove it and is not built.
+
+## 17. The release to no load still rings (row zero_ring)
+- **Failed:** `load_step_zero`: ring_mv 68.4 (tt), 90.2 (ss_hot) and 26.8 mV (ff_hot)
+  against 25 (9.3 and 12.8 mV at ss_cold and ff_cold); before the release path 41 to
+  76 mV at the five corners.
+- **Cause:** after the peak the pass device still carries more than the divider's
+  24 uA for about a microsecond while the amplifier lifts the gate the last 0.1 V in
+  weak inversion; the output sits on a plateau 60 mV high and any turn of over 1 mV on
+  the way (the sink letting go, the dip sensor) makes the plateau's slow descent count
+  as ring.
+- **Attempts** (`signoff sim ... load_step load_step_zero` at the five corners, or
+  hand runs where named): (a) the NMOS sink with its gate RC (note 16, attempt 3):
+  68 to 85 mV; (b) a hold capacitor of 2 to 4 pF at the tail mirror's diode, so that
+  the sink decays over about a microsecond (hand runs at tt, ss_hot, ff_hot): 5 to
+  42 mV, but the specification step then peaked at 1.337 to 1.342 V at ss_hot;
+  (c) the tail copied 60 instead of 40 times: 10 to 34 mV, but the specification step
+  rang 33.6 mV at ss_hot. Best within every other row: the design of note 16.
+- **Fix:** none yet; the row stands in signoff/pending with its figures. What it needs
+  is a sink that follows vout's level for the microsecond of the plateau without a
+  standing current, or an amplifier that slews its last 0.1 V faster.
+
+## 18. The enable bench read the rail while it was still discharging
+- **Failed:** with `en` first rising at 40 us, the `enable` bench at ss_hot and no load
+  refused: vout before the edge was not quiet (2.28 mV peak-to-peak over 35 to 40 us).
+- **Cause:** with `en` low the rail rises to 0.13 to 0.23 V during the 10 us input ramp
+  (hand runs, five corners): the pass gate lags the input until the level shifter's
+  latch settles and PU lifts it; the rail then decays through the divider in about
+  6.5 us.
+- **Fix:** `en` rises at 60 us. A PU five times wider (10 um / 0.5 um) only lowered the
+  rise to 0.16 to 0.19 V (ss_hot, ff_hot) and was not kept.
+
+## 19. The enable's planted fault was first not caught
+- **Failed:** the first patch left out P1's wire to vdd; enb_v then sagged only through
+  NS's leakage, the regulator started at 28 us (ff_hot), 110 us (ss_hot), about 920 us
+  (tt, hand run of 2 ms) and not within 200 us at the cold corners; at tt the current
+  was still rising, so the post step refused, and `iq_off` also refused any vout above
+  0.1 V. The sign-off reported that no item of spec:iq_off went from pass to fail: a
+  run with no value is no catch.
+- **Fix:** `iq_off` reports the mean current of a regulator that is not off, however
+  vout moves (it fails the row by itself); the fault wires P1 to vss: 17 to 23 uA at
+  every corner.
+
+## 20. The limit's onset bench read the no-load dip as the onset
+- **Failed:** a 0.1 mA/us load ramp from 0 mA dipped the output about 20 mV within 1 us,
+  so every corner read an onset of about 0.03 mA.
+- **Cause:** at 0 mA the pass device carries only the divider's 24 uA and the loop is
+  slow.
+- **Fix:** the ramp starts at 0.01 mA/us up to 0.5 mA (a 5 mV dip), then 0.1 mA/us, and
+  the onset is the last fall through 98 % of the 0 mA level. The bench's turn check
+  (at most 2 turns over 1 mV) then refused tt, where the ramp's two corners and a 1 mV
+  rise at 8 mA turn the output three times: at most 6 turns now (a limit cycle turns
+  dozens of times).
+
+## 21. The limit loop rang in a short
+- **Failed:** a 1 uA step into the gate during a short overshot 37 to 49 % (hand runs,
+  all corners) with the limit's diode MD at 0.5 um / 0.5 um and its copy MO at
+  32 um / 0.5 um.
+- **Cause:** the diode node's pole (MD at about 56 nA against MO's gate) sat near the
+  limit loop's crossover.
+- **Fix:** MD at 0.3 um / 0.4 um (the kit's least) and MO at 19.2 um / 0.4 um, the same
+  ratio of 64 with under half the gate area: 5 to 23 %. A ratio of 96 would shorten the
+  start of a short but overshot 31 to 62 % and was rejected.
+
+## 22. The model bench failed on new leaves, and a planted case went stale
+- **Failed:** the `model` bench stopped with "unknown subckt sescap_ilim" once the top
+  held the limit; the block decks that instantiate `sescap_bias` stopped with "Too few
+  parameters" once the bias had the ports ib_lim, ib_rel, en_v and enb_v; the planted
+  case `first_peak_only` no longer applied after `load_step` gained peak_v.
+- **Cause:** the model bench lists its cells itself, the block decks call the bias
+  directly, and a planted patch is a diff against one version of the code.
+- **Fix:** every leaf in the model bench's cell list; the block decks leave ib_lim and
+  ib_rel open (an open PMOS copy carries no current) and tie en_v high; the patch
+  regenerated and checked (its pytest case fails on a patched copy).
+
+## 23. The model's own loop reads 1.2 to 4.1 deg more margin than the loop bench
+- **Failed (a limit of the model, not of the circuit):** review E3 asked for the
+  model's own small-signal loop; it reads 1.2 to 4.1 deg more phase margin than the
+  loop bench at every corner and load, with the crossover within 1 % (`signoff sim
+  -j 2 signoff/sescap.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`,
+  2026-12-24, before the limit, enable and release path were merged).
+- **Cause:** the model gives the amplifier one pole, tau_ea, fitted on the boost path
+  (`boost_ramp`); the signal path from fb through the input pair and mirrors lags
+  about twice as much (23 ns against 11.1 ns at tt, a hand run of the amplifier with
+  its bias and network, output held at the 5 mA gate level, AC on fb; with 25 ns in
+  place of tau_ea the model came within 0.2 deg of the bench at tt).
+- **Fix:** none made, within the review's tolerance; it would be a signal-path pole
+  fitted from an AC run of the amplifier in the model's `ea` block deck.
+
+## 24. Open: en held at 0.2 to 0.3 V on a slow input ramp powers up on at the hot corners
+- **Seen** (hand runs of the enable, 1 ms input ramp, en at 0.3 V): the output rises to
+  0.67 V (ff_hot) and 0.70 V (ss_hot) before the latch's reset (NR, from the inverse
+  of en made on vout) turns the regulator off; it then stays off (51.8 nA at ff_hot).
+  en at 0.3 V stays off at tt, ss_cold and ff_cold (0.02 to 0.17 V), en at 0.1 V and
+  0 V stays off at ff_hot (0.08 and 0.07 V), and a 100 ns ramp stays off.
+- **Cause:** NS (gate en) leaks 1.9 nA per um of width at 0.3 V of gate at ff_hot,
+  enough to hold enb_v near 1 mV from the start of the ramp while P2 lifts en_v. A reset
+  made from vout acts only once vout passes en plus a threshold (about 0.7 V); a reset
+  in the input's domain loses to NS's leakage while the input is low; a capacitor does
+  not help on a slow ramp. P1 at 2 um / 1.5 um with P2 at 0.3 um / 16 um changed
+  nothing (0.67 and 0.70 V).
+- **Fix:** not made: it breaks no row (`iq_off` ramps in 10 us and 0.7 V is under the
+  rail's 1.320 V). It needs a power-on reset that holds the latch off until the input
+  is above about 0.8 V, which draws static current from a reference; listed in
+  signoff/pending.
