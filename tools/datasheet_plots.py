@@ -24,15 +24,16 @@ The zout bench has no row, so the full run does not run it: this script runs
 `signoff sim signoff/sescap.toml zout --corner tt --at iload=50e-6,5e-3` once
 and reads build/signoff/sescap.sim.zout/spec/zout/.
 
-It writes nine PNGs to the output folder (default docs): load-step,
-loop-gain, psr, zout, line, startup, vout-spread, noise and model-undershoot. They are
+It writes eleven PNGs to the output folder (default docs): load-step,
+loop-gain, psr, zout, line, startup, vout-spread, noise, model-undershoot, short
+(ilim_short's runs) and enable (enable's runs at tt). They are
 generated files: each carries a footnote naming this script and the run it
 was drawn from, and is remade by running this script, never edited.
 
 A missing run folder, raw file, vector or post-step figure, or a report with
 no verdict, stops that curve with a message; the script draws every curve it
 can and then exits 1, naming each curve it could not draw (the noise curve
-until the model bench writes its file). Exit 0 only when all nine are drawn.
+until the model bench writes its file). Exit 0 only when all eleven are drawn.
 """
 
 from __future__ import annotations
@@ -727,6 +728,67 @@ def plot_model_undershoot(run: Path, info: dict, out: Path) -> Path:
     return finish(fig, out, run_foot(info, views, "model bench"))
 
 
+def plot_short(run: Path, info: dict, out: Path) -> Path:
+    """A 1 Ohm short on vout held 20 us and removed, at tt and the corner of the largest short current."""
+    runs, amps, worst, shown = tt_and_worst(run / "spec" / "ilim_short",
+                                            r"(?P<corner>[a-z]+(?:_[a-z]+)?)_iload_0\.0", "ilim_short",
+                                            "ilim_short_ma")
+    fig, (ax_v, ax_i) = plt.subplots(2, 1, figsize=FIG_SIZE, sharex=True,
+                                     gridspec_kw=dict(left=0.09, right=0.98, top=0.92, bottom=0.11,
+                                                      hspace=0.12))
+    dirs = []
+    for k, corner in enumerate(shown):
+        d = runs[corner]
+        dirs.append(d)
+        t, (vout, iin) = tran(d, ["vout", "iin"])
+        rec = post_figure(d, "ilim_recover_us")
+        peak = post_figure(d, "ilim_recover_peak_v")
+        label = corner_label(d, corner)
+        ax_v.plot(t * 1e6, vout, color=f"C{k}", lw=1.1,
+                  label=f"{label}: back within 2 % in {rec:.1f} µs, peak {peak:.3f} V")
+        ax_i.plot(t * 1e6, iin * 1e3, color=f"C{k}", lw=1.1,
+                  label=f"{label}: {amps[corner]:.2f} mA settled in the short")
+    row = limits()["spec"]
+    ax_v.axhline(row["ilim_recover_peak"]["max"], color="0.5", lw=0.8, ls="--", label="1.320 V")
+    ax_i.axhline(row["ilim_short"]["max"], color="0.5", lw=0.8, ls="--", label="15 mA")
+    ax_i.set_ylim(0, 30)
+    ax_v.set_ylabel("vout (V)")
+    ax_i.set_ylabel("input current (mA)")
+    ax_i.set_xlabel("time (µs); 1 Ω to vss from 20 to 40 µs, no load")
+    ax_v.set_title("Short on vout and its removal (ilim_short)", fontsize=10)
+    for a in (ax_v, ax_i):
+        a.grid(True, lw=0.4, alpha=0.6)
+        a.legend(fontsize=7, loc="upper right")
+    ax_i.set_xlim(15, 60)
+    return finish(fig, out, run_foot(info, netlist_views(dirs), "ilim_short bench"))
+
+
+def plot_enable(run: Path, info: dict, out: Path) -> Path:
+    """A start from en's rising edge with the input present, at tt, 0 and 5 mA."""
+    bench = run / "spec" / "enable"
+    dirs = [folder(bench / "tt_iload_0"), folder(bench / "tt_iload_0.005")]
+    te, ve = deck_pwl(dirs[0], "Ven")
+    fig, ax = plt.subplots(figsize=FIG_SIZE, gridspec_kw=dict(left=0.08, right=0.98, top=0.92,
+                                                              bottom=0.11))
+    t_end = None
+    for k, (d, amps) in enumerate(zip(dirs, [0.0, 5e-3])):
+        t, (vout,) = tran(d, ["vout"])
+        t_end = t[-1]
+        settle = post_figure(d, "settle_us")
+        peak = post_figure(d, "peak_v")
+        ax.plot(t * 1e6, vout, color=f"C{k}", lw=1.1,
+                label=f"vout at {load_label(amps)}: within 2 % {settle:.1f} µs after en, peak {peak:.3f} V")
+    ax.plot(np.append(te, t_end) * 1e6, np.append(ve, ve[-1]), color="0.35", lw=1.0, ls="--",
+            label="en (deck's edge)")
+    ax.set_xlim(55, 80)
+    ax.set_xlabel("time (µs)")
+    ax.set_ylabel("voltage (V)")
+    ax.set_title("Start from en at tt (1.8 V input present, 27 °C)", fontsize=10)
+    ax.legend(fontsize=7, loc="lower right")
+    ax.grid(True, lw=0.4, alpha=0.6)
+    return finish(fig, out, run_foot(info, netlist_views(dirs), "enable bench"))
+
+
 CURVES = [
     ("load-step.png", plot_load_step),
     ("loop-gain.png", plot_loop_gain),
@@ -737,6 +799,8 @@ CURVES = [
     ("vout-spread.png", plot_vout_spread),
     ("noise.png", plot_noise),
     ("model-undershoot.png", plot_model_undershoot),
+    ("short.png", plot_short),
+    ("enable.png", plot_enable),
 ]
 
 

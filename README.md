@@ -10,19 +10,28 @@ symmetrical OTA with an NMOS input pair, an sg13_hv PMOS pass device with an rpp
 divider (5/6) and Miller compensation on cap_cmim, and a constant-gm bias with start-up.
 
 ```
- vin ──┬──────────────────┬──────────────────────────┬───────────┐
-       │                  │                          │ vdd       │
-  ┌────┴──────┐ ib_ea ┌───┴──────────┐ out   gate ┌──┴─────────┐ │
-  │sescap_bias├──────►│  sescap_ea   ├──[probe]──►│ sescap_pass├─┴─ vout ─┬─ rail:
-  │ const-gm, │       │ symmetrical  │            │ PMOS pass, │          │  100 pF cmim
-  │ start-up  ├─┐     │ OTA, NMOS in,│◄───── fb ──┤ rppd 5/6,  │          │  + sink
-  └───────────┘ │     │ class-AB out │            │ Cc + Rz    │          │
-  vref─[10k]─ ref ───►│     vhp ▲    │            └────────────┘          │
-                │ib_hp└─────────┼────┘                                    │
-                │        ┌──────┴─────┐                                   │
-                └───────►│ sescap_hpf │◄──────────────────────────────────┘
-                         │ Cf, Rf, Mn │
-                         └────────────┘                 (all blocks: vss)
+               en (1.2 V logic)
+                │
+          ┌─────▼──────┐ en_v, enb_v ┌─────────────┐ ib_ea, ib_hp, ib_lim, ib_rel
+ vin ──┬──┤ sescap_en  ├────────────►│ sescap_bias ├──────► every block's bias
+       │  │ level shift│             │ const-gm,   │
+       │  │ gate pull-up             │ start-up    │
+       │  └─────┬──────┘             └─────────────┘
+       │        │ gate to vin while off
+       │  ┌─────┴──────┐  out   gate ┌─────────────┐
+       ├──┤ sescap_ea  ├──[probe]───►│ sescap_pass ├──┬──── vout ──┬── rail: 100 pF cmim
+       │  │ OTA, class-│◄───── fb ───┤ PMOS, 5/6,  │  │             │   + sink
+       │  │ AB, boosts │             │ Cc, Rz, Cz  │  │             │
+       │  └──▲─────▲───┘             └─────────────┘  │             │
+ vref─[10k]──┘     │ vhp  ┌────────────┐              │             │
+       │           └──────┤ sescap_hpf │◄─────────────┤             │
+       │                  │ Cf, Rf, Mn ├── vhp ─┐     │             │
+       │                  └────────────┘        ▼     │             │
+       │  ┌─────────────┐             ┌─────────────┐ │             │
+       └──┤ sescap_ilim ├─► into gate │ sescap_rel  ├─┴── sink ─────┘
+          │ replica vs  │             │ vhp sensor, │
+          │ vref / R    │             │ fb/ref pair │
+          └─────────────┘             └─────────────┘              (all blocks: vss)
 ```
 
 The boost in `sescap_ea` is a current-mode dead zone: two sensors mirror the
@@ -37,9 +46,27 @@ mismatch samples at the three corners where its dead zone is narrowest (rows
 series for the no-load margin and Cz = 8 pF across Rz, which damps the gate-rail pair
 above about 5 MHz.
 
+Three plain blocks make it a part that a chip can switch off and short without harm,
+and keep the rail at or under 1.320 V for the sg13_lv circuits it feeds:
+
+- `sescap_en`, the enable: `en` (1.2 V logic, into gates only) sets a latch on the input
+  whose outputs switch the bias off (its start-up pull-up XS1 itself switched, p held at
+  the input, n1 and s at vss) and pull the pass gate to the input; the off state's inverse
+  of `en` is made by an inverter on `vout`, so nothing draws static current in either
+  state. With `en` low the regulator draws 0.5 to 56 nA over the corners, 2.1 nA at tt.
+- `sescap_ilim`, the over-current limit: a replica (1/640 of the pass device) into an
+  rppd resistor, compared with `vref` at a gate; above it the excess flows into a diode
+  copied 64 times into the pass gate. Onset 7.5 to 10.5 mA, 9.1 to 11.7 mA in a 1 Ohm
+  short, so the threshold rests on rppd and `vref`, not on the bias current.
+- `sescap_rel`, the release path: a sensor on `vhp` against 1.3 times its rest current;
+  its excess, steered by a pair on `fb` and `ref` so that it acts only while the output
+  is above its level, drives a sink from `vout` to `vss` (up to about 0.5 mA). It draws
+  0.29 uA at rest; it holds the release of the specification's step under 1.31 V at
+  every corner (1.34 to 1.40 V before; design notes, 16).
+
 The error amplifier and the high-pass network are drawn in Magic (`layout/*.tcl`) and
-simulated as extracted inside the regulator; the bias and the pass device are not
-drawn yet and are simulated from their schematics.
+simulated as extracted inside the regulator; the bias, the pass device, the enable, the
+limit and the release path are not drawn yet and are simulated from their schematics.
 
 | block | drawn | area | DRC | LVS | own row (signoff/core.toml) |
 |---|---|---|---|---|---|
