@@ -24,7 +24,9 @@ Vsh ctl 0 PWL(0 0 20u 0 20.01u 1 40u 1 40.01u 0)
 Rsh vout nsh 1
 Ssh nsh 0 ctl 0 swsh
 .model swsh sw vt=0.5 vh=0.1 ron=1e-3 roff=1e12
-.nodeset v(vout)=1.2
+* The enable's latch is set on (en_v at the input, enb_v at vss) in the nodeset too, so
+* that the operating point starts from the enabled state (design notes, 25).
+.nodeset v(vout)=1.2 v(xdut.en_v)={vdd} v(xdut.enb_v)=0
 .control
 tran 5n 100u 0 10n
 let vout = v(vout)

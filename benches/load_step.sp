@@ -18,7 +18,9 @@ Rr vr vref 10k
 * throughout, with the input present from the operating point on.
 Ven en 0 1.2
 Xdut vin vout vref 0 en sescap
-.nodeset v(vout)=1.2
+* The enable's latch is set on (en_v at the input, enb_v at vss) in the nodeset too, so
+* that the operating point starts from the enabled state (design notes, 25).
+.nodeset v(vout)=1.2 v(xdut.en_v)={vdd} v(xdut.enb_v)=0
 .control
 tran 2n 60u 0 5n
 let vout = v(vout)

@@ -391,3 +391,17 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   rail's 1.320 V). It needs a power-on reset that holds the latch off until the input
   is above about 0.8 V, which draws static current from a reference; listed in
   signoff/pending.
+
+## 25. The model bench lost its ss_hot loop once the enable was in
+- **Failed:** in the clean-clone CI run of 2026-12-24 with the limit, the enable and the
+  release path, the `model` bench stopped at ss_hot: its run of `benches/loop.sp` at
+  no load printed "singular matrix" while ngspice fell back on gmin stepping for the
+  operating point, and the bench refuses any such line, so `model_undershoot` had no
+  value there (the sign-off's own `loop` run reached the same point and passed its
+  check).
+- **Cause:** the enable's latch is a bistable pair; from a nodeset that names only vout
+  the first Newton run did not find the enabled state, and the extracted network's
+  inner nodes made the matrix singular on the way.
+- **Fix:** every deck that nodesets vout also sets en_v at the input and enb_v at vss.
+  `signoff sim signoff/sescap.toml model --corner ss_hot` then ran clean (3.98 %,
+  2026-12-24).
