@@ -5,7 +5,7 @@ A command bench of signoff (signoff/sescap.toml, bench `model`). signoff runs it
 corner from the project's root, with
 
     SIGNOFF_HEADER   the corner's models, temperature, options and .param vdd
-    SIGNOFF_NETLIST  the four leaf cells as signed off (sescap_ea and sescap_hpf extracted)
+    SIGNOFF_NETLIST  the leaf cells as signed off (sescap_ea and sescap_hpf extracted)
     SIGNOFF_DIR      this run's folder; every deck runs in a folder of its own below it
     SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP
 

@@ -81,63 +81,72 @@ limit and the release path are not drawn yet and are simulated from their schema
 The datasheet, with every row's source and run, the curves and the model's agreement
 with the transistors at each corner: [docs/datasheet.md](docs/datasheet.md).
 
-From `make test` on 2026-12-24 (`.ci/run` on a fresh clone: `signoff run
-signoff/core.toml`, then `signoff run signoff/sescap.toml`, the run that made every
-figure below unless a row says otherwise; `build/signoff/sescap/spec/values.csv` and
-`table.md`). `sescap_ea` and
-`sescap_hpf` are simulated as extracted from their layouts (Magic, capacitance only),
-`sescap_bias` and `sescap_pass` from their schematics; the sign-off's own table calls
-such a row "met on the schematic" since not every block is extracted. The output
-voltage is mean -/+ 3 sigma of 50 mismatch samples at each corner and load.
+From the full run: `.ci/run` on a fresh clone of commit COMMIT2, 2026-12-24 (`make
+test`: `signoff run signoff/core.toml`, then `signoff run signoff/sescap.toml`; its
+`build/signoff/sescap/spec/values.csv` and `table.md`), the run that made every figure
+below unless a row says otherwise. `sescap_ea` and `sescap_hpf` are simulated as
+extracted from their layouts (Magic, capacitance only); `sescap_bias`, `sescap_pass`,
+`sescap_en`, `sescap_ilim` and `sescap_rel` from their schematics, so the sign-off's own
+table calls every row "met on the schematic". The output voltage is mean -/+ 3 sigma
+of 50 mismatch samples at each corner and load.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| vout, 0 and 5 mA, mean -/+ 3 sigma | 1.164 to 1.236 V | 1.1935 to 1.2102 V (0 mA) | 1.1915 V (ss_cold, 5 mA), 1.2111 V (ff_hot, 0 mA) | met, drawn core extracted |
-| iq, no load | at most 40 uA (tt) | 37.6 uA | | met, drawn core extracted |
-| pm at 0, 50 uA and 5 mA | at least 45 deg | 56.7 deg (0 mA) | 51.3 deg (ff_hot, 0 mA) | met on the extracted core |
-| undershoot, 50 uA to 5 mA, 500 ns | at most 250 mV | 115.2 mV | 142.1 mV (ss_hot) | met on the extracted core |
-| overshoot, 5 mA to 50 uA, 500 ns | at most 250 mV | 167.4 mV | 197.7 mV (ss_hot) | met on the extracted core |
-| psr at 10 kHz, 5 mA | at least 30 dB | 35.1 dB | 32.7 dB (ss_hot) | met on the extracted core |
-| line, 2.0 to 1.5 V at 5 mA | at most 12 mV | 2.54 mV | 2.96 mV (ss_cold) | met, drawn core extracted |
-| settle, 10 us input ramp, 0 and 5 mA | at most 50 us | 10.3 us (0 mA) | 13.1 us (ss_cold, 5 mA) | met, drawn core extracted |
-| model undershoot error (model against the transistors) | at most 25 % | 4.0 % | 6.2 % (ff_hot) | met, model against the extracted core |
-| undershoot at tt (stretch) | at most 120 mV | 115.2 mV | | met on the extracted core |
-| output noise, 100 Hz to 100 kHz (stretch) | at most 60 uVrms | 28.0 uVrms | | met, model from `.noise` (whole regulator's `.noise` 28.0) |
-| ring after either load edge (project row, review D1) | at most 25 mV | 5.6 mV | 15.2 mV (ff_hot) | met on the extracted core |
-| psr floor, 10 Hz to 100 MHz at 5 mA (project row, review D1) | at least 0 dB | -0.70 dB | -0.79 dB at 7.1 MHz (ff_hot) | **missed** (pending, three attempts: design notes 10) |
-| boost path at rest, 1 MHz, 30 mismatch samples (project row, review D4) | at most 15 uS | | 0.038 uS (ss_cold) | met on the extracted core |
-| boost path at rest, equivalent capacitance (project row, review D4) | at most 2 pF | | 0.27 fF (ss_hot) | met on the extracted core |
+| vout, 0 and 5 mA, mean -/+ 3 sigma | 1.164 to 1.236 V | 1.1944 to 1.2097 V (0 mA) | 1.1925 V (ss_cold, 5 mA), 1.2106 V (ff_hot, 0 mA) | met |
+| iq, no load | at most 40 uA (tt) | 38.6 uA | | met |
+| pm at 0, 50 uA and 5 mA | at least 45 deg | 56.7 deg (0 mA) | 51.5 deg (ff_hot, 0 mA) | met |
+| undershoot, 50 uA to 5 mA, 500 ns | at most 250 mV | 115.9 mV | 142.9 mV (ss_hot) | met |
+| overshoot, 5 mA to 50 uA, 500 ns | at most 250 mV | 98.0 mV | 106.1 mV (ss_hot) | met (167.4 and 197.7 mV before the release path) |
+| psr at 10 kHz, 5 mA | at least 30 dB | 35.0 dB | 32.7 dB (ss_hot) | met |
+| line, 2.0 to 1.5 V at 5 mA | at most 12 mV | 2.55 mV | 2.96 mV (ss_cold) | met |
+| settle, 10 us input ramp, 0 and 5 mA | at most 50 us | 11.4 us (0 mA) | 14.9 us (ss_cold, 0 mA) | met |
+| model undershoot error (model against the transistors) | at most 25 % | 4.6 % | 6.8 % (ff_hot) | met |
+| undershoot at tt (stretch) | at most 120 mV | 115.9 mV | | met |
+| output noise, 100 Hz to 100 kHz (stretch) | at most 60 uVrms | 28.0 uVrms | | met, the model through its own loop (whole regulator's `.noise` 28.0) |
+| ring after either load edge (review D1) | at most 25 mV | 17.4 mV | 22.1 mV (ff_hot) | met |
+| psr floor, 10 Hz to 100 MHz at 5 mA (review D1) | at least 0 dB | -0.71 dB | -0.80 dB (ff_hot) | **missed** (pending, three attempts: design notes 10) |
+| boost path at rest, 1 MHz, 30 mismatch samples (review D4) | at most 15 uS | | 0.040 uS (ss_cold) | met |
+| boost path at rest, equivalent capacitance (review D4) | at most 2 pF | | 0.27 fF (ss_cold) | met |
+| rail peak after either edge of the step (review E1) | at most 1.320 V | 1.2989 V | 1.3063 V (ss_hot) | met (1.34 to 1.40 V before) |
+| the same, 10 mismatch samples at ss_hot and ff_hot | at most 1.320 V | | 1.3131 V (ss_hot) | met |
+| release to no load: peak, undershoot (review E1) | 1.320 V, 250 mV | 1.3006 V, 152.5 mV | 1.3079 V, 192.3 mV (ss_hot) | met |
+| release to no load: ring (review E1) | at most 25 mV | 68.4 mV | 90.2 mV (ss_hot) | **missed** (pending, three attempts: design notes 17) |
+| start-up's peak, 10 us and 100 us input ramps (review E2) | at most 1.320 V | 1.2664 V (100 us, 0 mA) | 1.2845 V (ff_hot, 10 us, 0 mA) | met |
+| input current with en low | 100 nA; 10 nA at tt | 2.48 nA | 56.3 nA (ff_hot) | met |
+| start from en: settle, peak | 50 us, 1.320 V | 5.7 us, 1.2472 V | 8.5 us (ss_cold), 1.2574 V (ff_hot) | met |
+| limit's onset (output 2 % low) | at least 6.5 mA | 8.96 mA | 7.52 mA (ss_hot); 7.16 mA over 10 samples | met |
+| input current in a 1 Ohm short | at most 15 mA | 10.27 mA | 11.72 mA (ff_cold); 12.88 mA over 10 samples | met |
+| after the short: back within 2 %, peak | 50 us, 1.320 V | 6.0 us, 1.2471 V | 8.4 us (ss_cold), 1.2573 V (ff_hot) | met |
 
-The sign-off table gives every corner's least and greatest figure.
+The sign-off table gives every corner's least and greatest figure; the datasheet gives
+each of these rows with its corners, and what is not met with its reason.
 
-No-load current over the corners (`signoff sim signoff/sescap.toml iq --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-24; the row holds at tt only): 37.6 uA (tt),
-31.7 (ss_cold), 35.5 (ss_hot), 39.9 (ff_cold), 44.5 uA (ff_hot). The divider draws 24 uA
-of it at tt (21.8 to 27.2 uA over the corners, `pass_dc`).
+No-load current over the corners (`signoff sim -j 7 signoff/sescap.toml iq ... --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 2026-12-24; the row holds at tt only):
+38.6 uA (tt), 32.4 (ss_cold), 36.5 (ss_hot), 40.9 (ff_cold), 46.0 uA (ff_hot). The
+divider draws 24 uA of it at tt (21.8 to 27.2 uA over the corners, `pass_dc`); the
+limit adds 0.65 uA and the release path 0.29 uA at tt.
 
 Output impedance (`signoff sim signoff/sescap.toml zout --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=50e-6,5e-3`, 2026-12-24; no row reads it):
-at 5 mA a broad maximum of 38 to 47 Ohm at 7 to 10 MHz, 0.04 to 0.07 Ohm at 10 Hz; at
-50 uA 589 to 876 Ohm near 1 MHz, 0.8 to 1.7 Ohm at 10 Hz. The first cut peaked at 80 to
-98 Ohm near 20 MHz at 5 mA.
-
-Start-up, read from the waveforms of the full run's `startup` runs (no row reads it):
-while the input ramps, the output rises past its final level to 1.240 V (tt, no load)
-and 1.246 to 1.250 V at ff_cold and ff_hot, 1.200 to 1.206 V at the slow corners, and
-settles once the ramp ends; the first cut's schematic gave the same 1.251 V at ff_hot
-(a run of its netlists through `startup`). The line run's output moves by at most
-2.96 mV, stepping by about 1 mV at the ramp's start and end.
+tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=50e-6,5e-3`, 2026-12-24, before the limit,
+enable and release path; no row reads it): at 5 mA a broad maximum of 38 to 47 Ohm at 7
+to 10 MHz, 0.04 to 0.07 Ohm at 10 Hz; at 50 uA 589 to 876 Ohm near 1 MHz, 0.8 to 1.7 Ohm
+at 10 Hz.
 
 The core's run ends `SIGNOFF PASS`, the regulator's `SIGNOFF OPEN`: everything that
-failed is on `signoff/pending`, which CI prints: the PSR floor (missed after three
-recorded attempts), and the plan's boost budget, which is missed by design while the
-undershoot row it serves is met. Planted faults, each caught in its run's `faults`
-check: a Miller capacitor drawn with one unit instead of four
-(`tests/cases/fault_miller_cap_one_unit.patch`; the pm row fails at every corner), the
-divider's top unit drawn 38.1 um long instead of 31.8 um, the model's circuit fault
-(`tests/cases/fault_divider_digits_swapped.patch`; the vout row fails at every corner
-and load, and the divider ratio the model reads falls from 0.8333 to 0.8069), an
-input-pair finger wired to the other side in the amplifier's layout
+failed is on `signoff/pending`, which CI prints: the PSR floor and the ring after a
+release to no load (each missed after three recorded attempts), the undershoot's
+0.3 to 0.8 mV over the drawn core's, the plan's boost budget (missed by design while the
+undershoot row it serves is met), an open weakness of the enable (design notes 24), and
+the trim and the drawing of the remaining leaves, not built yet. Planted faults, each
+caught in its run's `faults` check: a Miller capacitor drawn with one unit instead of
+four (`tests/cases/fault_miller_cap_one_unit.patch`; the pm row fails), the divider's
+top unit drawn 38.1 um long (`tests/cases/fault_divider_digits_swapped.patch`; the vout
+row fails), the limit's replica drawn ten times too wide
+(`tests/cases/fault_ilim_replica_ten_wide.patch`; the onset row fails at every corner),
+the enable's level shifter losing its pull to the input
+(`tests/cases/fault_en_shifter_no_pull.patch`; the off-current row fails at every
+corner), an input-pair finger wired to the other side in the amplifier's layout
 (`tests/cases/fault_input_finger_crossed.patch`; LVS refuses it), and the two
 measurement faults of the second plan review. The review of every finding is in
 `docs/review.md`; each design failure met so far, with its cause and fix, in
@@ -145,12 +154,15 @@ measurement faults of the second plan review. The review of every finding is in
 
 ## Schematics
 
-The four leaves, rendered by `make schematic-png`:
+The seven leaves, rendered by `make schematic-png`:
 
 ![sescap_ea](docs/sescap_ea-schematic.png)
 ![sescap_hpf](docs/sescap_hpf-schematic.png)
 ![sescap_pass](docs/sescap_pass-schematic.png)
 ![sescap_bias](docs/sescap_bias-schematic.png)
+![sescap_en](docs/sescap_en-schematic.png)
+![sescap_ilim](docs/sescap_ilim-schematic.png)
+![sescap_rel](docs/sescap_rel-schematic.png)
 
 ## Commands
 
@@ -192,7 +204,7 @@ seconds.
 
 | path | what |
 |---|---|
-| `xschem/` | the four leaves as drawn xschem schematics, the design source (no program writes them), with the reason for each size beside each device; their symbols |
+| `xschem/` | the seven leaves as drawn xschem schematics, the design source (no program writes them), with the reason for each size beside each device; their symbols |
 | `layout/` | the drawn blocks, one Magic Tcl script each, placing the kit's device generators |
 | `spice/sescap.spice` | the top level, hand-written, with the loop probe at the pass gate |
 | `benches/` | one ngspice deck a row (`dc`, `iq`, `loop`, `load_step`, `psr`, `line`, `startup`, `boost_rest`), the shared rail load `rail.inc`, `zout`, the drawn core's `ea_alone` and `hpf_tau`, and the block benches `ea_gain`, `boost_ramp`, `pass_dc`; `model/`, the model bench's block decks |

@@ -15,7 +15,8 @@ Every figure below names the run that made it and is labelled by its source:
 
 - **extracted core**: the error amplifier `sescap_ea` and the high-pass network `sescap_hpf`
   simulated as extracted from their Magic layouts (capacitance only), inside the whole
-  regulator; the bias `sescap_bias` and the pass device `sescap_pass` are not drawn
+  regulator; the bias `sescap_bias`, the pass device `sescap_pass`, the enable
+  `sescap_en`, the limit `sescap_ilim` and the release path `sescap_rel` are not drawn
   yet and are simulated from their schematics in the same run;
 - **schematic**: every block from its xschem schematic;
 - **model**: the Python model `sescap/model.py` (section "Model"), with parameters
@@ -23,15 +24,16 @@ Every figure below names the run that made it and is labelled by its source:
 
 The runs:
 
-- **full run**: `.ci/run` on a fresh clone of commit 974afec with an empty HOME, on
+- **full run**: `.ci/run` on a fresh clone of commit COMMIT2 with an empty HOME, on
   2026-12-24, which runs `make test`: pytest, `signoff run signoff/core.toml` (SIGNOFF
-  PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN: the one row missed, the PSR
-  floor, is on `signoff/pending`). Every row at every corner; the output voltage from 50 mismatch
-  samples at each corner and load. Unless a figure names another run, it is from this
-  one. The same CI run of commit 44e6758, which added this datasheet, gave the same
-  `values.csv` and the same model figures at every corner, byte for byte.
-- **iq corner run**: `signoff sim signoff/sescap.toml iq --corner
-  tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-24, same netlists.
+  PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN: the rows missed, the PSR
+  floor and the ring after a release to no load, are on `signoff/pending`). Every row at
+  every corner; the output voltage from 50 mismatch samples at each corner and load.
+  Unless a figure names another run, it is from this one.
+- **corner run**: `signoff sim -j 7 signoff/sescap.toml iq loop load_step psr line startup
+  load_step_zero startup_slow iq_off enable ilim_onset ilim_short --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 2026-12-24, the same netlists: the
+  no-load current at every corner (the row reads tt only).
 - **zout run**: `signoff sim signoff/sescap.toml zout --corner tt --at
   iload=50e-6,5e-3`, 2026-12-24, which the curve script runs (the curve of |Zout|).
 
@@ -43,8 +45,9 @@ The runs:
 | `vout` | output | the regulated 1.2 V rail; 100 pF of cap_cmim on it (the rail's own capacitance, not part of the cell) |
 | `vref` | input | 1.0 V reference; the bench drives it through 10 kOhm, and the amplifier's input draws no DC |
 | `vss` | ground | |
+| `en` | input | enable, 1.2 V CMOS levels from the chip's logic: low at most 0.3 V (off), high at least 0.9 V (on); drives gates only (no static current). Off: the bias, amplifier, boost, limit and release path draw no current and the pass gate sits at `vin` |
 
-The top level `spice/sescap.spice` is the subcircuit `sescap vin vout vref vss`. Its
+The top level `spice/sescap.spice` is the subcircuit `sescap vin vout vref vss en`. Its
 two parameters `lpv` and `lpi` (default 0) are the AC magnitudes of the loop probe in
 series with the pass gate (Tian's method); a user leaves them at 0.
 
@@ -102,6 +105,30 @@ series with the pass gate (Tian's method); a user leaves them at 0.
   into a diode that a boost device copies 5 (dip) or 4 (rise) times into the gate. The
   boost gain is held this low on purpose: at 18 to 20 times it rang at 20 MHz with the
   gate and the rail (design notes, 8).
+- **Release path** (`sescap_rel`): the rail feeds sg13_lv circuits and must stay at or
+  under 1.320 V, but the pass device lags a 5 mA release by tens of microamperes, which
+  the 100 pF rail integrates to 140 to 200 mV (design notes, 16). A sensor (2 um / 5 um)
+  copies the high-pass network's diode from vhp against 1.3 times its rest current
+  (0.29 uA at tt, the path's only standing current); the excess is copied 400 times into
+  the tail of a pair on fb and ref, which passes it to the sink only while fb is above
+  ref, and 80 times more from vout to vss (up to about 0.5 mA). An rppd of 150 kOhm at
+  the sink's gate spreads its onset over about 0.15 us. It only ever sinks, only on a
+  fast rise and only while the output is high, so it cannot push charge into the rail
+  or fight a recovery.
+- **Current limit** (`sescap_ilim`): a replica of the pass device (5 um / 0.4 um, 1/640)
+  at the pass gate runs into an rppd of about 64 kOhm; an NMOS pair compares that node
+  with `vref`, taken at a gate (no DC from its 10 kOhm source), on a 0.3 uA tail from
+  the bias. Above the threshold the excess flows into a diode that MO copies 64 times
+  into the pass gate. The threshold is about 640 vref / R: rppd and the reference, not
+  the bias current, which spreads 1.86 times over the corners. The copy out-pulls the
+  amplifier at full imbalance and the dip boost in a short.
+- **Enable** (`sescap_en` and the bias's enable): en sets a latch on the input (P1/N1,
+  P2/N2 cross-coupled, NS pulled by en); its reset NR is driven by the inverse of en
+  made by an inverter on vout, which exists exactly while the regulator runs; the latch
+  then holds the off state with vout gone, and powers up off (P2 a quarter of P1, NC on
+  en_v). Off, the bias's start-up pull-up XS1 is switched off at its gate (clamping its
+  node instead leaks 62 to 118 nA, review M5), p is held at the input and n1 and s at
+  vss, and PU pulls the pass gate to the input.
 
 ## Results
 
@@ -113,21 +140,38 @@ is extracted); "model": `sescap/model.py` on block benches of the extracted core
 
 | row | kind | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|---|
-| output voltage, 0 and 5 mA, mean -/+ 3 sigma of 50 mismatch samples, untrimmed | B | 1.164 to 1.236 V | 1.1935 to 1.2102 V (0 mA), 1.1928 to 1.2095 V (5 mA) | 1.1915 V (ss_cold, 5 mA), 1.2111 V (ff_hot, 0 mA) | extracted core | met |
-| no-load quiescent current | B | at most 40 uA at tt | 37.6 uA | (tt only; corners below) | extracted core | met |
-| phase margin at 0, 50 uA and 5 mA | B | at least 45 deg | 56.7 (0 mA), 75.2 (50 uA), 89.7 deg (5 mA) | 51.3 deg (ff_hot, 0 mA) | extracted core | met |
-| undershoot, 50 uA to 5 mA, 500 ns edges | B | at most 250 mV | 115.2 mV | 142.1 mV (ss_hot) | extracted core | met |
-| overshoot, 5 mA to 50 uA, 500 ns edges | B | at most 250 mV | 167.4 mV | 197.7 mV (ss_hot) | extracted core | met |
-| PSR at 10 kHz, 5 mA | B | at least 30 dB | 35.1 dB | 32.7 dB (ss_hot) | extracted core | met |
-| line: output fall at 5 mA, input 2.0 to 1.5 V | B | at most 12 mV | 2.54 mV | 2.96 mV (ss_cold) | extracted core | met |
-| settling to 2 % from the start of a 10 us input ramp, 0 and 5 mA | B | at most 50 us | 10.3 us (0 mA), 9.4 us (5 mA) | 13.1 us (ss_cold, 5 mA) | extracted core | met |
-| model undershoot against the transistors | B | at most 25 % | 4.0 % | 6.2 % (ff_hot) | model against extracted core | met |
-| undershoot at typical | S | at most 120 mV | 115.2 mV | (tt only) | extracted core | met |
-| output noise, 100 Hz to 100 kHz, at typical | S | at most 60 uVrms | 28.0 uVrms | (tt only) | model, from `.noise` | met |
-| ringing after either load edge (review D1) | P | at most 25 mV | 5.6 mV | 15.2 mV (ff_hot) | extracted core | met |
-| least PSR from 10 Hz to 100 MHz at 5 mA (review D1) | P | at least 0 dB | -0.70 dB at 6.3 MHz | -0.79 dB at 7.1 MHz (ff_hot) | extracted core | **missed** |
-| boost path at rest, conductance at 1 MHz, 30 mismatch samples (review D4) | P | at most 15 uS | | 0.038 uS (ss_cold) | extracted core | met |
-| boost path at rest, equivalent capacitance at 10 kHz, 30 mismatch samples (review D4) | P | at most 2 pF | | 0.27 fF (ss_hot) | extracted core | met |
+| output voltage, 0 and 5 mA, mean -/+ 3 sigma of 50 mismatch samples, untrimmed | B | 1.164 to 1.236 V | 1.1944 to 1.2097 V (0 mA), 1.1938 to 1.2090 V (5 mA) | 1.1925 V (ss_cold, 5 mA), 1.2106 V (ff_hot, 0 mA) | extracted core | met |
+| no-load quiescent current | B | at most 40 uA at tt | 38.6 uA | (tt only; corners below) | extracted core | met |
+| phase margin at 0, 50 uA and 5 mA | B | at least 45 deg | 56.7 (0 mA), 75.2 (50 uA), 89.7 deg (5 mA) | 51.5 deg (ff_hot, 0 mA) | extracted core | met |
+| undershoot, 50 uA to 5 mA, 500 ns edges | B | at most 250 mV | 115.9 mV | 142.9 mV (ss_hot) | extracted core | met |
+| overshoot, 5 mA to 50 uA, 500 ns edges | B | at most 250 mV | 98.0 mV | 106.1 mV (ss_hot) | extracted core | met |
+| PSR at 10 kHz, 5 mA | B | at least 30 dB | 35.0 dB | 32.7 dB (ss_hot) | extracted core | met |
+| line: output fall at 5 mA, input 2.0 to 1.5 V | B | at most 12 mV | 2.55 mV | 2.96 mV (ss_cold) | extracted core | met |
+| settling to 2 % from the start of a 10 us input ramp, 0 and 5 mA | B | at most 50 us | 11.4 us (0 mA), 9.5 us (5 mA) | 14.9 us (ss_cold, 0 mA) | extracted core | met |
+| model undershoot against the transistors | B | at most 25 % | 4.6 % | 6.8 % (ff_hot) | model against extracted core | met |
+| undershoot at typical | S | at most 120 mV | 115.9 mV | (tt only) | extracted core | met |
+| output noise, 100 Hz to 100 kHz, at typical | S | at most 60 uVrms | 28.0 uVrms | (tt only) | model, through its own loop | met |
+| ringing after either load edge (review D1) | P | at most 25 mV | 17.4 mV | 22.1 mV (ff_hot) | extracted core | met |
+| least PSR from 10 Hz to 100 MHz at 5 mA (review D1) | P | at least 0 dB | -0.71 dB | -0.80 dB (ff_hot) | extracted core | **missed** |
+| boost path at rest, conductance at 1 MHz, 30 mismatch samples (review D4) | P | at most 15 uS | | 0.040 uS (ss_cold) | extracted core | met |
+| boost path at rest, equivalent capacitance at 10 kHz, 30 mismatch samples (review D4) | P | at most 2 pF | | 0.27 fF (ss_cold) | extracted core | met |
+| highest output after either edge of the step (review E1) | P | at most 1.320 V | 1.2989 V | 1.3063 V (ss_hot) | extracted core | met |
+| the same, 10 mismatch samples at ss_hot and ff_hot (review E1) | P | at most 1.320 V | | 1.3131 V (ss_hot, sample 3) | extracted core | met |
+| release to no load, 0 to 5 mA to 0: highest output (review E1) | P | at most 1.320 V | 1.3008 V | 1.3079 V (ss_hot) | extracted core | met |
+| release to no load: undershoot (review E1) | P | at most 250 mV | 152.5 mV | 192.3 mV (ss_hot) | extracted core | met |
+| release to no load: ringing (review E1) | P | at most 25 mV | 68.4 mV | 90.2 mV (ss_hot) | extracted core | **missed** |
+| start-up's peak, 10 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2523 V (0 mA) | 1.2845 V (ff_hot, 0 mA) | extracted core | met |
+| start-up's peak, 100 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2664 V (0 mA) | 1.2675 V (ff_hot, 0 mA) | extracted core | met |
+| input current with en low | P | at most 100 nA | 2.48 nA | 56.3 nA (ff_hot) | extracted core | met |
+| input current with en low, at typical | P | at most 10 nA | 2.48 nA | (tt only) | extracted core | met |
+| settling from en rising, 0 and 5 mA | P | at most 50 us | 5.7 us (0 mA), 3.8 us (5 mA) | 8.5 us (ss_cold, 0 mA) | extracted core | met |
+| peak during a start from en | P | at most 1.320 V | 1.2472 V (0 mA) | 1.2574 V (ff_hot, 0 mA) | extracted core | met |
+| current limit's onset, output 2 % low | P | at least 6.5 mA | 8.96 mA | 7.52 mA (ss_hot) | extracted core | met |
+| the same, 10 mismatch samples at ss_hot | P | at least 6.5 mA | | 7.16 mA (sample 7) | extracted core | met |
+| input current in a 1 Ohm short, settled, no limit cycle | P | at most 15 mA | 10.27 mA | 11.72 mA (ff_cold) | extracted core | met |
+| the same, 10 mismatch samples at ff_cold | P | at most 15 mA | | 12.88 mA (sample 2) | extracted core | met |
+| back within 2 % after the short's removal, 0 and 5 mA | P | at most 50 us | 6.0 us (0 mA) | 8.4 us (ss_cold, 0 mA) | extracted core | met |
+| highest output after the short's removal | P | at most 1.320 V | 1.2471 V (0 mA) | 1.2573 V (ff_hot, 0 mA) | extracted core | met |
 
 The boost-path rows run at ss_cold, ss_hot and ff_cold, where the boost's dead zone is
 narrowest; the output noise and the typical undershoot are rows at tt only. Each
@@ -135,30 +179,41 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
 
 ### Unmet
 
-- **Least PSR from 10 Hz to 100 MHz** (project row of review D1): -0.59 dB (ss_cold,
-  ss_hot, at 5.6 MHz) to -0.79 dB (ff_hot, at 7.1 MHz), -0.70 dB at tt; best figure
-  -0.59 dB. Past the loop's crossover the input reaches the output at about 0 dB
-  through the pass device and the Miller loop, and the loop's phase of -100 to
-  -115 deg at 3 to 7 MHz lifts it by 0.6 to 0.8 dB. Three attempts are recorded
-  (design notes, 10); the first cut was -3.0 dB at 18 MHz. It stays on
-  `signoff/pending`. The specification's own PSR row (10 kHz) is met.
+- **Least PSR from 10 Hz to 100 MHz** (project row of review D1): -0.60 dB (ss_cold,
+  ss_hot) to -0.80 dB (ff_hot), -0.71 dB at tt; best figure -0.60 dB. Past the loop's
+  crossover the input reaches the output at about 0 dB through the pass device and the
+  Miller loop, and the loop's phase of -100 to -115 deg at 3 to 7 MHz lifts it by 0.6
+  to 0.8 dB. Three attempts are recorded (design notes, 10); the first cut was -3.0 dB
+  at 18 MHz. It stays on `signoff/pending`. The specification's own PSR row (10 kHz) is
+  met.
+- **Ringing after a release to no load** (project row of review E1): 68.4 mV (tt),
+  90.2 mV (ss_hot) and 26.8 mV (ff_hot) against 25 mV; 9.3 mV (ss_cold) and 12.8 mV
+  (ff_cold) meet it; 41 to 76 mV before the release path. After the peak the output
+  sits about 60 mV high for a microsecond while the amplifier lifts the gate its last
+  0.1 V, and a turn of over 1 mV on the way makes the plateau's descent count as ring.
+  Three attempts are recorded (design notes, 17); on `signoff/pending`.
+- **No undershoot above the drawn core's** (a criterion of the issue, not a row): the
+  step's undershoot is 0.3 to 0.8 mV above the drawn core's 91.9 to 142.1 mV, from the
+  release path's sensor gate on vhp and the limit's replica; on `signoff/pending`.
 - **The plan's boost budget** (design review R2: at least 40 uA out of the gate within
   30 ns of a 50 mV dip) is missed by design, not a row of the specification: the boosts
   were cut to K = 5 and 4 to damp the 20 MHz ring, so the dip boost peaks at 5.2 uA
-  (ss_cold) to 13.3 uA (ff_hot) (`boost_ramp` corner runs). The undershoot rows it
-  serves are met at every corner.
+  (ss_cold) to 13.3 uA (ff_hot) (`boost_ramp`). The undershoot rows it serves are met
+  at every corner.
 
 ### No-load current over the corners
 
-The row holds at tt only; over the corners (iq corner run):
+The row holds at tt only; over the corners (corner run):
 
 | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| 37.6 uA | 31.7 uA | 35.5 uA | 39.9 uA | 44.5 uA |
+| 38.6 uA | 32.4 uA | 36.5 uA | 40.9 uA | 46.0 uA |
 
-At ff_hot the no-load current is 44.5 uA, over the 40 uA that the specification sets at
-typical only. The divider draws 24 uA of it at tt (21.8 to 27.2 uA over the corners,
-`pass_dc`), the bias cell, the amplifier and its boost sensors the rest.
+At ff_cold and ff_hot the no-load current is 40.9 and 46.0 uA, over the 40 uA that the
+specification sets at typical only. The divider draws 24 uA of it at tt (21.8 to 27.2 uA
+over the corners, `pass_dc`), the bias cell, the amplifier and its boost sensors most of
+the rest; the limit adds 0.65 uA and the release path 0.29 uA at tt (runs of the same
+bench before and after each, 2026-12-24).
 
 ### Other figures, no row
 
@@ -169,8 +224,21 @@ typical only. The divider draws 24 uA of it at tt (21.8 to 27.2 uA over the corn
 - **Loop at tt** (full run, `loop`): crossover 480 kHz at no load, 560 kHz at 50 uA,
   581 kHz at 5 mA; DC loop gain 81 to 91 dB.
 - **Start-up** (full run, `startup`, 10 us input ramp): the output rises past its final
-  level to 1.240 V at tt and no load (1.246 to 1.250 V at ff_cold and ff_hot) as the
-  ramp ends, and settles in 9.4 to 13.1 us from the ramp's start over the corners.
+  level to 1.252 V at tt and no load (1.285 V at ff_hot, the row `startup_peak`) as the
+  ramp ends, and settles in 9.5 to 14.9 us from the ramp's start over the corners.
+  Near the end of a start the release path's pair, in strong inversion at a few hundred
+  microamperes, still passes part of its sink while fb is 0.1 to 0.2 V under ref; the
+  amplifier opens the pass device against it and the output overshoots as it lets go:
+  a start from en peaks at 1.247 V at tt against 1.204 V with the release path removed
+  (hand run of `enable`, design notes, 16). Every start's peak is under 1.320 V.
+- **Start of a short** (no row): the input current peaks at about 430 mA (ff_cold) for
+  the first microseconds and stays above 15 mA for 2.9 to 10.1 us in the ff_cold
+  mismatch samples before the limit out-pulls the amplifier and the dip boost (the
+  limit's design runs, 2026-12-24); the pass device's wiring must carry it.
+- **en held low on a slow input ramp** (no row): with en at 0.2 to 0.3 V and a 1 ms ramp
+  the enable powers up on at ss_hot and ff_hot, and the output reaches 0.67 to 0.70 V
+  before the latch resets itself off (design notes, 24); keep en at 0.1 V or less while
+  the input rises slowly.
 
 ## Curves
 
@@ -187,6 +255,8 @@ RUN_FOLDER --out docs`).
 ![start-up](startup.png)
 ![output noise](noise.png)
 ![output voltage spread](vout-spread.png)
+![short and recovery](short.png)
+![start from en](enable.png)
 
 The drawn core and the schematics (`make layout-png`, `make schematic-png`):
 
@@ -196,6 +266,9 @@ The drawn core and the schematics (`make layout-png`, `make schematic-png`):
 ![sescap_hpf](sescap_hpf-schematic.png)
 ![sescap_pass](sescap_pass-schematic.png)
 ![sescap_bias](sescap_bias-schematic.png)
+![sescap_en](sescap_en-schematic.png)
+![sescap_ilim](sescap_ilim-schematic.png)
+![sescap_rel](sescap_rel-schematic.png)
 
 ## Model
 
@@ -274,16 +347,16 @@ The four effects:
 
 | corner | model (mV) | transistors, extracted core (mV) | error |
 |---|---|---|---|
-| tt | 110.6 | 115.2 | 4.0 % |
-| ss_cold | 109.3 | 109.9 | 0.5 % |
-| ss_hot | 137.2 | 142.1 | 3.4 % |
-| ff_cold | 87.6 | 91.9 | 4.7 % |
-| ff_hot | 115.6 | 123.3 | 6.2 % |
+| tt | 110.6 | 115.9 | 4.6 % |
+| ss_cold | 109.3 | 110.4 | 1.0 % |
+| ss_hot | 137.3 | 142.9 | 4.0 % |
+| ff_cold | 87.6 | 92.7 | 5.5 % |
+| ff_hot | 115.6 | 124.0 | 6.8 % |
 
 Within 25 % at every corner (row `model_undershoot`). The waveforms overlay through
 the edge, the dip and the recovery (curve "model against transistors" above). The model
-reads 0.5 to 6.2 % low at every corner, and the gap grows as the fitted delay tau_ea
-falls (18.8 ns and 0.5 % at ss_cold, 7.3 ns and 6.2 % at ff_hot, in that order at
+reads 1.0 to 6.8 % low at every corner, and the gap grows as the fitted delay tau_ea
+falls (18.8 ns and 1.0 % at ss_cold, 7.3 ns and 6.8 % at ff_hot, in that order at
 every corner between). The model's amplifier is its DC table
 with one pole on its inputs, fitted on `boost_ramp` with the gate held; the amplifier's
 internal nodes and the gate's own swing during the dip are not in that one pole, and
@@ -294,44 +367,47 @@ This is the known simplification; no run has separated its share of the gap.
 
 | corner | model vout, 0 / 5 mA (V) | row's mean, 0 / 5 mA (V) | model 3 sigma (mV) | row's 3 sigma (mV) |
 |---|---|---|---|---|
-| tt | 1.2016 / 1.2009 | 1.2018 / 1.2012 | 7.1 | 8.3 |
-| ss_cold | 1.2004 / 1.1997 | 1.2007 / 1.2000 | 7.2 | 8.4 |
-| ss_hot | 1.2011 / 1.2002 | 1.2014 / 1.2004 | 7.1 | 8.4 |
-| ff_cold | 1.2019 / 1.2014 | 1.2021 / 1.2016 | 7.1 | 8.3 |
-| ff_hot | 1.2026 / 1.2018 | 1.2028 / 1.2020 | 7.0 | 8.3 |
+| tt | 1.2016 / 1.2009 | 1.2021 / 1.2014 | 8.7 | 7.6 |
+| ss_cold | 1.2004 / 1.1997 | 1.2009 / 1.2002 | 8.8 | 7.7 |
+| ss_hot | 1.2011 / 1.2002 | 1.2016 / 1.2007 | 8.7 | 7.7 |
+| ff_cold | 1.2019 / 1.2014 | 1.2023 / 1.2018 | 8.7 | 7.6 |
+| ff_hot | 1.2026 / 1.2018 | 1.2031 / 1.2023 | 8.6 | 7.6 |
 
 The row's figures are the mean and half the width of mean -/+ 3 sigma over 50
 mismatch samples of the whole regulator. The model's vout is its rest point from the
 nominal tables, equal to (Vref + Vos) / beta to the printed digits; its 3 sigma comes
-from 30 samples of the offset and the ratio (sigma_Vos 1.91 to 1.95 mV, sigma_beta 436
-to 437 ppm of beta). The means agree within 0.3 mV; the model's 3 sigma is 85 % of the
-row's at every corner. Thirty and fifty samples estimate a sigma within about 13 and
-10 % (one standard error), so sampling may account for much of the gap; the model also
-takes the offset with the gate held at its nominal level and adds offset and ratio as
-independent. No run has separated the two. The offset dominates: the divider's ratio
-gives 0.5 mV of sigma against 2.3 mV from the offset.
+from 30 samples of the offset and the ratio (sigma_Vos 2.33 to 2.38 mV, sigma_beta 550
+to 552 ppm of beta). The means agree within 0.5 mV; the model's 3 sigma is 113 to 115 %
+of the row's at every corner (85 % in the drawn core's run: the new leaves move every
+fixed-seed draw, so both samples changed). Thirty and fifty samples estimate a sigma
+within about 13 and 10 % (one standard error), so sampling may account for the gap;
+the model also takes the offset with the gate held at its nominal level and adds
+offset and ratio as independent. No run has separated the two. The offset dominates:
+the divider's ratio gives 0.7 mV of sigma against 2.8 mV from the offset.
 
 ### Loop and output noise: the model against the transistors
 
-From `signoff sim -j 2 signoff/sescap.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
-on 2026-12-24 (commit ab4a8c2; two corners at a time; the model's block parameters
-printed by this run equal the full run's above to their digits). Model / transistors;
+From the full run. Model / transistors;
 the transistors' loop is the `loop` bench (Tian's probe at the pass gate) at this
 corner, their noise the whole regulator's `.noise` (`model/noise_reg`), 100 Hz to
 100 kHz at 5 mA.
 
 | corner | pm, 0 mA (deg) | fc, 0 mA (kHz) | pm, 5 mA (deg) | fc, 5 mA (kHz) | noise (uVrms) |
 |---|---|---|---|---|---|
-| tt | 59.3 / 56.7 | 483 / 480 | 92.5 / 89.7 | 581 / 581 | 27.99 / 28.00 |
-| ss_cold | 65.3 / 63.9 | 407 / 405 | 91.5 / 90.3 | 444 / 445 | 26.04 / 26.05 |
-| ss_hot | 56.5 / 54.3 | 370 / 367 | 92.6 / 90.3 | 441 / 440 | 32.67 / 32.68 |
-| ff_cold | 63.4 / 60.3 | 641 / 637 | 92.1 / 88.9 | 738 / 737 | 23.11 / 23.12 |
-| ff_hot | 54.6 / 51.3 | 566 / 561 | 92.8 / 88.7 | 726 / 725 | 29.28 / 29.29 |
+| tt | 59.3 / 56.7 | 483 / 479 | 92.5 / 89.7 | 581 / 581 | 27.99 / 28.00 |
+| ss_cold | 65.3 / 63.8 | 407 / 405 | 91.5 / 90.3 | 444 / 445 | 26.04 / 26.05 |
+| ss_hot | 56.5 / 54.3 | 370 / 367 | 92.6 / 90.3 | 441 / 440 | 32.67 / 32.69 |
+| ff_cold | 63.4 / 60.2 | 641 / 636 | 92.1 / 88.8 | 738 / 737 | 23.11 / 23.12 |
+| ff_hot | 54.6 / 51.5 | 566 / 561 | 92.8 / 88.7 | 726 / 725 | 29.28 / 29.29 |
 
 The crossovers agree within 1 % at every corner and load, and the DC loop gains within
-0.3 dB except at ff_hot with no load (79.2 against 77.4 dB: the gate rests there at
-1.689 V, past the amplifier's table, which ends at vdd - 0.35 V = 1.65 V, so go_ea is
-extrapolated). The model's phase margin reads 1.2 to 4.1 deg high, more as tau_ea
+0.3 dB but in two places: at ff_hot with no load (79.2 against 76.2 dB: the gate rests
+there at 1.689 V, past the amplifier's table, which ends at vdd - 0.35 V = 1.65 V, so
+go_ea is extrapolated), and at ss_hot at 5 mA (79.3 against 73.3 dB). The second is the
+current limit, which the model does not hold: at 1.5 V in and 5 mA, 2.5 mA under its
+onset, its pair already feeds the pass gate; the `loop` deck at ss_hot and 5 mA with
+the limit's instance removed reads 79.5 dB (hand run, 2026-12-24). The line and output
+rows hold with it (design notes, 26). The model's phase margin reads 1.2 to 4.1 deg high, more as tau_ea
 falls (1.2 to 1.4 deg at ss_cold, tau_ea 18.8 ns; 3.3 to 4.1 deg at ff_hot, 7.3 ns).
 The model gives the amplifier one pole, tau_ea, fitted on the boost path
 (`boost_ramp`); the signal path from fb through the input pair and the mirrors lags

@@ -405,3 +405,17 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
 - **Fix:** every deck that nodesets vout also sets en_v at the input and enb_v at vss.
   `signoff sim signoff/sescap.toml model --corner ss_hot` then ran clean (3.98 %,
   2026-12-24).
+
+## 26. The limit already loads the pass gate at 5 mA on the slow hot corner
+- **Seen:** the model bench's comparison of DC loop gains at ss_hot and 5 mA reads 79.3 dB
+  for the model against 73.3 dB for the `loop` bench (full run, 2026-12-24); the bench at
+  the same point with the limit's instance removed reads 79.5 dB (hand run).
+- **Cause:** the limit is the difference (removing it restores the gain). Its onset at
+  ss_hot (1.5 V in) is 7.5 mA, so at 5 mA its pair is only partly unbalanced and, by its
+  circuit, some of its tail can reach the copy MO and feed the gate a current that
+  rises with the load, a conductance beside the amplifier's output; the pair's currents
+  were not probed to confirm it.
+- **Fix:** none needed for the rows: line 2.9 mV (limit 12) and the output row are met at
+  ss_hot; the phase margin at 5 mA is unchanged (90.25 deg with and without). A sharper
+  knee (a larger pair or a small offset in its favour) would give the 6 dB back; not
+  done.

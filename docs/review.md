@@ -67,3 +67,20 @@ The drawn core: `signoff run signoff/core.toml` in the full run ends SIGNOFF PAS
 no violation and LVS match for both blocks, the amplifier's gain with out at 0.3 V 48.1
 to 48.7 dB (at least 46) and the network's time constant 454 to 602 ns (420 to 680) at
 tt, ss_cold and ff_hot, each block alone.
+
+## Review of the drawn core, the model and the datasheet (E1 to E3), and of the plan for the modes (M2, M4, M5)
+
+Runs named below, all on 2026-12-24: the **full run** is `.ci/run` on a fresh clone
+(`make test`: `signoff run signoff/core.toml`, then `signoff run signoff/sescap.toml`
+with `sescap_ea` and `sescap_hpf` extracted and `sescap_bias`, `sescap_pass`,
+`sescap_en`, `sescap_ilim` and `sescap_rel` from their schematics); **hand runs** are
+CI's own decks with one element changed, in a scratch folder, named in the design notes.
+
+| finding | run or test | status now |
+|---|---|---|
+| E1 every release took the rail over 1.32 V | the release path `sescap_rel` (design notes, 16); rows `rail_peak` (`load_step.peak_v`, every corner), `rail_peak_mc` (10 fixed-seed mismatch samples at ss_hot and ff_hot), and on the new bench `load_step_zero` (0 to 5 mA to 0): `zero_peak`, `zero_undershoot`, `zero_ring`; the specification's `undershoot` and the project's `ring` rows; pytest cases of peak_v on known waveforms (`tests/test_transient.py`) | met but one: `rail_peak` 1.2975 to 1.3063 V (from 1.34 to 1.40 V), 1.2886 to 1.3131 V over the 20 mismatch samples; `zero_peak` 1.2995 to 1.3079 V (from 1.36 to 1.42 V); `zero_undershoot` 118.9 to 192.3 mV; `ring` 8.1 to 22.1 mV. **Missed:** `zero_ring` 68.4 (tt), 90.2 (ss_hot) and 26.8 mV (ff_hot) after three recorded attempts (design notes, 17; 41 to 76 mV before the release path), in signoff/pending. The step's undershoot rose 0.3 to 0.8 mV (92.7 to 142.9 mV against 91.9 to 142.1), also in signoff/pending |
+| E2 no row read the start-up's peak | rows `startup_peak` (`startup.peak_v`, 10 us ramp) and `startup_peak_slow` (new bench `startup_slow`, 100 us ramp), 0 and 5 mA, every corner; pytest `test_startup_peak_known_answer` | met: 1.2037 to 1.2845 V (10 us, worst ff_hot no load) and 1.208 to 1.2675 V (100 us) |
+| E3 the model's noise used the regulator's own loop gain | `sescap/model.py` `loop_gain`: a nodal solve of the gate, gz, rail and amplifier-output nodes from the block parameters, broken where the probe breaks it; the `model` bench prints its margin and crossover at 0 and 5 mA beside the `loop` bench's and takes the noise through it; pytest cases (a two-pole loop in closed form, the Miller pole split with Rz, Tian's two runs on the same network in ngspice) | built: the model reads 1.2 to 4.1 deg more margin than the bench, crossover within 1 % (design notes, 23), and the noise agrees within 0.05 %; datasheet, section "Model" |
+| M2 a threshold from the bias current spends the limit's window | `sescap_ilim`: replica 1/640 into an rppd resistor against vref at a gate; rows `ilim_onset`, `ilim_short`, `ilim_recover`, `ilim_recover_peak` at every corner, `ilim_onset_mc` (ss_hot) and `ilim_short_mc` (ff_cold) in 10 mismatch samples; planted fault `ilim_replica_ten_wide`; pytest `tests/test_ilim.py` | met: onset 7.52 to 10.45 mA (7.16 mA least over the samples), short 9.12 to 11.72 mA (12.88 mA most), recovery 2.39 to 8.36 us, recovery peak 1.2035 to 1.2573 V |
+| M4 an overshoot from the settled level is not 1.32 V | every peak row above is an absolute level: `rail_peak`, `rail_peak_mc`, `zero_peak`, `startup_peak`, `startup_peak_slow`, `enable_peak`, `ilim_recover_peak` (at most 1.320 V) | met at every corner and sample run; the highest, 1.3131 V, is a mismatch sample of the release at ss_hot |
+| M5 clamping the start-up's node leaks through XS1 | `sescap_en` and the bias's enable: XS1's gate is switched by enb_v, p held at the input, n1 and s at vss; rows `iq_off` (every corner) and `iq_off_typ` (tt); planted fault `en_shifter_no_pull`; pytest `tests/test_enable.py` | met: 0.47 to 56.3 nA over the corners (ff_hot highest, the pass device's own leakage there), 2.48 nA at tt (limit 10). Open weakness with no row: en held at 0.2 to 0.3 V on a 1 ms input ramp powers up on at the hot corners (design notes, 24; signoff/pending) |
