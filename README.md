@@ -207,7 +207,7 @@ seconds.
 | `xschem/` | the seven leaves as drawn xschem schematics, the design source (no program writes them), with the reason for each size beside each device; their symbols |
 | `layout/` | the drawn blocks, one Magic Tcl script each, placing the kit's device generators |
 | `spice/sescap.spice` | the top level, hand-written, with the loop probe at the pass gate |
-| `benches/` | one ngspice deck a row (`dc`, `iq`, `loop`, `load_step`, `psr`, `line`, `startup`, `boost_rest`), the shared rail load `rail.inc`, `zout`, the drawn core's `ea_alone` and `hpf_tau`, and the block benches `ea_gain`, `boost_ramp`, `pass_dc`; `model/`, the model bench's block decks |
+| `benches/` | one ngspice deck a row (`dc`, `iq`, `loop`, `load_step`, `psr`, `line`, `startup`, `boost_rest`; `load_step_zero`, `startup_slow`, `iq_off`, `enable`, `ilim_onset`, `ilim_short`), the shared rail load `rail.inc`, `zout`, the drawn core's `ea_alone` and `hpf_tau`, and the block benches `ea_gain`, `boost_ramp`, `pass_dc`; `model/`, the model bench's block decks |
 | `sescap/` | the measurement code the benches' post steps run (`python -m sescap.measure BENCH`); the model `model.py` and its bench `model_bench.py` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tools/` | the netlister and PNG renderers of the schematics, the GDS fix (EXTBlock over rppd), the layout renderer and the datasheet's curve script |
