@@ -215,6 +215,49 @@ over the corners, `pass_dc`), the bias cell, the amplifier and its boost sensors
 the rest; the limit adds 0.65 uA and the release path 0.29 uA at tt (runs of the same
 bench before and after each, 2026-12-24).
 
+### The release path, the limit and the enable at each corner
+
+From the full run. The release path (rows `rail_peak`, `ring`, and on `load_step_zero`
+`zero_peak`, `zero_undershoot`, `zero_ring`):
+
+| corner | step: peak (V) | step: ring (mV) | to no load: peak (V) | to no load: undershoot (mV) | to no load: ring (mV) |
+|---|---|---|---|---|---|
+| tt | 1.2989 | 17.4 | 1.3006 | 152.5 | 68.4 |
+| ss_cold | 1.3013 | 8.1 | 1.3032 | 146.5 | 9.3 |
+| ss_hot | 1.3063 | 15.7 | 1.3079 | 192.3 | 90.2 |
+| ff_cold | 1.2975 | 8.6 | 1.2995 | 118.9 | 12.8 |
+| ff_hot | 1.3043 | 22.1 | 1.3058 | 160.7 | 26.8 |
+
+The current limit (`ilim_onset`: a load ramp, the load at which the output is 2 % under
+its 0 mA level, at the corner's input; `ilim_short`: 1 Ohm to vss for 20 us, the input
+current settled over its last 2 us, then removed, at 0 and 5 mA of load):
+
+| corner | onset (mA) | short, 0 / 5 mA (mA) | back within 2 %, 0 / 5 mA (us) | peak after removal, 0 / 5 mA (V) |
+|---|---|---|---|---|
+| tt | 8.96 | 10.27 / 10.27 | 6.0 / 3.5 | 1.2471 / 1.2088 |
+| ss_cold | 8.20 | 9.46 / 9.46 | 8.4 / 5.3 | 1.2353 / 1.2035 |
+| ss_hot | 7.52 | 9.12 / 9.12 | 6.9 / 4.0 | 1.2530 / 1.2083 |
+| ff_cold | 10.45 | 11.72 / 11.72 | 5.3 / 3.1 | 1.2383 / 1.2077 |
+| ff_hot | 9.73 | 11.33 / 11.33 | 4.4 / 2.4 | 1.2573 / 1.2141 |
+
+Over 10 mismatch samples: onset 7.16 to 8.05 mA at ss_hot, short 11.04 to 12.88 mA at
+ff_cold (no load). The limit draws 0.65 uA at tt at no load.
+
+The enable (`iq_off`: en at 0.3 V, the input ramped in 10 us, the mean input current of
+the last 20 us of 200 us; `enable`: input present, en from 0.3 to 0.9 V in 1 ns at
+60 us, at 0 and 5 mA):
+
+| corner | input current, en low (nA) | settle from en, 0 / 5 mA (us) | peak from en, 0 / 5 mA (V) |
+|---|---|---|---|
+| tt | 2.48 | 5.7 / 3.8 | 1.2472 / 1.2089 |
+| ss_cold | 0.47 | 8.5 / 6.8 | 1.2357 / 1.2037 |
+| ss_hot | 7.51 | 7.1 / 4.6 | 1.2533 / 1.2085 |
+| ff_cold | 1.16 | 4.7 / 3.3 | 1.2383 / 1.2078 |
+| ff_hot | 56.29 | 4.3 / 2.6 | 1.2574 / 1.2142 |
+
+With en low the pass device's own leakage dominates at ff_hot (45 nA of it with its gate
+at the input, design review M5).
+
 ### Other figures, no row
 
 - **Output impedance** (zout run, and the README's corner run of the same bench): at
