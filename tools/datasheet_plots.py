@@ -181,11 +181,14 @@ def netlist_views(run_dirs: list[Path]) -> str:
                 (extracted if m.group(2) else schematic).append(m.group(1))
         if not extracted and not schematic:
             raise PlotError(f"{path}: names no cell")
+        # Leaf names without the common prefix sescap_, so that seven of them fit the footnote.
+        def short(cells):
+            return ", ".join(c.removeprefix("sescap_") for c in cells)
         views = []
         if extracted:
-            views.append("extracted: " + ", ".join(extracted))
+            views.append("extracted: " + short(extracted))
         if schematic:
-            views.append("schematic: " + ", ".join(schematic))
+            views.append("schematic: " + short(schematic))
         text = "; ".join(views)
         if seen is not None and text != seen:
             raise PlotError(f"{path}: cells '{text}' differ from the curve's other runs ('{seen}')")

@@ -81,7 +81,7 @@ limit and the release path are not drawn yet and are simulated from their schema
 The datasheet, with every row's source and run, the curves and the model's agreement
 with the transistors at each corner: [docs/datasheet.md](docs/datasheet.md).
 
-From the full run: `.ci/run` on a fresh clone of commit COMMIT2, 2026-12-24 (`make
+From the full run: `.ci/run` on a fresh clone of commit 653497e, 2026-12-24 (`make
 test`: `signoff run signoff/core.toml`, then `signoff run signoff/sescap.toml`; its
 `build/signoff/sescap/spec/values.csv` and `table.md`), the run that made every figure
 below unless a row says otherwise. `sescap_ea` and `sescap_hpf` are simulated as
@@ -176,11 +176,13 @@ The seven leaves, rendered by `make schematic-png`:
                       (tools/datasheet_plots.py; not run by CI)
     make schematic-png, make layout-png   the PNGs in docs/
 
-`.ci/run` on a fresh clone with an empty HOME took 12 min 28 s on this machine (8 cores)
-on 2026-12-24 (commit 44e6758; 13 min 56 s for the commit before), making its Python environment first (one measurement, not a timed
-test); the core's sign-off takes about 20 s, the regulator's rows about 5 min (most of
-it the `model` bench at five corners, each with its own block benches and 30 mismatch
-runs, and the 500 `dc` mismatch runs), and its planted faults about 8 min.
+`.ci/run` on a fresh clone with an empty HOME, with the project's shared folder beside
+it, took 34 min 7 s on this machine (8 cores) on 2026-12-24 (commit 653497e), making its
+Python environment first (one measurement, not a timed test); the core's sign-off takes
+about 20 s, the regulator's rows about 7 min (most of it the `model` bench at five
+corners, each with its own block benches and 30 mismatch runs, and the 500 `dc` mismatch
+runs), and its six planted faults about 25 min (the divider's fault reruns the 500 `dc`
+mismatch runs).
 
 While designing, `signoff sim signoff/sescap.toml BENCH --corner tt` (or
 `make sim BENCH=load_step CORNER=tt`) runs one bench at one corner;

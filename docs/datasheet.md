@@ -24,7 +24,7 @@ Every figure below names the run that made it and is labelled by its source:
 
 The runs:
 
-- **full run**: `.ci/run` on a fresh clone of commit COMMIT2 with an empty HOME, on
+- **full run**: `.ci/run` on a fresh clone of commit 653497e with an empty HOME, on
   2026-12-24, which runs `make test`: pytest, `signoff run signoff/core.toml` (SIGNOFF
   PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN: the rows missed, the PSR
   floor and the ring after a release to no load, are on `signoff/pending`). Every row at
@@ -282,6 +282,9 @@ at the input, design review M5).
   the enable powers up on at ss_hot and ff_hot, and the output reaches 0.67 to 0.70 V
   before the latch resets itself off (design notes, 24); keep en at 0.1 V or less while
   the input rises slowly.
+- **The edge of en** (the enable's curve): as en rises in 1 ns, the output dips about
+  20 mV under vss for a fraction of a microsecond before the start; not examined
+  further.
 
 ## Curves
 
