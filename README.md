@@ -136,7 +136,7 @@ at 10 Hz.
 The core's run ends `SIGNOFF PASS`, the regulator's `SIGNOFF OPEN`: everything that
 failed is on `signoff/pending`, which CI prints: the PSR floor and the ring after a
 release to no load (each missed after three recorded attempts), the undershoot's
-0.3 to 0.8 mV over the drawn core's, the plan's boost budget (missed by design while the
+0.5 to 0.8 mV over the drawn core's, the plan's boost budget (missed by design while the
 undershoot row it serves is met), an open weakness of the enable (design notes 24), and
 the trim and the drawing of the remaining leaves, not built yet. Planted faults, each
 caught in its run's `faults` check: a Miller capacitor drawn with one unit instead of

@@ -83,7 +83,7 @@ series with the pass gate (Tian's method); a user leaves them at 0.
   rppd resistor of 240 squares, about 1.2 uA at tt (0.85 to 1.58 uA over the corners).
   The resistor is rppd like the divider, so that the amplifier's gm and the no-load
   pole track. A start-up (XS1 0.3 um / 100 um pull-up, XS2 sense, XS3 kick) starts it
-  during the 10 us input ramp (the regulator settles 9.4 to 13.1 us after the ramp's
+  during the 10 us input ramp (the regulator settles 9.5 to 14.9 us after the ramp's
   start at every corner) and is off once it runs (at most 10 fA in XS3).
 - **Error amplifier** (`sescap_ea`): a symmetrical OTA with an NMOS input pair (20 um
   / 2 um each, weak inversion, common centroid with dummies in the layout), a 2.4 uA
@@ -193,7 +193,7 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
   0.1 V, and a turn of over 1 mV on the way makes the plateau's descent count as ring.
   Three attempts are recorded (design notes, 17); on `signoff/pending`.
 - **No undershoot above the drawn core's** (a criterion of the issue, not a row): the
-  step's undershoot is 0.3 to 0.8 mV above the drawn core's 91.9 to 142.1 mV, from the
+  step's undershoot is 0.5 to 0.8 mV above the drawn core's 91.9 to 142.1 mV, from the
   release path's sensor gate on vhp and the limit's replica; on `signoff/pending`.
 - **The plan's boost budget** (design review R2: at least 40 uA out of the gate within
   30 ns of a 50 mV dip) is missed by design, not a row of the specification: the boosts

@@ -278,7 +278,7 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   its onset over about 0.15 us so that it eases the rise instead of notching it. What
   remains is the loop's own settling after the peak: ring 8.1 to 22.1 mV.
 - **Costs, measured:** the sensor's gate on vhp and the limit's replica raise the
-  specification step's undershoot by 0.3 to 0.8 mV (142.9 mV at ss_hot against 142.1
+  specification step's undershoot by 0.5 to 0.8 mV (142.9 mV at ss_hot against 142.1
   before; 0.37 mV of it is MS's gate, a hand run with that gate moved off vhp). A
   start from en or after a short's removal now peaks at 1.25 to 1.26 V instead of
   1.20 to 1.21 V: near the end of the start the pair, in strong inversion at a few

@@ -61,7 +61,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot` on the same netlists.
 | D4 the dead zone under mismatch was checked by hand only | rows `boost_rest_gb` (at most 15 uS at 1 MHz) and `boost_rest_cb` (at most 2 pF at 10 kHz), 30 fixed-seed mismatch samples at ss_cold, ss_hot and ff_cold, in the full run | met: at most 0.038 uS and 0.27 fF over the 90 samples |
 | D5 the planted faults were not on the pending list | `[[fault]]` miller_cap_one_unit in `signoff/sescap.toml` (Cc drawn with one 2 pF unit: the pm row fails at every corner, 19.2 (ff_hot) to 27.4 deg (ss_cold) at no load in `signoff sim signoff/sescap.toml loop` at the five corners on a patched copy); `[[fault]]` input_finger_crossed in `signoff/core.toml` (a finger of XM1 wired to b in the layout script: LVS refuses it) | both built and caught in the full run. The model's circuit fault, `[[fault]] divider_digits_swapped` in `signoff/sescap.toml` (the divider's top unit 38.1 um long instead of 31.8 um), is caught in the CI run of 2026-12-24: the vout row's mean + 3 sigma reads 1.2305 to 1.2507 V, over 1.236 V at every corner and load; the ratio the model reads falls from 0.8333 to 0.8069 (a run of the patched copy at tt) |
 | D6 the bias's start-up device at ff_cold | hand runs of the whole regulator with 0 V ammeters on XS1 and XS3 at the five corners; `startup` in the full run | fixed (design notes, 11): XS1 0.3/100 um, XS2 4/1 um; s at 2 to 8 mV, XS3 at most 10 fA, XS1 27 to 118 nA; settling 9.4 to 13.1 us |
-| D7 Iq over corners | `iq` corner runs | stated in the README: 31.7 (ss_cold) to 44.5 uA (ff_hot), 37.6 uA at tt (the row, at most 40 uA) |
+| D7 Iq over corners | `iq` corner runs | stated in the README and the datasheet: 32.4 (ss_cold) to 46.0 uA (ff_hot), 38.6 uA at tt (the row, at most 40 uA), in the corner run of 2026-12-24 with the limit, the enable and the release path (31.7 to 44.5 uA, 37.6 uA at tt, before them) |
 
 The drawn core: `signoff run signoff/core.toml` in the full run ends SIGNOFF PASS: DRC
 no violation and LVS match for both blocks, the amplifier's gain with out at 0.3 V 48.1
@@ -78,7 +78,7 @@ CI's own decks with one element changed, in a scratch folder, named in the desig
 
 | finding | run or test | status now |
 |---|---|---|
-| E1 every release took the rail over 1.32 V | the release path `sescap_rel` (design notes, 16); rows `rail_peak` (`load_step.peak_v`, every corner), `rail_peak_mc` (10 fixed-seed mismatch samples at ss_hot and ff_hot), and on the new bench `load_step_zero` (0 to 5 mA to 0): `zero_peak`, `zero_undershoot`, `zero_ring`; the specification's `undershoot` and the project's `ring` rows; pytest cases of peak_v on known waveforms (`tests/test_transient.py`) | met but one: `rail_peak` 1.2975 to 1.3063 V (from 1.34 to 1.40 V), 1.2886 to 1.3131 V over the 20 mismatch samples; `zero_peak` 1.2995 to 1.3079 V (from 1.36 to 1.42 V); `zero_undershoot` 118.9 to 192.3 mV; `ring` 8.1 to 22.1 mV. **Missed:** `zero_ring` 68.4 (tt), 90.2 (ss_hot) and 26.8 mV (ff_hot) after three recorded attempts (design notes, 17; 41 to 76 mV before the release path), in signoff/pending. The step's undershoot rose 0.3 to 0.8 mV (92.7 to 142.9 mV against 91.9 to 142.1), also in signoff/pending |
+| E1 every release took the rail over 1.32 V | the release path `sescap_rel` (design notes, 16); rows `rail_peak` (`load_step.peak_v`, every corner), `rail_peak_mc` (10 fixed-seed mismatch samples at ss_hot and ff_hot), and on the new bench `load_step_zero` (0 to 5 mA to 0): `zero_peak`, `zero_undershoot`, `zero_ring`; the specification's `undershoot` and the project's `ring` rows; pytest cases of peak_v on known waveforms (`tests/test_transient.py`) | met but one: `rail_peak` 1.2975 to 1.3063 V (from 1.34 to 1.40 V), 1.2886 to 1.3131 V over the 20 mismatch samples; `zero_peak` 1.2995 to 1.3079 V (from 1.36 to 1.42 V); `zero_undershoot` 118.9 to 192.3 mV; `ring` 8.1 to 22.1 mV. **Missed:** `zero_ring` 68.4 (tt), 90.2 (ss_hot) and 26.8 mV (ff_hot) after three recorded attempts (design notes, 17; 41 to 76 mV before the release path), in signoff/pending. The step's undershoot rose 0.5 to 0.8 mV (92.7 to 142.9 mV against 91.9 to 142.1), also in signoff/pending |
 | E2 no row read the start-up's peak | rows `startup_peak` (`startup.peak_v`, 10 us ramp) and `startup_peak_slow` (new bench `startup_slow`, 100 us ramp), 0 and 5 mA, every corner; pytest `test_startup_peak_known_answer` | met: 1.2037 to 1.2845 V (10 us, worst ff_hot no load) and 1.208 to 1.2675 V (100 us) |
 | E3 the model's noise used the regulator's own loop gain | `sescap/model.py` `loop_gain`: a nodal solve of the gate, gz, rail and amplifier-output nodes from the block parameters, broken where the probe breaks it; the `model` bench prints its margin and crossover at 0 and 5 mA beside the `loop` bench's and takes the noise through it; pytest cases (a two-pole loop in closed form, the Miller pole split with Rz, Tian's two runs on the same network in ngspice) | built: the model reads 1.2 to 4.1 deg more margin than the bench, crossover within 1 % (design notes, 23), and the noise agrees within 0.05 %; datasheet, section "Model" |
 | M2 a threshold from the bias current spends the limit's window | `sescap_ilim`: replica 1/640 into an rppd resistor against vref at a gate; rows `ilim_onset`, `ilim_short`, `ilim_recover`, `ilim_recover_peak` at every corner, `ilim_onset_mc` (ss_hot) and `ilim_short_mc` (ff_cold) in 10 mismatch samples; planted fault `ilim_replica_ten_wide`; pytest `tests/test_ilim.py` | met: onset 7.52 to 10.45 mA (7.16 mA least over the samples), short 9.12 to 11.72 mA (12.88 mA most), recovery 2.39 to 8.36 us, recovery peak 1.2035 to 1.2573 V |
