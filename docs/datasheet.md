@@ -495,7 +495,7 @@ sign-off applies to a copy (`[[fault]] divider_digits_swapped`): the divider's t
 R1 drawn 38.1 um long instead of 31.8 um. The ratio beta that the model reads from its
 pass bench falls from 0.8333 to 0.8069 at tt, and the output row fails at every corner
 and load: in the full run's fault check the row's 20 figures (mean -/+ 3 sigma at five
-corners and two loads) lie at 1.2305 to 1.2507 V, and each of the ten upper figures is
+corners and two loads) lie at 1.2315 to 1.2502 V, and each of the ten upper figures is
 over 1.236 V. In a run of the patched copy
 at tt (`signoff sim signoff/sescap.toml dc` and `model`, 2026-12-24) the row read
 1.2318 to 1.2498 V against the model's (1 V + Vos) / beta = 1.241 V, and the model

@@ -327,7 +327,8 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   run with no value is no catch.
 - **Fix:** `iq_off` reports the mean current of a regulator that is not off, however
   vout moves (it fails the row by itself); the fault wires P1 to vss: 17 to 23 uA at
-  every corner.
+  every corner before the limit and release path were merged, 30 to 47 uA in the
+  sign-off's fault run of the whole regulator (CI of 0580957).
 
 ## 20. The limit's onset bench read the no-load dip as the onset
 - **Failed:** a 0.1 mA/us load ramp from 0 mA dipped the output about 20 mV within 1 us,

@@ -59,7 +59,7 @@ tt,ss_cold,ss_hot,ff_cold,ff_hot` on the same netlists.
 | D2 the schematics were generated grids | the four leaves in `xschem/` are drawn schematics (supplies top and bottom, wires, matched devices side by side, a reason beside each device), the one source of each leaf; `make netlist` netlists them; `make schematic-png` renders them into `docs/`; tests `tests/test_schematics.py` (ports in the symbol's order, kit HV devices only, a reason text beside each device, every pin on a wire, the netlists solve under the top level) | fixed: `tools/spice2sch.py`, `tools/compare_netlist.py` and `cells/` are gone. Before they went, each new netlist was compared device by device with the old SPICE cell (a scratch script, not kept): equal but for the D6 devices |
 | D3 `make netlist` failed on a fresh clone before `make venv` | `make netlist` needs no Python environment now; run on a fresh copy with an empty HOME and with HOME unset; `.ci/run` on a fresh clone | fixed |
 | D4 the dead zone under mismatch was checked by hand only | rows `boost_rest_gb` (at most 15 uS at 1 MHz) and `boost_rest_cb` (at most 2 pF at 10 kHz), 30 fixed-seed mismatch samples at ss_cold, ss_hot and ff_cold, in the full run | met: at most 0.038 uS and 0.27 fF over the 90 samples |
-| D5 the planted faults were not on the pending list | `[[fault]]` miller_cap_one_unit in `signoff/sescap.toml` (Cc drawn with one 2 pF unit: the pm row fails at every corner, 19.2 (ff_hot) to 27.4 deg (ss_cold) at no load in `signoff sim signoff/sescap.toml loop` at the five corners on a patched copy); `[[fault]]` input_finger_crossed in `signoff/core.toml` (a finger of XM1 wired to b in the layout script: LVS refuses it) | both built and caught in the full run. The model's circuit fault, `[[fault]] divider_digits_swapped` in `signoff/sescap.toml` (the divider's top unit 38.1 um long instead of 31.8 um), is caught in the CI run of 2026-12-24: the vout row's mean + 3 sigma reads 1.2305 to 1.2507 V, over 1.236 V at every corner and load; the ratio the model reads falls from 0.8333 to 0.8069 (a run of the patched copy at tt) |
+| D5 the planted faults were not on the pending list | `[[fault]]` miller_cap_one_unit in `signoff/sescap.toml` (Cc drawn with one 2 pF unit: the pm row fails at every corner, 19.2 (ff_hot) to 27.4 deg (ss_cold) at no load in `signoff sim signoff/sescap.toml loop` at the five corners on a patched copy); `[[fault]]` input_finger_crossed in `signoff/core.toml` (a finger of XM1 wired to b in the layout script: LVS refuses it) | both built and caught in the full run. The model's circuit fault, `[[fault]] divider_digits_swapped` in `signoff/sescap.toml` (the divider's top unit 38.1 um long instead of 31.8 um), is caught in the full run (`.ci/run` on a fresh clone of 653497e, 2026-12-24; the same in the run of 0580957): the vout row's mean + 3 sigma reads 1.2315 to 1.2502 V, over 1.236 V at every corner and load; the ratio the model reads falls from 0.8333 to 0.8069 (a run of the patched copy at tt) |
 | D6 the bias's start-up device at ff_cold | hand runs of the whole regulator with 0 V ammeters on XS1 and XS3 at the five corners; `startup` in the full run | fixed (design notes, 11): XS1 0.3/100 um, XS2 4/1 um; s at 2 to 8 mV, XS3 at most 10 fA, XS1 27 to 118 nA; settling 9.4 to 13.1 us |
 | D7 Iq over corners | `iq` corner runs | stated in the README and the datasheet: 32.4 (ss_cold) to 46.0 uA (ff_hot), 38.6 uA at tt (the row, at most 40 uA), in the corner run of 2026-12-24 with the limit, the enable and the release path (31.7 to 44.5 uA, 37.6 uA at tt, before them) |
 
