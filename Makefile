@@ -27,6 +27,7 @@ all: signoff
 
 include mk/netlist.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # One virtual environment with the pinned packages of requirements.txt.
 $(VENV)/.installed: requirements.txt

@@ -1,0 +1,5 @@
+# Global routing of the trim's decoder (FASTROUTE_TCL, flow/config.mk): the
+# platform's layers, with a layer adjustment of 0.3 in place of its 0.05 (signoff
+# help closing, ihp-sg13g2).
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
