@@ -38,6 +38,7 @@ Python 3.11 standard library only.
 from __future__ import annotations
 
 import argparse
+import fcntl
 import json
 import os
 import re
@@ -235,6 +236,12 @@ def main(argv: list[str] | None = None) -> int:
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     try:
         if not args.no_make:
+            # The flow's lock (as tools/trim_tb.sh takes it), held from make flow
+            # until the reports are read: a bench beside this one never remakes the
+            # block meanwhile. It is let go when the process ends.
+            (ROOT / "build").mkdir(exist_ok=True)
+            lock = open(ROOT / "build" / "flow.lock", "w")
+            fcntl.flock(lock, fcntl.LOCK_EX)
             run = subprocess.run(["make", "--no-print-directory", "flow"], cwd=ROOT, stdin=subprocess.DEVNULL,
                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
             if run.returncode != 0:

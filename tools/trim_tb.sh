@@ -11,7 +11,7 @@
 #   --rtl-only   the RTL alone (no flow needed): prints rtl_failures, rtl_unknown
 # RTL=path     another RTL file in place of rtl/sescap_trim.sv (tests)
 # Runs `make flow` first (a no-op when the routed block is up to date), so that the
-# gate netlist is never stale. Work files go to build/tb/.
+# gate netlist is never stale. Work files go to $SIGNOFF_DIR, else build/tb/.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -30,7 +30,8 @@ tb=tests/tb_sescap_trim.sv
 gl=build/flow/results/ihp-sg13g2/sescap_trim/base/6_final.v
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 udp=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
-out=build/tb
+# Work files: the sign-off run's own folder when there is one, else build/tb.
+out=${SIGNOFF_DIR:-build/tb}
 mkdir -p "$out"
 
 command -v iverilog >/dev/null || die "iverilog is not on PATH"
@@ -64,6 +65,11 @@ run() {
 run rtl "$tb" "$rtl"
 [ "$rtl_only" -eq 1 ] && exit 0
 
+# The flow's lock, held from `make flow` to the end of the run, so that a bench that
+# runs beside this one (trim_flow) never remakes the block while it is read here.
+mkdir -p build
+exec 9>build/flow.lock
+flock 9
 make --no-print-directory flow >"$out/make_flow.log" 2>&1 || { tail -n 40 "$out/make_flow.log" >&2; die "make flow failed"; }
 for f in "$gl" "$cells" "$udp"; do [ -f "$f" ] || die "$f is missing"; done
 # The gate netlist must be the flow's, made of the kit's cells: not the RTL again.
