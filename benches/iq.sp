@@ -12,7 +12,10 @@ Rr vr vref 10k
 * en high: the chip's 1.2 V logic supply is up before the input ramps, so en sits at
 * 1.2 V from the start and the regulator starts with its input, as before the enable.
 Ven en 0 1.2
-Xdut vin vout vref 0 en sescap
+* trim[5:0] tied to vss: the reset code 0, the untrimmed divider. The decoder (on vout)
+* at transistor level (sescap: the flow's netlist on the kit's sg13g2 cells), whose
+* supply current is part of the input current read here.
+Xdut vin vout vref 0 en 0 0 0 0 0 0 sescap
 .control
 tran 20n 80u 0 50n
 let vout = v(vout)

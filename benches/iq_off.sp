@@ -18,7 +18,9 @@ Vin vin 0 PWL(0 0 1u 0 11u {vdd})
 Ven en 0 0.3
 Vr vr 0 1.0
 Rr vr vref 10k
-Xdut vin vout vref 0 en sescap
+* trim[5:0] tied to vss: the reset code 0, the untrimmed divider. The decoder (on vout)
+* runs in Icarus through d_cosim (sescap_dsim): this deck is one transient.
+Xdut vin vout vref 0 en 0 0 0 0 0 0 sescap_dsim
 .control
 tran 100n 200u 0 100n
 let vout = v(vout)

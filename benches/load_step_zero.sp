@@ -15,10 +15,12 @@ Rr vr vref 10k
 * en high: the chip's 1.2 V logic supply is up before the input, so en sits at 1.2 V
 * from the start.
 Ven en 0 1.2
-Xdut vin vout vref 0 en sescap
+* trim[5:0] tied to vss: the reset code 0, the untrimmed divider. The decoder (on vout)
+* runs in Icarus through d_cosim (sescap_dsim): this deck is one transient.
+Xdut vin vout vref 0 en 0 0 0 0 0 0 sescap_dsim
 * The enable's latch is set on (en_v at the input, enb_v at vss) in the nodeset too, so
 * that the operating point starts from the enabled state (design notes, 25).
-.nodeset v(vout)=1.2 v(xdut.en_v)={vdd} v(xdut.enb_v)=0
+.nodeset v(vout)=1.2 v(xdut.xcore.en_v)={vdd} v(xdut.xcore.enb_v)=0
 .control
 tran 2n 60u 0 5n
 let vout = v(vout)

@@ -21,7 +21,8 @@
 Vdd vdd 0 {vdd}
 Vg gate 0 0.6
 Vo vout 0 1.2
-Xp vdd 0 gate vout fb sescap_pass
+.include $ROOT/benches/pass_code0.inc
+Xp vdd 0 gate vout fb sescap_pass_code0
 .control
 option reltol=1e-7
 set numdgt=8

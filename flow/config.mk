@@ -49,3 +49,10 @@ export DONT_USE_CELLS += sg13g2_antennanp
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_GLOBAL_ROUTE_TCL = $(TRIM_FLOW_DIR)/antenna_jumpers.tcl
+
+# No buffer on the ports: each select line drives the gate of one small PMOS tap
+# switch (2 um x 0.13 um) next to the block, and each trim bit comes from the chip's
+# logic; a buffer on each of the 70 ports would double the cells that the regulator's
+# benches simulate at transistor level, for no drive that a line needs. The flow's
+# repair still buffers any net whose fanout or slew needs it.
+export DONT_BUFFER_PORTS = 1

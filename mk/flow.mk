@@ -61,3 +61,20 @@ $(NETLIST_DIR)/sescap_trim.spice: $(TRIM_RESULTS)/.done tools/verilog_to_spice.p
 	  --cells $(STDCELL_SPICE) --out $@
 
 netlist: $(NETLIST_DIR)/sescap_trim.spice
+
+# The routed netlist for ngspice's d_cosim (spice/sescap_trim_dsim.spice): the gate
+# netlist with the kit's cell models behind the scalar-port wrapper sim/sescap_trim_dsim.v,
+# compiled by Icarus. The kit's models draw one known message a specify path (Icarus
+# ignores specify blocks: zero delays); any other line of the compiler stops the build.
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+STDCELL_UDP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+DSIM_VVP := build/dsim/sescap_trim_dsim.vvp
+$(DSIM_VVP): $(TRIM_RESULTS)/.done sim/sescap_trim_dsim.v $(STDCELL_V) $(STDCELL_UDP)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s sescap_trim_dsim -o $@.tmp sim/sescap_trim_dsim.v $(TRIM_RESULTS)/6_final.v \
+	  $(STDCELL_V) $(STDCELL_UDP) > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@if grep -v -F "sorry: ifnone with an edge-sensitive path is not supported." $@.log | grep -q .; then \
+	  cat $@.log; echo "iverilog reported the lines above"; rm -f $@.tmp; exit 1; fi
+	mv $@.tmp $@
+
+netlist: $(DSIM_VVP)

@@ -30,7 +30,7 @@ CELLS = {
     "sescap_en": ["vdd", "vss", "en", "vout", "gate", "en_v", "enb_v"],
     "sescap_hpf": ["vss", "vout", "vhp", "ib"],
     "sescap_ilim": ["vdd", "vss", "gate", "ref", "ib"],
-    "sescap_pass": ["vdd", "vss", "gate", "vout", "fb"],
+    "sescap_pass": ["vdd", "vss", "gate", "vout", "fb", *(f"sel_n[{j}]" for j in range(63, -1, -1))],
     "sescap_rel": ["vdd", "vss", "vout", "vhp", "ith", "fb", "ref"],
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
@@ -38,6 +38,7 @@ KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
 PINS = {
     "sg13_hv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "sg13_hv_pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "sg13_lv_pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "rppd": {"P": (0, -30), "M": (0, 30)},
     "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
 }
@@ -76,7 +77,16 @@ def netlists(tmp_path_factory):
 
 
 def body(text: str) -> list[str]:
-    return [ln for ln in text.splitlines() if ln.strip() and not ln.startswith("*")]
+    """The netlist's lines with xschem's continuation lines (+) joined, comments left out."""
+    lines: list[str] = []
+    for ln in text.splitlines():
+        if not ln.strip() or ln.startswith("*"):
+            continue
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    return lines
 
 
 def params(line: str) -> dict[str, str]:
@@ -128,7 +138,15 @@ def test_netlist_is_one_subckt_with_symbol_ports(netlists, cell):
     assert lines[-1].lower().startswith(".ends")
     assert sum(ln.lower().startswith(".subckt") for ln in lines) == 1
     sym = (XSCHEM / f"{cell}.sym").read_text()
-    assert re.findall(r"\{name=(\S+) dir=\S+\}", sym) == CELLS[cell], "symbol port order"
+    pins = []
+    for name in re.findall(r"\{name=(\S+) dir=\S+\}", sym):
+        bus = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)   # a bus pin, msb first
+        if bus:
+            hi, lo = int(bus.group(2)), int(bus.group(3))
+            pins += [f"{bus.group(1)}[{j}]" for j in range(hi, lo - 1, -1)]
+        else:
+            pins.append(name)
+    assert pins == CELLS[cell], "symbol port order"
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -138,6 +156,12 @@ def test_every_device_is_hv_and_sized(netlists, cell):
     for line in devices:
         tok = line.split()
         model = next(t for t in tok[1:] if "=" not in t and t in KIT_DEVICES | {"sg13_lv_nmos", "sg13_lv_pmos"})
+        if cell == "sescap_pass" and tok[0].startswith("XMS[") and model == "sg13_lv_pmos":
+            # The trim's tap switches: every terminal between vss and vout (taps near
+            # 1.0 V, gate from the decoder on vout, body at vout), within the LV rating.
+            p = params(line)
+            assert {"w", "l", "ng", "m"} <= set(p), f"{line}: missing w, l, ng or m"
+            continue
         assert "sg13_lv" not in line, f"LV core device (not rated for a 2.0 V input): {line}"
         assert model in KIT_DEVICES, line
         p = params(line)
@@ -156,17 +180,24 @@ def test_netlists_load_in_ngspice(netlists, tmp_path):
     for cell, text in netlists.items():
         (tmp_path / f"{cell}.spice").write_text(text)
     includes = "\n".join(f".include {tmp_path / cell}.spice" for cell in netlists)
+    # The top level with $ROOT (which signoff fills in) set to the repository.
+    top = tmp_path / "sescap.spice"
+    top.write_text((REPO / "spice" / "sescap.spice").read_text().replace("$ROOT", str(REPO)))
+    # The core with the reset code's select lines (sel_n32 at vss, the others at vout):
+    # the decoder's netlist comes from the OpenROAD flow, not from a schematic.
+    sel = " ".join("0" if j == 32 else "vout" for j in range(64))
     (tmp_path / "load.cir").write_text(f"""* the leaf netlists under the top level, at tt
 .lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
 {includes}
-.include {REPO / 'spice' / 'sescap.spice'}
+.include {top}
 Vin vin 0 PWL(0 0 1u 0 11u 1.8)
 Vr vref 0 1.0
 Rl vout 0 1k
 Ven en 0 1.2
-Xdut vin vout vref 0 en sescap
+Xdut vin vout vref 0 en {sel} sescap_core
 .control
 set num_threads=1
 tran 20n 40u

@@ -4,14 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {sescap_pass: PMOS pass device, rppd divider and Miller capacitor} -40 -440 0 0 0.45 0.45 {}
-T {The divider's six equal units set fb = 5/6 vout (1.2 V out for a 1.0 V reference); Cc with Rz in series (Cz across Rz)
-from vout back to the gate is the Miller compensation.} -40 -400 0 0 0.25 0.25 {}
+T {sescap_pass: PMOS pass device, trimmed rppd divider and Miller capacitor} -40 -440 0 0 0.45 0.45 {}
+T {The divider: 34 equal main units and a fine string of 64 equal units (one main unit = 32 fine units) from vout to vss;
+one of 64 PMOS tap switches, picked by the one-cold sel_n[63:0] from the decoder, joins its tap t[j] to fb. Tap t[32]
+(code 0, the reset code) sits at 30 of 36 main units from vss: fb = 5/6 vout, 1.2 V out for a 1.0 V reference.
+Cc with Rz in series (Cz across Rz) from vout back to the gate is the Miller compensation.} -40 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -40 -300 0 1 {name=p1 lab=vdd}
 C {ipin.sym} -40 -200 0 0 {name=p2 lab=gate}
 C {iopin.sym} -40 600 0 1 {name=p3 lab=vss}
 C {opin.sym} 960 0 0 0 {name=p4 lab=vout}
 C {opin.sym} 960 105 0 0 {name=p5 lab=fb}
+C {ipin.sym} -40 -120 0 0 {name=p6 lab=sel_n[63:0]}
 N -40 -300 320 -300 {lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MP
 w=3200u
@@ -73,86 +76,88 @@ the gate-rail pair at 20 MHz undamped (review D1)} -40 225 0 0 0.2 0.2 {}
 T {CC: Miller Cc = 8 pF (4 x 2 pF),
 more than 2 x the gate capacitance
 (~3.6 pF)} -40 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 60 0 0 {name=R1
+T {The divider's ratio rests on matching: every main unit is the same rppd (w 1 um, l 5.07 um),
+every fine unit the same wide, short rppd (w 10 um, l 1.38 um), so that 32 fine units equal
+one main unit (42.85 x 32 = 1371 Ohm against 1373 Ohm at tt; within 2 % at every corner,
+which moves code 0's output by at most 0.5 mV). The main string sets the reset ratio;
+the fine string sets the trim step.} 1000 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 60 0 0 {name=RA[4:0]
 w=1e-6
-l=31.8e-6
+l=5.07e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=8.29k
+value=1.37k
 }
-N 600 0 600 30 {lab=vout}
-N 600 90 600 105 {lab=fb}
-N 600 105 600 120 {lab=fb}
-N 600 105 960 105 {lab=fb}
-T {R1: divider unit 1 of 6 (8.3 kOhm):
-50 kOhm in all, 24 uA sets the
-no-load pole} 770 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 150 0 0 {name=R2
-w=1e-6
-l=31.8e-6
+C {lab_pin.sym} 600 10 0 1 {name=l2 sig_type=std_logic lab=vout,na[3:0]}
+N 600 10 600 30 {lab=vout,na[3:0]}
+C {lab_pin.sym} 600 110 0 1 {name=l3 sig_type=std_logic lab=na[3:0],t[0]}
+N 600 90 600 110 {lab=na[3:0],t[0]}
+T {RA[4:0]: five main units from vout to the
+fine string's top t[0]: 1.373 kOhm each, 36
+of them in all (with the fine string's two)
+make 49.4 kOhm and 24 uA, the divider
+of the no-load pole} 420 20 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RF[0:63]
+w=10e-6
+l=1.38e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=8.29k
+value=42.8
 }
-N 600 180 600 210 {lab=d1}
-C {lab_pin.sym} 600 195 0 0 {name=l2 sig_type=std_logic lab=d1}
-T {R2: unit 2 of 6, equal to R1 so that
-fb = 5/6 vout rests on matching alone} 770 136 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 240 0 0 {name=R3
+C {lab_pin.sym} 600 150 0 1 {name=l4 sig_type=std_logic lab=t[0:63]}
+N 600 150 600 170 {lab=t[0:63]}
+C {lab_pin.sym} 600 250 0 1 {name=l5 sig_type=std_logic lab=t[1:64]}
+N 600 230 600 250 {lab=t[1:64]}
+T {RF[0:63]: the fine string, 64 units of 42.8 Ohm
+from t[0] down to t[64], a tap at each unit's top:
+1/1152 of the divider a unit, a step of 1.25 mV
+at code 0 and 1.34 mV at code +31 at the output.
+Wide and short (w 10 um, l 1.38 um) for a low
+resistance whose end resistance (rppd's 35 Ohm um
+a contact) is a like share as the main unit's} 420 140 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RB[0:28]
 w=1e-6
-l=31.8e-6
+l=5.07e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=8.29k
+value=1.37k
 }
-N 600 270 600 300 {lab=d2}
-C {lab_pin.sym} 600 285 0 0 {name=l3 sig_type=std_logic lab=d2}
-T {R3: unit 3 of 6, equal to R1} 770 226 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 330 0 0 {name=R4
-w=1e-6
-l=31.8e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
+C {lab_pin.sym} 600 350 0 1 {name=l6 sig_type=std_logic lab=t[64],nb[0:27]}
+N 600 350 600 370 {lab=t[64],nb[0:27]}
+C {lab_pin.sym} 600 450 0 1 {name=l7 sig_type=std_logic lab=nb[0:27],vss}
+N 600 430 600 450 {lab=nb[0:27],vss}
+T {RB[0:28]: 29 main units from the fine string's
+bottom t[64] to vss, equal to RA: t[32] is at
+29 + 32/32 = 30 of 36 units, fb = 5/6 vout} 420 360 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MS[0:63]
+w=2u
+l=0.13u
+ng=1
 m=1
-value=8.29k
-}
-N 600 360 600 390 {lab=d3}
-C {lab_pin.sym} 600 375 0 0 {name=l4 sig_type=std_logic lab=d3}
-T {R4: unit 4 of 6, equal to R1} 770 316 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 420 0 0 {name=R5
-w=1e-6
-l=31.8e-6
-model=rppd
-body=vss
+model=sg13_lv_pmos
 spiceprefix=X
-b=0
-m=1
-value=8.29k
 }
-N 600 450 600 480 {lab=d4}
-C {lab_pin.sym} 600 465 0 0 {name=l5 sig_type=std_logic lab=d4}
-T {R5: unit 5 of 6, equal to R1} 770 406 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 510 0 0 {name=R6
-w=1e-6
-l=31.8e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=8.29k
-}
-N 600 540 600 600 {lab=vss}
-N -40 600 600 600 {lab=vss}
-T {R6: unit 6 of 6, equal to R1} 770 496 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 200 0 0 {name=l8 sig_type=std_logic lab=sel_n[0:63]}
+N 760 200 780 200 {lab=sel_n[0:63]}
+C {lab_pin.sym} 820 250 0 1 {name=l9 sig_type=std_logic lab=t[0:63]}
+N 820 230 820 250 {lab=t[0:63]}
+C {lab_pin.sym} 840 200 0 1 {name=l10 sig_type=std_logic lab=vout}
+N 820 200 840 200 {lab=vout}
+N 820 105 820 170 {lab=fb}
+N 820 105 960 105 {lab=fb}
+T {MS[0:63]: tap switches, sg13_lv_pmos 2/0.13, well at vout: every
+terminal stays between vss and vout (at most 1.32 V), within the lv
+rating. On with its gate at vss (|Vgs| about 1 V at the tap), a few
+kOhm, which with fb's capacitance (the amplifier's input gate and 64
+drains) keeps the fb pole far above 30 x the crossover; off with its
+gate at vout, 0.2 V above its tap. They carry no DC: fb is a gate} 860 160 0 0 0.2 0.2 {}
+N -40 600 100 600 {lab=vss}

@@ -26,5 +26,8 @@ T {vout} 65 -26 0 1 0.2 0.2 {}
 L 4 70 20 90 20 {}
 B 5 87.5 17.5 92.5 22.5 {name=fb dir=out}
 T {fb} 65 14 0 1 0.2 0.2 {}
+L 4 -70 20 -90 20 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=sel_n[63:0] dir=in}
+T {sel_n[63:0]} -65 14 0 0 0.2 0.2 {}
 T {@symname} -70 75 0 0 0.3 0.3 {}
 T {@name} -70 -95 0 0 0.3 0.3 {}

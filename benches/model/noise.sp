@@ -57,7 +57,8 @@ Hc sc 0 Voc 1
 * d. divider
 Vgd gd 0 {vdd}
 Vod vod 0 DC 1.2 AC 1
-Xpd vdd 0 gd vod fbd sescap_pass
+.include $ROOT/benches/pass_code0.inc
+Xpd vdd 0 gd vod fbd sescap_pass_code0
 
 * e. reference resistor
 Vre vre 0 DC 1.0 AC 1

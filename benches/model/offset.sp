@@ -26,7 +26,8 @@ Vl5 l5 0 {vg_5ma}
 
 Vg2 g2 0 {vdd}
 Vo2 vo2 0 1.2
-Xp vdd 0 g2 vo2 fb2 sescap_pass
+.include $ROOT/benches/pass_code0.inc
+Xp vdd 0 g2 vo2 fb2 sescap_pass_code0
 .control
 set numdgt=10
 op

@@ -25,7 +25,8 @@ Xmp vo g vdd model_mp
 Vdd2 vdd2 0 {vdd}
 Vg2 g2 0 {vdd}
 Vo2 vo2 0 1.2
-Xp vdd2 0 g2 vo2 fb2 sescap_pass
+.include $ROOT/benches/pass_code0.inc
+Xp vdd2 0 g2 vo2 fb2 sescap_pass_code0
 
 Vcc ncc 0 DC 0 AC 1
 Xcc ncc 0 model_cc
