@@ -6,14 +6,19 @@
 #                   both sign-offs, the pending list; fails on SIGNOFF FAIL or ERROR
 #   make netlist    build/netlist/<cell>.spice from the xschem schematics (see mk/netlist.mk)
 #   make layout     build/gds/<cell>.gds from the Magic scripts layout/<cell>.tcl (mk/layout.mk)
+#   make flow       the trim's decoder sescap_trim through the OpenROAD flow, build/flow/
+#                   (mk/flow.mk; make netlist runs it for the decoder's netlists)
+#   make trim-tb    the decoder's self-checking testbench in Icarus, RTL and gate netlist
 #   make schematic-png  docs/<cell>-schematic.png, the schematics drawn for the docs
 #   make layout-png docs/<cell>-layout.png, the drawn blocks for the docs
 #   make datasheet-png  docs/*.png, the datasheet's curves, from the last `make`
 #                   (build/signoff/sescap; tools/datasheet_plots.py, not run by CI)
 #   make sim BENCH=load_step CORNER=tt   one bench at one corner, while designing
 #
-# Needs on PATH: ngspice, xschem, magic, signoff, rsvg-convert (schematic-png only);
-# the IHP SG13G2 kit under $PDK_ROOT; $PYTHON_EXE or python3 with the klayout module.
+# Needs on PATH: ngspice (with its d_cosim bridge to Icarus), xschem, magic, signoff,
+# iverilog and vvp, yosys, openroad and klayout (the flow), rsvg-convert (schematic-png
+# only); the IHP SG13G2 kit under $PDK_ROOT; the OpenROAD flow at $FLOW_HOME; $PYTHON_EXE
+# or python3 with the klayout module.
 
 SHELL := bash
 PYTHON_BOOT ?= python3

@@ -1,7 +1,8 @@
 * iq: no-load quiescent current drawn from the input, from a transient
 * The input ramps 0 -> {vdd} in 10 us from 1 us; iq is the mean input current over
 * the last 5 us of an 80 us run, printed only if vout is regulated (1.2 V +/- 30 mV)
-* and quiet within 2 mV peak-to-peak there.
+* and quiet within 2 mV peak-to-peak there; idec, the decoder's share, from the top's
+* ammeter Vdec on its supply.
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 .param iload=0
@@ -20,6 +21,7 @@ Xdut vin vout vref 0 en 0 0 0 0 0 0 sescap
 tran 20n 80u 0 50n
 let vout = v(vout)
 let iin = -i(vin)
-write tran.raw vout iin
+let idec = i(v.xdut.vdec)
+write tran.raw vout iin idec
 .endc
 .end

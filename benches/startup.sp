@@ -13,11 +13,16 @@ Rr vr vref 10k
 Ven en 0 1.2
 * trim[5:0] tied to vss: the reset code 0, the untrimmed divider. The decoder (on vout)
 * at transistor level (sescap: the flow's netlist on the kit's sg13g2 cells), so that
-* its outputs while the rail rises are the cells' own.
+* its outputs while the rail rises are the cells' own: fb, the selected line sel_n32 and
+* its neighbour sel_n31 are written beside vout, to show the decoder's state during the
+* start (datasheet, section "Trim").
 Xdut vin vout vref 0 en 0 0 0 0 0 0 sescap
 .control
 tran 10n 100u 0 20n
 let vout = v(vout)
-write tran.raw vout
+let fb = v(xdut.xcore.fb)
+let sel_n32 = v(xdut.sel_n32)
+let sel_n31 = v(xdut.sel_n31)
+write tran.raw vout fb sel_n32 sel_n31
 .endc
 .end

@@ -78,3 +78,17 @@ $(DSIM_VVP): $(TRIM_RESULTS)/.done sim/sescap_trim_dsim.v $(STDCELL_V) $(STDCELL
 	mv $@.tmp $@
 
 netlist: $(DSIM_VVP)
+
+# The trim search bench's logic (sescap/trim_search.py): its successive-approximation
+# register with the decoder's routed gate netlist behind sim/sescap_trim_search.v, for
+# d_cosim. The same compiler check as the decoder's vvp above.
+SEARCH_VVP := build/dsim/sescap_trim_search.vvp
+$(SEARCH_VVP): $(TRIM_RESULTS)/.done sim/sescap_trim_search.v $(STDCELL_V) $(STDCELL_UDP)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s sescap_trim_search -o $@.tmp sim/sescap_trim_search.v $(TRIM_RESULTS)/6_final.v \
+	  $(STDCELL_V) $(STDCELL_UDP) > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@if grep -v -F "sorry: ifnone with an edge-sensitive path is not supported." $@.log | grep -q .; then \
+	  cat $@.log; echo "iverilog reported the lines above"; rm -f $@.tmp; exit 1; fi
+	mv $@.tmp $@
+
+netlist: $(SEARCH_VVP)

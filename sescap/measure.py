@@ -6,8 +6,8 @@ SIGNOFF_DIR when it is set, else against the current folder)::
 
     python -m sescap.measure dc        [--window 5e-6] [--tran tran.raw]
     python -m sescap.measure iq        [--window 5e-6] [--tran tran.raw]
-    python -m sescap.measure loop      --ib-design A [--op op.raw]
-                                       [--tian-v tian_v.raw] [--tian-i tian_i.raw]
+    python -m sescap.measure loop      --ib-design A [--op op.raw] [--trim-code N]
+                                       [--tian-v tian_v.raw] [--tian-i tian_i.raw] [--fb fb.raw]
     python -m sescap.measure psr       --ib-design A [--freq 10e3] [--op op.raw] [--ac ac.raw]
     python -m sescap.measure zout      --ib-design A [--op op.raw] [--ac ac.raw]
     python -m sescap.measure load_step --t-up S --t-down S [--edge 500e-9] [--tran tran.raw]
@@ -18,11 +18,18 @@ SIGNOFF_DIR when it is set, else against the current folder)::
     python -m sescap.measure enable    --t-en S [--tran tran.raw]
     python -m sescap.measure ilim_onset --t-ramp S [--tran tran.raw]
     python -m sescap.measure ilim_short --t-short S --t-release S [--tran tran.raw]
+    python -m sescap.measure trim_scan --t0 S --thold S [--tran tran.raw] [--sel sel.raw]
 
 Each figure is printed as ``name = number`` on stdout, in SI base units
-unless its name ends in _mv, _us, _ua, _na, _ma, _db, _deg, _hz, _ohm or _v (volts). On a bad input or a
+unless its name ends in _mv, _uv, _us, _ua, _na, _pa, _ma, _db, _deg, _hz, _ohm or _v (volts);
+a figure ending in _frac or _ratio, or a count, has no unit. On a bad input or a
 failed check the command prints ``error: FILE: what is wrong`` on stderr,
-prints no figure of that bench and exits 1.
+prints no figure of that bench and exits 1. Two figures are given only where
+they are defined, each with a ``note:`` line on stderr when it is not: the
+trim scan's leak_shift_frac, left out where a step is at or below 0 (no least
+step to compare with: its row then has no value and fails), and the loop's
+fb_pole_ratio, which is the sweep's end over the crossover, a lower bound,
+where the fb transfer stays within 3 dB to the sweep's end.
 
 The figure functions below take numpy arrays and raise `FigureError`; the
 command is a thin layer that reads the files (`sescap.raw`), calls them and
@@ -78,6 +85,20 @@ OFF_SETTLED_REL = 0.10      # iq_off: the window's two halves agree within this 
 OFF_SETTLED_ABS = 0.5e-9    # A: ... or within this much, whichever is larger
 ENABLE_PRE_WINDOW = 5e-6    # s: before en's edge, vout off and quiet, vin steady
 SWEEP_END_RTOL = 1e-6       # relative slack on the sweep's ends (ngspice's last frequency is rounded)
+# The trim (issue 12): codes, the divider of sescap_pass, and the scan's reading.
+TRIM_CODE_MIN, TRIM_CODES = -32, 64     # two's complement codes -32..+31; tap j = code + 32
+DIVIDER_RM_OHM = 1373.0     # a main unit of sescap_pass's divider (rppd w=1u l=5.07u), design value
+DIVIDER_RF_OHM = 42.85      # a fine unit (rppd w=10u l=1.38u), design value
+DIVIDER_RA_UNITS, DIVIDER_RB_UNITS = 5, 29   # main units above t[0] and below t[64]
+SCAN_WINDOW = 2e-6          # s: each code's level is read over this window ...
+SCAN_GUARD = 0.5e-6         # s: ... which ends this long before the next code's edge
+SCAN_QUIET_V = 20e-6        # V p-p: vout in a code's window (a sixtieth of a 1.2 mV step)
+SCAN_DRIFT_V = 10e-6        # V: a code's level against the window before it (settled: a step is 1.2 mV)
+SCAN_LEVEL_MIN, SCAN_LEVEL_MAX = 1.10, 1.30   # V: every code's level lies here, or the output is not regulating
+SCAN_MIN_SAMPLES = 3        # samples of the switch file (a uniform grid) in a code's window
+SEL_GRID_SLACK = 1e-9       # s: slack on a window's ends on the switch file's grid
+FB_POLE_DROP_DB = 10 * math.log10(2)   # dB (3.01): the fb pole is where |v(fb)/v(vout)| falls to 1/sqrt(2) of its low-frequency value
+FB_RATIO_MIN, FB_RATIO_MAX = 0.5, 1.0   # the low-frequency |v(fb)/v(vout)|: a divider's ratio
 
 
 class FigureError(Exception):
@@ -303,6 +324,39 @@ def loop_figures(f: np.ndarray, t: np.ndarray) -> dict[str, float]:
     return figures
 
 
+def fb_pole_hz(f: np.ndarray, vfb: np.ndarray, vout: np.ndarray) -> tuple[float, bool]:
+    """The fb pole: where |v(fb)/v(vout)| first falls 3 dB below its value at the lowest frequency.
+
+    vfb and vout are the AC responses of a run that excites the output alone
+    (the loop bench's third run: a current into vout, the probe at 0), so
+    that H = v(fb)/v(vout) is the transfer through the divider, the selected
+    tap switch and the fb node's capacitance. Interpolated linearly in log f
+    on the dB value. Returns (frequency, found): if |H| stays within 3 dB to
+    the sweep's end, the sweep's last frequency and False, a lower bound of
+    the pole (a capacitive feed-forward across the divider can hold |H| up).
+    FigureError unless |H| at the lowest frequency is a divider's ratio
+    (0.5 to 1: no excitation, or the wrong nodes, give no ratio there).
+    """
+    f = np.asarray(f, dtype=float)
+    vfb = np.asarray(vfb, dtype=complex)
+    vout = np.asarray(vout, dtype=complex)
+    if f.size < 2 or f.shape != vfb.shape or f.shape != vout.shape:
+        raise FigureError("the fb transfer needs two or more frequencies")
+    if np.any(vout == 0):
+        k = int(np.flatnonzero(vout == 0)[0])
+        raise FigureError(f"v(vout) is zero at {f[k]:.6g} Hz: no excitation at the output")
+    h = np.abs(vfb / vout)
+    if not FB_RATIO_MIN <= h[0] <= FB_RATIO_MAX:
+        raise FigureError(f"|v(fb)/v(vout)| at {f[0]:.6g} Hz is {h[0]:.6g}, not a divider's ratio "
+                          f"({FB_RATIO_MIN:g} to {FB_RATIO_MAX:g})")
+    db = 20 * np.log10(h / h[0])
+    below = np.flatnonzero(db <= -FB_POLE_DROP_DB)
+    if below.size == 0:
+        return float(f[-1]), False
+    k = int(below[0]) - 1
+    return _log_interp_x(f, db, k, -FB_POLE_DROP_DB), True
+
+
 # --------------------------------------------------------------------------
 # PSR
 
@@ -408,8 +462,11 @@ def dc_figures(t: np.ndarray, vout: np.ndarray, vin: np.ndarray, window_s: float
     return {"vout": time_mean(t, vout, t0, t1), "vout_pp_mv": pp * 1e3}
 
 
-def iq_figures(t: np.ndarray, vout: np.ndarray, iin: np.ndarray, window_s: float = 5e-6) -> dict[str, float]:
-    """iq_ua: time-weighted mean of the input current over the last window_s, in uA.
+def iq_figures(t: np.ndarray, vout: np.ndarray, iin: np.ndarray, window_s: float = 5e-6,
+               idec: np.ndarray | None = None) -> dict[str, float]:
+    """iq_ua: time-weighted mean of the input current over the last window_s, in uA;
+    with idec (the current into the trim decoder's supply from vout, part of iin),
+    idec_na, its mean over the same window in nA.
 
     No figure if vout moves more than 2 mV p-p in the window (R6), if its mean
     is outside 1.2 V +/- 30 mV (a dead or unregulated circuit draws little
@@ -426,7 +483,14 @@ def iq_figures(t: np.ndarray, vout: np.ndarray, iin: np.ndarray, window_s: float
     i = time_mean(t, iin, t0, t1)
     if not i > 0:
         raise FigureError(f"the mean input current is {i:.6g} A: not a current drawn from the input")
-    return {"iq_ua": i * 1e6}
+    out = {"iq_ua": i * 1e6}
+    if idec is not None:
+        d = time_mean(t, idec, t0, t1)
+        if not 0 <= d < i:
+            raise FigureError(f"the decoder's mean supply current is {d:.6g} A: not a current "
+                              f"drawn from vout within the input's {i:.6g} A")
+        out["idec_na"] = d * 1e9
+    return out
 
 
 def regulated_check(level: float, what: str) -> None:
@@ -848,6 +912,190 @@ def ilim_short(t: np.ndarray, vout: np.ndarray, iin: np.ndarray, t_short: float,
 
 
 # --------------------------------------------------------------------------
+# The trim (issue 12)
+
+
+def trim_code_vout(code: int, vout_reset: float = VOUT_NOMINAL) -> float:
+    """Nominal output at a trim code, from the divider's design values.
+
+    Tap j = code + 32 of sescap_pass's divider: RA main units above t[0], 64
+    fine units from t[0] to t[64], RB main units below; the tap's ratio is
+    beta(j) = (RB Rm + (64 - j) Rf) / ((RA + RB) Rm + 64 Rf), and the loop
+    makes vout = vref / beta, so vout(code) = vout_reset beta(32) / beta(j).
+    Used to centre the loop bench's operating-point check at the code's own
+    output (code 0 gives vout_reset). FigureError for a code outside -32..+31
+    or not an integer.
+    """
+    if code != int(code) or not TRIM_CODE_MIN <= code < TRIM_CODE_MIN + TRIM_CODES:
+        raise FigureError(f"trim code {code!r} is not an integer from {TRIM_CODE_MIN} to "
+                          f"{TRIM_CODE_MIN + TRIM_CODES - 1}")
+
+    def beta(j: int) -> float:
+        below = DIVIDER_RB_UNITS * DIVIDER_RM_OHM + (TRIM_CODES - j) * DIVIDER_RF_OHM
+        total = (DIVIDER_RA_UNITS + DIVIDER_RB_UNITS) * DIVIDER_RM_OHM + TRIM_CODES * DIVIDER_RF_OHM
+        return below / total
+
+    return vout_reset * beta(-TRIM_CODE_MIN) / beta(int(code) - TRIM_CODE_MIN)
+
+
+def scan_read_window(t0: float, thold: float, k: int, window_s: float = SCAN_WINDOW,
+                     guard: float = SCAN_GUARD) -> tuple[float, float]:
+    """The window [start, end] in which the k-th code of a scan (k = 0 for code -32) is read.
+
+    The scan holds code TRIM_CODE_MIN + k from t0 + k thold to t0 + (k + 1) thold;
+    the window is the last window_s of it that ends guard before the next edge.
+    """
+    end = t0 + (k + 1) * thold - guard
+    return end - window_s, end
+
+
+def trim_scan_levels(t: np.ndarray, vout: np.ndarray, vin: np.ndarray, t0: float, thold: float,
+                     codes: int = TRIM_CODES) -> tuple[np.ndarray, float]:
+    """vout at each code of a scan: its time-weighted mean over the code's window (V).
+
+    Returns (levels, drift): levels[k] for code -32 + k, and the largest
+    |level - mean over the window just before| over the codes (V). Checks,
+    each a FigureError: the run covers every hold; the input is steady within
+    1 mV p-p from t0 to the last window's end; at every code vout is quiet
+    within SCAN_QUIET_V p-p in its window, its level differs from the window
+    before by at most SCAN_DRIFT_V (settled: a tail still moving fails), and
+    it lies within 1.10 to 1.30 V (a regulating output). thold must leave room
+    for both windows and the guard.
+    """
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    vin = np.asarray(vin, dtype=float)
+    if not thold >= 2 * SCAN_WINDOW + SCAN_GUARD:
+        raise FigureError(f"a hold of {thold:.6g} s leaves no room for two {SCAN_WINDOW * 1e6:g} us windows "
+                          f"and the {SCAN_GUARD * 1e6:g} us guard")
+    last = scan_read_window(t0, thold, codes - 1)[1]
+    if t0 < t[0] or last > t[-1]:
+        raise FigureError(f"the scan from {t0:.6g} s, {codes} holds of {thold:.6g} s, reaches outside the run "
+                          f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+    quiet_check(t, vin, t0, last, VIN_STEADY_V, "vin during the scan")
+    levels = np.empty(codes)
+    drift = 0.0
+    for k in range(codes):
+        code = TRIM_CODE_MIN + k
+        a, b = scan_read_window(t0, thold, k)
+        label = f"vout at code {code:+d}"
+        quiet_check(t, vout, a, b, SCAN_QUIET_V, label)
+        level = time_mean(t, vout, a, b, label=label)
+        before = time_mean(t, vout, a - SCAN_WINDOW, a, label=f"{label}, the window before")
+        if abs(level - before) > SCAN_DRIFT_V:
+            raise FigureError(f"{label} is not settled: {(level - before) * 1e6:.4g} uV from the window "
+                              f"before, at most {SCAN_DRIFT_V * 1e6:g} uV")
+        if not SCAN_LEVEL_MIN <= level <= SCAN_LEVEL_MAX:
+            raise FigureError(f"{label} is {level:.6g} V, outside {SCAN_LEVEL_MIN:g} to {SCAN_LEVEL_MAX:g} V: "
+                              f"the output is not regulating")
+        levels[k] = level
+        drift = max(drift, abs(level - before))
+    return levels, drift
+
+
+def trim_step_figures(levels: np.ndarray) -> dict[str, float]:
+    """Range, steps and monotonicity of the output over the codes -32 .. +31 (levels in V, in code order).
+
+    - range_up_mv: output at +31 minus output at 0; range_down_mv: output at
+      0 minus output at -32; range_mv: the lesser of the two.
+    - step_max_mv, step_min_mv: the largest and the least of the 63 steps
+      level[k + 1] - level[k] between adjacent codes.
+    - nonmonotonic_steps: how many of those steps are at or below 0.
+    - vout_code0_v: the output at code 0, the reset code.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (TRIM_CODES,):
+        raise FigureError(f"{levels.size} levels: one for each of the {TRIM_CODES} codes expected")
+    zero = -TRIM_CODE_MIN
+    steps = np.diff(levels)
+    up = levels[-1] - levels[zero]
+    down = levels[zero] - levels[0]
+    return {"range_up_mv": up * 1e3, "range_down_mv": down * 1e3, "range_mv": min(up, down) * 1e3,
+            "step_max_mv": float(np.max(steps)) * 1e3, "step_min_mv": float(np.min(steps)) * 1e3,
+            "nonmonotonic_steps": float(np.count_nonzero(steps <= 0)),
+            "vout_code0_v": float(levels[zero])}
+
+
+def trim_switch_figures(t: np.ndarray, fb: np.ndarray, vout: np.ndarray, sel: np.ndarray,
+                        taps: np.ndarray, istr: np.ndarray, ron: np.ndarray, t0: float,
+                        thold: float) -> dict[str, float]:
+    """The tap switches at every code of a scan: drive of the selected one and of the others, and leakage.
+
+    Inputs on the scan's switch file (a uniform time grid): fb, vout; sel[j]
+    and taps[j], the select line sel_n[j] and the tap t[j] of switch j (64
+    each); istr, the divider's string current, and ron, the on resistance of
+    a selected switch at this fb and vout (the deck's two replica probes).
+    Code -32 + k selects switch k. Over the samples of each code's window
+    (`scan_read_window`, at least three):
+
+    - sel_on_vsg_min_v: least v(fb) - v(sel_n[k]) of the selected switch, its
+      source-to-gate voltage (the switch's source is fb, its body vout).
+    - off_vsg_max_v: largest v(fb) - v(sel_n[j]) over the other 63 switches.
+    - leak_shift_max_uv: the largest |output shift| that the leakage into fb
+      causes. The off switches' channel and junction currents and the
+      amplifier's input current meet at fb, a gate, and leave through the
+      selected switch into its tap: i = (v(fb) - v(t[k])) / ron. On its way
+      it raises fb above the tap by i ron and the tap itself by i Rth, where
+      Rth = R_above R_below / R_string is the divider's resistance seen at the
+      tap, R_above = (vout - v(t[k])) / istr and R_below = v(t[k]) / istr.
+      The loop holds v(fb), so x vout = v(fb) - i (ron + Rth) with
+      x = v(t[k]) / vout, and the output moves by -i (ron + Rth) / x against
+      a divider with no leakage. Not in it: the off switches' drain
+      junctions, which leak from their well (vout) into the other taps and
+      move the string itself, not through the selected switch.
+    - leak_i_max_pa: the largest |i|; ron_sel_max_ohm: the largest ron.
+
+    FigureError if a window holds fewer than three samples, or ron or istr is
+    not positive (a probe that reads nothing).
+    """
+    t = np.asarray(t, dtype=float)
+    sel = np.asarray(sel, dtype=float)
+    taps = np.asarray(taps, dtype=float)
+    fb, vout, istr, ron = (np.asarray(a, dtype=float) for a in (fb, vout, istr, ron))
+    if sel.shape != (TRIM_CODES, t.size) or taps.shape != (TRIM_CODES, t.size):
+        raise FigureError(f"{TRIM_CODES} select lines and {TRIM_CODES} taps on the switch file's "
+                          f"{t.size} points expected")
+    on_min, off_max, shift_max, i_max, ron_max = math.inf, -math.inf, 0.0, 0.0, 0.0
+    others = np.ones(TRIM_CODES, dtype=bool)
+    for k in range(TRIM_CODES):
+        code = TRIM_CODE_MIN + k
+        a, b = scan_read_window(t0, thold, k)
+        idx = np.flatnonzero((t >= a - SEL_GRID_SLACK) & (t <= b + SEL_GRID_SLACK))
+        if idx.size < SCAN_MIN_SAMPLES:
+            raise FigureError(f"the switch file holds {idx.size} samples in the window of code {code:+d} "
+                              f"[{a:.6g}, {b:.6g}] s, at least {SCAN_MIN_SAMPLES} needed")
+        if not np.all(ron[idx] > 0):
+            raise FigureError(f"the switch probe's on resistance is not positive at code {code:+d}")
+        if not np.all(istr[idx] > 0):
+            raise FigureError(f"the divider's string current is not positive at code {code:+d}")
+        on_min = min(on_min, float(np.min(fb[idx] - sel[k, idx])))
+        others[:] = True
+        others[k] = False
+        off_max = max(off_max, float(np.max(fb[idx][None, :] - sel[others][:, idx])))
+        vt = taps[k, idx]
+        i = (fb[idx] - vt) / ron[idx]
+        rth = (vout[idx] - vt) * vt / (vout[idx] * istr[idx])
+        shift = -i * (ron[idx] + rth) * vout[idx] / vt
+        shift_max = max(shift_max, float(np.max(np.abs(shift))))
+        i_max = max(i_max, float(np.max(np.abs(i))))
+        ron_max = max(ron_max, float(np.max(ron[idx])))
+    return {"sel_on_vsg_min_v": on_min, "off_vsg_max_v": off_max, "leak_shift_max_uv": shift_max * 1e6,
+            "leak_i_max_pa": i_max * 1e12, "ron_sel_max_ohm": ron_max}
+
+
+def trim_leak_frac(leak_shift_max_uv: float, step_min_mv: float) -> float | None:
+    """leak_shift_frac: the leakage's largest output shift over the least step (the issue's 'a tenth of a step').
+
+    None where the least step is at or below 0: there is no least step to
+    compare with, and the command leaves the figure out (its row then has no
+    value and fails, as the monotonicity row does).
+    """
+    if not step_min_mv > 0:
+        return None
+    return leak_shift_max_uv * 1e-3 / step_min_mv
+
+
+# --------------------------------------------------------------------------
 # Command
 
 
@@ -883,7 +1131,7 @@ def _parser() -> _Parser:
     p.add_argument("--window", type=float, default=5e-6, help="window at the end of the run, s (5e-6)")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, vin")
 
-    p = sub.add_parser("iq", help="iq_ua: mean input current over the last window")
+    p = sub.add_parser("iq", help="iq_ua, idec_na: mean input current, and the decoder's, over the last window")
     p.add_argument("--window", type=float, default=5e-6, help="window at the end of the run, s (5e-6)")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, iin")
 
@@ -893,6 +1141,11 @@ def _parser() -> _Parser:
                    help="raw file: vout, ib; repeat for each run's operating point (op.raw)")
     p.add_argument("--tian-v", default="tian_v.raw", help="raw file of the voltage run: frequency, vx, vy, ix")
     p.add_argument("--tian-i", default="tian_i.raw", help="raw file of the current run: frequency, vx, vy, ix")
+    p.add_argument("--trim-code", type=float, default=0.0,
+                   help="the run's trim code, -32 to +31: the operating-point check is centred on its "
+                        "nominal output (0)")
+    p.add_argument("--fb", default=None,
+                   help="raw file of the output-driven run: frequency, vfb, vo; adds fb_pole_hz, fb_pole_ratio")
 
     p = sub.add_parser("psr", help="psr_db: -20 log |vout/vin| at --freq; psr_min_db, psr_min_hz over the sweep")
     p.add_argument("--ib-design", type=float, required=True, help="design bias branch current, A")
@@ -938,6 +1191,14 @@ def _parser() -> _Parser:
     p.add_argument("--t-short", type=float, required=True, help="the short's start, s")
     p.add_argument("--t-release", type=float, required=True, help="the short's removal, s")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, iin")
+
+    p = sub.add_parser("trim_scan", help="range, steps, monotonicity, tap switch drive and leakage over every trim code")
+    p.add_argument("--t0", type=float, required=True, help="start of the first code's hold (code -32), s")
+    p.add_argument("--thold", type=float, required=True, help="each code's hold, s")
+    p.add_argument("--tran", default="tran.raw", help="raw file: time, vout, vin")
+    p.add_argument("--sel", default="sel.raw",
+                   help="raw file on a uniform grid: time, vout, fb, istr, ron_probe, xdut.sel_n0..63, "
+                        "xdut.xcore.xpass.t[0..63]")
     return parser
 
 
@@ -955,10 +1216,11 @@ def _ac(path: Path, vectors):
     return raw
 
 
-def _op(path: Path, ib_design: float) -> None:
+def _op(path: Path, ib_design: float, vout_nominal: float = VOUT_NOMINAL) -> None:
     raw = read_raw(path, ["vout", "ib"], exact_points=1, min_points=1)
     try:
-        operating_point_check(float(np.real(raw["vout"][0])), float(np.real(raw["ib"][0])), ib_design)
+        operating_point_check(float(np.real(raw["vout"][0])), float(np.real(raw["ib"][0])), ib_design,
+                              vout_nominal=vout_nominal)
     except FigureError as exc:
         raise RawFileError(path, str(exc)) from None
 
@@ -967,7 +1229,7 @@ def _figures(args) -> dict[str, float]:
     bench = args.bench
     if bench in ("dc", "iq", "load_step", "line", "startup", "iq_off", "enable", "ilim_onset", "ilim_short"):
         path = _resolve(args.tran)
-        names = {"dc": ["vout", "vin"], "iq": ["vout", "iin"], "load_step": ["vout"],
+        names = {"dc": ["vout", "vin"], "iq": ["vout", "iin", "idec"], "load_step": ["vout"],
                  "line": ["vin", "vout"], "startup": ["vout"], "iq_off": ["vout", "iin"],
                  "enable": ["vout", "vin"], "ilim_onset": ["vout", "iload"],
                  "ilim_short": ["vout", "iin"]}[bench]
@@ -976,7 +1238,7 @@ def _figures(args) -> dict[str, float]:
             if bench == "dc":
                 return dc_figures(t, vecs[0], vecs[1], args.window)
             if bench == "iq":
-                return iq_figures(t, vecs[0], vecs[1], args.window)
+                return iq_figures(t, vecs[0], vecs[1], args.window, idec=vecs[2])
             if bench == "load_step":
                 return load_step_figures(t, vecs[0], args.t_up, args.t_down, args.edge)
             if bench == "line":
@@ -997,10 +1259,15 @@ def _figures(args) -> dict[str, float]:
     if bench == "loop":
         ops = [_resolve(o) for o in (args.op or ["op.raw"])]
         pv, pi = _resolve(args.tian_v), _resolve(args.tian_i)
+        try:
+            vout_nominal = trim_code_vout(args.trim_code)
+        except FigureError as exc:
+            raise _ArgumentError(str(exc)) from None
         rv = _ac(pv, ["vx", "vy", "ix"])
         ri = _ac(pi, ["vx", "vy", "ix"])
+        rf = _ac(_resolve(args.fb), ["vfb", "vo"]) if args.fb is not None else None
         for op in ops:
-            _op(op, args.ib_design)
+            _op(op, args.ib_design, vout_nominal)
         f = rv["frequency"]
         both = f"{pv}, {pi}"
         if ri.npoints != rv.npoints or not np.allclose(ri["frequency"], f, rtol=1e-9, atol=0):
@@ -1008,9 +1275,47 @@ def _figures(args) -> dict[str, float]:
         try:
             tian_runs_check(rv["vx"], rv["vy"], ri["vx"], ri["vy"])
             t = tian_loop_gain(rv["vy"], rv["ix"], ri["vy"], ri["ix"])
-            return loop_figures(f, t)
+            figures = loop_figures(f, t)
         except FigureError as exc:
             raise RawFileError(both, str(exc)) from None
+        if rf is not None:
+            try:
+                pole, found = fb_pole_hz(rf["frequency"], rf["vfb"], rf["vo"])
+            except FigureError as exc:
+                raise RawFileError(rf.path, str(exc)) from None
+            if not found:
+                print(f"note: {rf.path}: |v(fb)/v(vout)| stays within 3 dB to the sweep's end, "
+                      f"{pole:.6g} Hz: fb_pole_ratio is a lower bound", file=sys.stderr)
+            figures["fb_pole_hz"] = pole
+            figures["fb_pole_ratio"] = pole / figures["fc_hz"]
+        return figures
+
+    if bench == "trim_scan":
+        tran, selp = _resolve(args.tran), _resolve(args.sel)
+        t, (vout, vin) = _tran(tran, ["vout", "vin"])
+        names = (["vout", "fb", "istr", "ron_probe"] + [f"xdut.sel_n{j}" for j in range(TRIM_CODES)]
+                 + [f"xdut.xcore.xpass.t[{j}]" for j in range(TRIM_CODES)])
+        ts, vecs = _tran(selp, names)
+        sel = np.array(vecs[4:4 + TRIM_CODES])
+        taps = np.array(vecs[4 + TRIM_CODES:])
+        try:
+            levels, drift = trim_scan_levels(t, vout, vin, args.t0, args.thold)
+        except FigureError as exc:
+            raise RawFileError(tran, str(exc)) from None
+        figures = trim_step_figures(levels)
+        figures["scan_drift_max_uv"] = drift * 1e6
+        try:
+            figures.update(trim_switch_figures(ts, vecs[1], vecs[0], sel, taps, vecs[2], vecs[3],
+                                               args.t0, args.thold))
+        except FigureError as exc:
+            raise RawFileError(selp, str(exc)) from None
+        frac = trim_leak_frac(figures["leak_shift_max_uv"], figures["step_min_mv"])
+        if frac is not None:
+            figures["leak_shift_frac"] = frac
+        else:
+            print(f"note: {tran}: leak_shift_frac left out, the least step is not positive "
+                  f"({figures['step_min_mv']:.4g} mV)", file=sys.stderr)
+        return figures
 
     if bench == "psr":
         op, ac = _resolve(args.op), _resolve(args.ac)

@@ -100,6 +100,41 @@ def element_subckt(netlist: str, cell: str, element: str, new_name: str,
 
 # --------------------------------------------------------------------------- decks
 
+def inline_project_includes(text: str, depth: int = 0) -> str:
+    """The text with $ROOT set to the project's root and each `.include $ROOT/...` line
+    replaced by that file's text, the same done inside it (as signoff does for its
+    decks): the top level's own includes, and the d_cosim model's path, name $ROOT."""
+    if depth > 8:
+        raise BenchError("includes nested more than 8 deep")
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if m:
+            path = ROOT / m.group(1)
+            if not path.is_file():
+                raise BenchError(f"{line.strip()}: no such file")
+            out.append(inline_project_includes(path.read_text(), depth + 1))
+        else:
+            out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out)
+
+
+def singular_outside_stepping(log: str) -> list[str]:
+    """The log's "singular matrix" warnings that no completed homotopy step follows.
+
+    With the decoder at transistor level an operating point falls back on gmin or source
+    stepping (design notes, 28), and ngspice warns of a singular matrix on some steps of
+    it; a step that then completes has solved the circuit. A warning after which the
+    next homotopy note is a failure, or none comes, is kept (design notes, 25).
+    """
+    kept = []
+    for m in re.finditer(r"singular matrix[^\n]*", log, re.I):
+        nxt = re.search(r"stepping (completed|failed)", log[m.end():], re.I)
+        if not nxt or nxt.group(1).lower() != "completed":
+            kept.append(m.group(0))
+    return kept
+
+
 def run_deck(name: str, deck: Path, *, header: Path, netlist: Path, workdir: Path,
              params: dict[str, float] | None = None, extra: str = "") -> Path:
     """Run one deck in workdir/name with the corner's header, the netlist and the top level.
@@ -111,11 +146,12 @@ def run_deck(name: str, deck: Path, *, header: Path, netlist: Path, workdir: Pat
     folder.mkdir(parents=True, exist_ok=True)
     text = deck.read_text()
     title, _, body = text.partition("\n")
-    body = body.replace("$ROOT", str(ROOT))
+    if "sescap.spice" not in body:
+        body = f".include $ROOT/spice/sescap.spice\n{body}"
+    body = inline_project_includes(body)
     parts = [title,
              f".include {header}",
              f".include {netlist}",
-             f".include {ROOT / 'spice' / 'sescap.spice'}" if "sescap.spice" not in body else "",
              "".join(f".param {k}={v:.9g}\n" for k, v in (params or {}).items()),
              extra,
              body]
@@ -126,7 +162,8 @@ def run_deck(name: str, deck: Path, *, header: Path, netlist: Path, workdir: Pat
     out = (folder / "run.log").read_text(errors="replace")
     bad = [ln for ln in out.splitlines()
            if re.search(r"^\s*error\b|\berror:|fatal error|aborted|timestep too small|"
-                     r"singular matrix|unable to find|undefined", ln, re.I)]
+                     r"unable to find|undefined", ln, re.I)]
+    bad += singular_outside_stepping(out)
     if proc.returncode != 0 or bad:
         raise BenchError(f"deck {name} ({deck.relative_to(ROOT)}) failed "
                          f"(exit {proc.returncode}): {bad[:3]}; see {folder / 'run.log'}")
@@ -444,12 +481,15 @@ def run(env: dict) -> dict[str, float]:
     nz = noise_block(env, vd_bal, vg5, p["vhp_rest"], p["ib_ea"])
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     # the kit's note: rppd must make thermal noise in .noise; the divider's density at
-    # 100 kHz against 4 k T (R_top || R_bottom), R_top = Rdiv (1 - beta), R_bottom = Rdiv beta
+    # 100 kHz against 4 k T (R_top || R_bottom), R_top = Rdiv (1 - beta), R_bottom = Rdiv beta.
+    # At least 0.8 of it: the rppd noise is there. At most 1.6: fb now sees the divider
+    # through the selected tap switch (1.1 to 1.6 kOhm on, the trim scan), whose channel
+    # noise adds 0.2 to 0.4 of the divider's own (1.38 at tt; design notes, 31).
     r_par = p["r_div"] * p["beta"] * (1 - p["beta"])
     k100 = int(np.argmin(np.abs(nz["f"] - 100e3)))
     ratio = float(nz["div"][k100] / model.thermal_density(r_par, temp))
     fig["rppd_thermal_ratio"] = ratio
-    if not 0.8 <= ratio <= 1.25:
+    if not 0.8 <= ratio <= 1.6:
         raise BenchError(f"the divider's .noise at 100 kHz is {ratio:.3g} x 4kTR: the rppd model's "
                          f"thermal noise is not trusted (the kit's note)")
     h2 = model.noise_to_output(nz["f"], model.loop_gain(loops["5ma"], nz["f"]), p["beta"])

@@ -8,8 +8,16 @@
 * come from the decoder. sescap, the top, is the core with the decoder at transistor
 * level (the flow's routed netlist on the kit's sg13g2 cells); sescap_dsim is the same
 * core with the decoder's routed netlist run in Icarus through ngspice's d_cosim, for
-* the benches where 500 more transistors would make the run four times as long
-* (benches/README of the regulator's benches: which bench runs which).
+* transient benches, where the transistor netlist made a run about three times as long
+* (dc at tt: 22.6 s against 8.4 s). d_cosim serves transients only: the operating-point
+* and AC benches, and those that read the decoder's own current or its outputs while the
+* rail rises (iq, startup, startup_slow), use sescap (the datasheet, section "Trim").
+* Start-up: the decoder's supply is vout. Until the rail passes 0.2 to 0.6 V (ff_hot to
+* ss_cold) the cells do not resolve the code and every select line follows vout, at or
+* above the taps (5/6 of vout): every tap switch is off, fb rests below its tap, and the
+* amplifier holds the pass device on, so the regulator starts as with a fixed divider.
+* Then the selected line falls to vss, the others stay at vout, and fb joins its tap; no
+* state of the lines can lift fb above a tap and hold the pass device off (benches/startup.sp).
 * trim5..trim0: the output trim, trim[5:0] of the datasheet, a static two's complement
 * code from the chip's 1.2 V logic, -32 to +31 (0, the reset code, gives the divider's
 * untrimmed ratio of 5/6). The decoder sescap_trim (sg13g2 cells from the OpenROAD flow)
@@ -49,7 +57,8 @@ xcore vin vout vref vss en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_
 + sel_n34 sel_n35 sel_n36 sel_n37 sel_n38 sel_n39 sel_n40 sel_n41 sel_n42 sel_n43 sel_n44 sel_n45
 + sel_n46 sel_n47 sel_n48 sel_n49 sel_n50 sel_n51 sel_n52 sel_n53 sel_n54 sel_n55 sel_n56 sel_n57
 + sel_n58 sel_n59 sel_n60 sel_n61 sel_n62 sel_n63 sescap_core lpv={lpv} lpi={lpi}
-xtrim vout vss trim0 trim1 trim2 trim3 trim4 trim5 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6
+vdec vout vdd_trim 0                  ; ammeter on the decoder's supply (the no-load current's share)
+xtrim vdd_trim vss trim0 trim1 trim2 trim3 trim4 trim5 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6
 + sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16 sel_n17 sel_n18
 + sel_n19 sel_n20 sel_n21 sel_n22 sel_n23 sel_n24 sel_n25 sel_n26 sel_n27 sel_n28 sel_n29 sel_n30
 + sel_n31 sel_n32 sel_n33 sel_n34 sel_n35 sel_n36 sel_n37 sel_n38 sel_n39 sel_n40 sel_n41 sel_n42

@@ -14,8 +14,8 @@ import math
 import numpy as np
 import pytest
 
-from conftest import assert_refused, measure, run_deck
-from sescap.measure import FigureError, loop_figures, operating_point_check, tian_loop_gain
+from conftest import assert_refused, measure, run_deck, write_raw
+from sescap.measure import FigureError, loop_figures, operating_point_check, tian_loop_gain, trim_code_vout
 from sescap.raw import read_raw
 
 DEFAULTS = dict(gm1=1e-4, r1=2e6, ry=2e6, cy=10e-12, gm2=1.2e-3, r2=1e3, c2=100e-12, beta=5 / 6,
@@ -193,3 +193,91 @@ def test_loop_figures_textbook_phase_margin():
     assert "gm_db" not in got
     with pytest.raises(FigureError, match="no crossover"):
         loop_figures(f, t / 1e5)
+
+
+# ---------------------------------------------------------------- the trim: code and fb pole
+
+
+def test_operating_point_check_is_centred_on_the_trim_code(tmp_path):
+    """At code -32 the output is 1.1613 V by design: read there, not against 1.2 V."""
+    low = trim_code_vout(-32)
+    folder = _loop_folder(tmp_path, vop=low + 0.001)
+    assert_refused(measure("loop", folder, "--ib-design", IB_DESIGN), "op.raw", "wrong operating point")
+    result = measure("loop", folder, "--ib-design", IB_DESIGN, "--trim-code", "-32.0")
+    assert result.rc == 0, result
+    assert set(result.figures) == {"pm_deg", "fc_hz", "dc_gain_db"}
+    # and a 1.2 V output is 38.7 mV off the code -32 output: refused there
+    folder = _loop_folder(tmp_path, name="at_reset", vop=1.2)
+    assert_refused(measure("loop", folder, "--ib-design", IB_DESIGN, "--trim-code", "-32"), "op.raw",
+                   "wrong operating point")
+
+
+@pytest.mark.parametrize("code", ["32", "-33", "0.5", "x"])
+def test_trim_code_outside_the_codes_is_refused(tmp_path, code):
+    folder = _loop_folder(tmp_path)
+    result = measure("loop", folder, "--ib-design", IB_DESIGN, "--trim-code", code)
+    assert result.rc == 1 and result.stdout == "", result
+    assert result.stderr.startswith("error: options:"), result
+
+
+def _write_fb(folder, fp, name="fb.raw", beta=5 / 6):
+    f = np.logspace(1, 9, 8 * 40 + 1)
+    vo = 1e-3 / (1 + 1j * f / 1e5)          # the output's own response does not enter the ratio
+    vfb = vo * beta / (1 + 1j * f / fp)
+    write_raw(folder / name, {"frequency": f, "v(vfb)": vfb, "v(vo)": vo}, plotname="AC Analysis")
+    return folder
+
+
+def test_fb_pole_ratio_known_answer(tmp_path):
+    """A one-pole fb transfer at 40 MHz over the two-pole loop's crossover (about 1.25 MHz)."""
+    folder = _write_fb(_loop_folder(tmp_path), 40e6)
+    result = measure("loop", folder, "--ib-design", IB_DESIGN, "--fb", "fb.raw")
+    assert result.rc == 0, result
+    got = result.figures
+    want = analytic_figures(DEFAULTS)
+    assert got["pm_deg"] == pytest.approx(want["pm_deg"], abs=0.05)
+    # 40 points a decade, log-f interpolation of the dB value: within 0.5 %
+    assert got["fb_pole_hz"] == pytest.approx(40e6, rel=5e-3)
+    assert got["fb_pole_ratio"] == pytest.approx(40e6 / want["fc_hz"], rel=6e-3)
+
+
+def test_fb_pole_missing_file_fails(tmp_path):
+    folder = _loop_folder(tmp_path)
+    assert_refused(measure("loop", folder, "--ib-design", IB_DESIGN, "--fb", "fb.raw"), "fb.raw", "no such file")
+
+
+def test_fb_pole_truncated_file_fails(tmp_path):
+    folder = _write_fb(_loop_folder(tmp_path), 40e6)
+    data = (folder / "fb.raw").read_bytes()
+    (folder / "fb.raw").write_bytes(data[:len(data) - 100])
+    assert_refused(measure("loop", folder, "--ib-design", IB_DESIGN, "--fb", "fb.raw"), "fb.raw")
+
+
+def test_fb_pole_file_without_vfb_fails(tmp_path):
+    folder = _loop_folder(tmp_path)
+    f = np.logspace(1, 9, 81)
+    write_raw(folder / "fb.raw", {"frequency": f, "v(vo)": np.full(f.size, 1e-3 + 0j)}, plotname="AC Analysis")
+    assert_refused(measure("loop", folder, "--ib-design", IB_DESIGN, "--fb", "fb.raw"), "fb.raw", "vfb")
+
+
+def test_fb_pole_without_excitation_fails(tmp_path):
+    folder = _loop_folder(tmp_path)
+    f = np.logspace(1, 9, 81)
+    write_raw(folder / "fb.raw", {"frequency": f, "v(vfb)": np.zeros(f.size, dtype=complex),
+                                  "v(vo)": np.full(f.size, 1e-3 + 0j)}, plotname="AC Analysis")
+    assert_refused(measure("loop", folder, "--ib-design", IB_DESIGN, "--fb", "fb.raw"), "fb.raw",
+                   "not a divider's ratio")
+
+
+def test_fb_pole_beyond_the_sweep_is_a_lower_bound_with_a_note(tmp_path):
+    """A zero at 1.3 times the pole holds |v(fb)/v(vout)| within 3 dB: the sweep's end, noted on stderr."""
+    folder = _loop_folder(tmp_path)
+    f = np.logspace(1, 9, 8 * 40 + 1)
+    vo = np.full(f.size, 1e-3 + 0j)
+    vfb = vo * (5 / 6) * (1 + 1j * f / 97.5e6) / (1 + 1j * f / 75e6)
+    write_raw(folder / "fb.raw", {"frequency": f, "v(vfb)": vfb, "v(vo)": vo}, plotname="AC Analysis")
+    result = measure("loop", folder, "--ib-design", IB_DESIGN, "--fb", "fb.raw")
+    assert result.rc == 0, result
+    assert result.figures["fb_pole_hz"] == pytest.approx(1e9, rel=1e-9)
+    assert result.figures["fb_pole_ratio"] == pytest.approx(1e9 / analytic_figures(DEFAULTS)["fc_hz"], rel=2e-3)
+    assert "lower bound" in result.stderr and "fb.raw" in result.stderr

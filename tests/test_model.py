@@ -302,3 +302,24 @@ def test_miller_pole_split_with_rz():
     # whose zero at gm_p / Cc takes phase
     assert model.loop_margins(_loop(c, rz=c["rz_cancel"]))["pm_deg"] > \
         model.loop_margins(_loop(c, rz=1e-3))["pm_deg"] + 0.5
+
+
+# ---------------------------------------------------------------- the model bench's log check
+
+def test_singular_matrix_inside_completed_stepping_is_not_kept():
+    """A singular-matrix warning on a homotopy step that then completes is not an error."""
+    from sescap.model_bench import singular_outside_stepping
+    log = ("Note: Starting source stepping\nWarning: singular matrix:  check node a\n"
+           "Note: Source stepping completed\n")
+    assert singular_outside_stepping(log) == []
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Starting true gmin stepping\nWarning: singular matrix:  check node a\n"
+    "Warning: True gmin stepping failed\n",                       # the step failed after it
+    "Warning: singular matrix:  check node a\nNo. of Data Rows : 1\n",   # no stepping at all
+    "Note: Source stepping completed\nWarning: singular matrix:  check node a\n",  # after the step
+])
+def test_singular_matrix_kept(log):
+    from sescap.model_bench import singular_outside_stepping
+    assert singular_outside_stepping(log) == ["singular matrix:  check node a"]

@@ -33,7 +33,7 @@ def _smooth(t, t0, t1):
 
 
 def _write(folder, **vectors):
-    names = {"time": "time", "vout": "v(vout)", "vin": "v(vin)", "iin": "i(iin)"}
+    names = {"time": "time", "vout": "v(vout)", "vin": "v(vin)", "iin": "i(iin)", "idec": "i(idec)"}
     write_raw(folder / "tran.raw", {names[k]: v for k, v in vectors.items()})
     return folder
 
@@ -49,6 +49,36 @@ def test_dc_mean_of_last_window(tmp_path):
     assert result.rc == 0, result
     assert result.figures["vout"] == pytest.approx(1.2, abs=2e-6)
     assert result.figures["vout_pp_mv"] == pytest.approx(0.8, abs=0.01)
+
+
+def _iq_case(folder, idec):
+    t = _grid(30e-6, 10e-9)
+    vout = 1.2 * _smooth(t, 1.5e-6, 12e-6)
+    iin = 38e-6 * _smooth(t, 1e-6, 11e-6)
+    vectors = dict(time=t, vout=vout, iin=iin)
+    if idec is not None:
+        vectors["idec"] = idec * _smooth(t, 5e-6, 12e-6)
+    return measure("iq", _write(folder, **vectors))
+
+
+def test_iq_and_decoder_share_known_answer(tmp_path):
+    """iq reads the input's mean and the decoder's supply current in nA (a share of it)."""
+    result = _iq_case(tmp_path, 7e-9)
+    assert result.rc == 0, result
+    assert result.figures["iq_ua"] == pytest.approx(38.0, abs=1e-6)
+    assert result.figures["idec_na"] == pytest.approx(7.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("idec, words", [(-2e-9, "decoder"), (50e-6, "decoder")])
+def test_iq_decoder_current_refused(tmp_path, idec, words):
+    """A decoder current out of vout's direction, or larger than the input's, is refused."""
+    assert_refused(_iq_case(tmp_path, idec), "tran.raw", words)
+
+
+def test_iq_without_decoder_vector_refused(tmp_path):
+    """The deck must write idec: a raw file without it gives no figure."""
+    result = _iq_case(tmp_path, None)
+    assert result.rc == 1 and result.stdout == "", result
 
 
 def test_dc_oscillating_output_fails(tmp_path):
@@ -82,9 +112,10 @@ def test_iq_mean_input_current(tmp_path):
     t = _grid(30e-6, 10e-9)
     vout = np.full_like(t, 1.2)
     iin = 31.5e-6 + 2e-6 * np.sin(2 * np.pi * 1e6 * t)  # five whole periods in the window
-    result = measure("iq", _write(tmp_path, time=t, vout=vout, iin=iin))
+    idec = np.full_like(t, 5e-9)
+    result = measure("iq", _write(tmp_path, time=t, vout=vout, iin=iin, idec=idec))
     assert result.rc == 0, result
-    assert result.figures == {"iq_ua": pytest.approx(31.5, abs=1e-3)}
+    assert result.figures == {"iq_ua": pytest.approx(31.5, abs=1e-3), "idec_na": pytest.approx(5.0, abs=1e-6)}
 
 
 @pytest.mark.parametrize("case, words", [
@@ -98,7 +129,8 @@ def test_iq_refusals(tmp_path, case, words):
     vout = {"oscillating": 1.2 + 5e-3 * np.sin(2 * np.pi * 2e6 * t), "dead": np.zeros_like(t),
             "unregulated": np.full_like(t, 1.5), "negative": np.full_like(t, 1.2)}[case]
     iin = np.full_like(t, -30e-6 if case == "negative" else (0.1e-6 if case == "dead" else 30e-6))
-    assert_refused(measure("iq", _write(tmp_path, time=t, vout=vout, iin=iin)), "tran.raw", words)
+    idec = np.full_like(t, 1e-9)
+    assert_refused(measure("iq", _write(tmp_path, time=t, vout=vout, iin=iin, idec=idec)), "tran.raw", words)
 
 
 # ---------------------------------------------------------------- load_step

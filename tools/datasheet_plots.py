@@ -24,16 +24,17 @@ The zout bench has no row, so the full run does not run it: this script runs
 `signoff sim signoff/sescap.toml zout --corner tt --at iload=50e-6,5e-3` once
 and reads build/signoff/sescap.sim.zout/spec/zout/.
 
-It writes eleven PNGs to the output folder (default docs): load-step,
+It writes twelve PNGs to the output folder (default docs): load-step,
 loop-gain, psr, zout, line, startup, vout-spread, noise, model-undershoot, short
-(ilim_short's runs) and enable (enable's runs at tt). They are
+(ilim_short's runs), enable (enable's runs at tt) and trim (trim_scan's runs, and
+the samples of trim_search against dc's). They are
 generated files: each carries a footnote naming this script and the run it
 was drawn from, and is remade by running this script, never edited.
 
 A missing run folder, raw file, vector or post-step figure, or a report with
 no verdict, stops that curve with a message; the script draws every curve it
 can and then exits 1, naming each curve it could not draw (the noise curve
-until the model bench writes its file). Exit 0 only when all eleven are drawn.
+until the model bench writes its file). Exit 0 only when all twelve are drawn.
 """
 
 from __future__ import annotations
@@ -792,6 +793,74 @@ def plot_enable(run: Path, info: dict, out: Path) -> Path:
     return finish(fig, out, run_foot(info, netlist_views(dirs), "enable bench"))
 
 
+def plot_trim(run: Path, info: dict, out: Path) -> Path:
+    """Left: the output at 2.5 mA against the trim code at each corner (trim_scan's run,
+    the level at the end of each code's hold). Right: each mismatch sample's output,
+    untrimmed (dc at 0 and 5 mA, the vout row's runs) against trimmed (trim_search at 0
+    and 5 mA, the code found at 2.5 mA), per corner."""
+    lim = limits()
+    corners = lim["corners"]
+    scan = runs_of(run / "spec" / "trim_scan", r"(?P<corner>[a-z_]+)")
+    need_corners(scan, corners, "trim_scan")
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(FIG_SIZE[0], FIG_SIZE[1]),
+                                   gridspec_kw=dict(left=0.08, right=0.99, top=0.9, bottom=0.17, wspace=0.25))
+    codes = np.arange(-32, 32)
+    for k, c in enumerate(corners):
+        d = scan[c]
+        params = dict(re.findall(r"\b(t0|thold)=([\d.]+[a-z]*)", deck(d)))
+        if set(params) != {"t0", "thold"}:
+            raise PlotError(f"{d / 'run.sp'}: no .param t0 and thold")
+        t0, th = spice_number(params["t0"], "t0"), spice_number(params["thold"], "thold")
+        t, (vout,) = tran(d, ["vout"])
+        ends = t0 + (codes + 33) * th - 0.05 * th
+        if ends[-1] > t[-1]:
+            raise PlotError(f"{d / 'tran.raw'}: ends at {t[-1]:.3g} s, before the last code's hold")
+        ax1.plot(codes, np.interp(ends, t, vout), ".-", ms=3, lw=0.8, color=f"C{k}", label=c)
+    ax1.axhline(1.2, color="0.5", lw=0.6, ls=":")
+    ax1.set_xlabel("trim code")
+    ax1.set_ylabel("vout at 2.5 mA (V)")
+    ax1.set_title("Output against the trim code", fontsize=10)
+    ax1.legend(fontsize=7)
+    ax1.grid(True, lw=0.4, alpha=0.6)
+    # right: untrimmed against trimmed samples
+    dc_pat = re.compile(r"(?P<corner>\w+?)_iload_(?P<load>[\d.e+-]+)_sample_(?P<n>\d+)")
+    untrimmed: dict[str, list[float]] = {}
+    for path in folder(run / "spec" / "dc").iterdir():
+        m = dc_pat.fullmatch(path.name)
+        if m:
+            untrimmed.setdefault(m.group("corner"), []).append(post_figure(path, "vout"))
+    ts_pat = re.compile(r"(?P<corner>[a-z_]+?)_sample_(?P<n>\d+)")
+    trimmed: dict[str, list[float]] = {}
+    dirs = []
+    for path in folder(run / "spec" / "trim_search").iterdir():
+        m = ts_pat.fullmatch(path.name)
+        if m:
+            f = log_figures(path / "command.log", "trim search")
+            if "vout_0_v" not in f or "vout_5_v" not in f:
+                raise PlotError(f"{path / 'command.log'}: no vout_0_v and vout_5_v (the search failed)")
+            trimmed.setdefault(m.group("corner"), []).extend([f["vout_0_v"], f["vout_5_v"]])
+            dirs.append(path)
+    rng = np.random.default_rng(7)
+    for k, c in enumerate(corners):
+        if c not in untrimmed or c not in trimmed:
+            raise PlotError(f"no dc or trim_search samples at {c}")
+        u, v = np.array(untrimmed[c]), np.array(trimmed[c])
+        ax2.plot(2 * k - 0.3 + rng.uniform(-0.15, 0.15, u.size), u, "o", ms=2, color="0.55",
+                 label="untrimmed (dc, 0 and 5 mA)" if k == 0 else None)
+        ax2.plot(2 * k + 0.3 + rng.uniform(-0.15, 0.15, v.size), v, "o", ms=2, color="C0",
+                 label="trimmed (trim_search, 0 and 5 mA)" if k == 0 else None)
+    row = lim["spec"]["vout_trimmed_mv"]
+    ax2.axhspan(1.2 - row["max"] * 1e-3, 1.2 + row["max"] * 1e-3, color="C2", alpha=0.15,
+                label=f"1.200 V ± {row['max']:g} mV (the trimmed row)")
+    ax2.set_xticks([2 * k for k in range(len(corners))], corners, fontsize=7)
+    ax2.set_ylabel("vout (V)")
+    ax2.set_title("Mismatch samples, untrimmed and trimmed", fontsize=10)
+    ax2.legend(fontsize=6.5, loc="upper left")
+    ax2.grid(True, axis="y", lw=0.4, alpha=0.6)
+    ax2.ticklabel_format(axis="y", useOffset=False)
+    return finish(fig, out, run_foot(info, netlist_views(dirs[:1] + [scan["tt"]]), "trim_scan, trim_search, dc"))
+
+
 CURVES = [
     ("load-step.png", plot_load_step),
     ("loop-gain.png", plot_loop_gain),
@@ -804,6 +873,7 @@ CURVES = [
     ("model-undershoot.png", plot_model_undershoot),
     ("short.png", plot_short),
     ("enable.png", plot_enable),
+    ("trim.png", plot_trim),
 ]
 
 

@@ -17,11 +17,13 @@ divider (5/6) and Miller compensation on cap_cmim, and a constant-gm bias with s
        │  │ level shift│             │ const-gm,   │
        │  │ gate pull-up             │ start-up    │
        │  └─────┬──────┘             └─────────────┘
-       │        │ gate to vin while off
-       │  ┌─────┴──────┐  out   gate ┌─────────────┐
+       │        │ gate to vin    trim[5:0] ─► sescap_trim: decoder,
+       │        │ while off                    │  sg13g2 cells on vout
+       │        │                              │ sel_n[63:0], one-cold
+       │  ┌─────┴──────┐  out   gate ┌─────────▼───┐
        ├──┤ sescap_ea  ├──[probe]───►│ sescap_pass ├──┬──── vout ──┬── rail: 100 pF cmim
-       │  │ OTA, class-│◄───── fb ───┤ PMOS, 5/6,  │  │             │   + sink
-       │  │ AB, boosts │             │ Cc, Rz, Cz  │  │             │
+       │  │ OTA, class-│◄───── fb ───┤ PMOS, 5/6 + │  │             │   + sink
+       │  │ AB, boosts │             │ 64 taps, Cc │  │             │
        │  └──▲─────▲───┘             └─────────────┘  │             │
  vref─[10k]──┘     │ vhp  ┌────────────┐              │             │
        │           └──────┤ sescap_hpf │◄─────────────┤             │
@@ -172,6 +174,9 @@ The seven leaves, rendered by `make schematic-png`:
                       SIGNOFF FAIL or ERROR in either
     make netlist      the leaves' netlists from the xschem schematics, build/netlist/
     make layout       the drawn blocks' GDS from layout/*.tcl, build/gds/ (Magic)
+    make flow         the trim's decoder through the OpenROAD flow, build/flow/ (about
+                      a minute); make netlist runs it and writes the decoder's netlists
+    make trim-tb      the decoder's self-checking testbench in Icarus, RTL and routed gates
     make datasheet-png   the datasheet's curves in docs/, from the last full run
                       (tools/datasheet_plots.py; not run by CI)
     make schematic-png, make layout-png   the PNGs in docs/
@@ -196,8 +201,10 @@ seconds.
   `signoff/sescap.limits.toml`, and `signoff/core.toml`, the drawn core's own) and never
   changes it. Its last line is the verdict: only `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that all that failed is on `signoff/pending`.
-- ngspice 45, xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by
-  default); Python with the klayout module (`$PYTHON_EXE`, else `python3`) for the GDS
+- ngspice 45 with its d_cosim bridge to Icarus (`ivlng`), xschem, Magic and the IHP
+  SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default); Icarus Verilog (`iverilog`,
+  `vvp`); the OpenROAD flow at `$FLOW_HOME` (`/opt/orfs/flow` by default) with yosys,
+  openroad and klayout on PATH, for the decoder; Python with the klayout module (`$PYTHON_EXE`, else `python3`) for the GDS
   fix and the layout PNGs; `rsvg-convert` (Debian's librsvg2-bin) for the schematic PNGs.
 - Python 3.11 with `venv`; `make` installs the pinned packages of `requirements.txt`
   into `build/venv`.
@@ -208,10 +215,13 @@ seconds.
 |---|---|
 | `xschem/` | the seven leaves as drawn xschem schematics, the design source (no program writes them), with the reason for each size beside each device; their symbols |
 | `layout/` | the drawn blocks, one Magic Tcl script each, placing the kit's device generators |
-| `spice/sescap.spice` | the top level, hand-written, with the loop probe at the pass gate |
+| `rtl/sescap_trim.sv` | the trim's decoder in synthesisable SystemVerilog: the code trim[5:0] to 64 one-cold select lines |
+| `flow/` | the decoder's OpenROAD flow configuration (platform ihp-sg13g2): `config.mk`, the SDC and the flow's hooks; `make flow` writes under `build/flow/` |
+| `sim/` | the decoder's wrappers for simulation only: scalar ports for ngspice's d_cosim, and the trim search's successive-approximation register |
+| `spice/sescap.spice` | the top level, hand-written: `sescap_core` (every analog block, with the loop probe at the pass gate), `sescap` (the core and the decoder at transistor level) and `sescap_dsim` (the decoder through d_cosim, `spice/sescap_trim_dsim.spice`) |
 | `benches/` | one ngspice deck a row (`dc`, `iq`, `loop`, `load_step`, `psr`, `line`, `startup`, `boost_rest`; `load_step_zero`, `startup_slow`, `iq_off`, `enable`, `ilim_onset`, `ilim_short`), the shared rail load `rail.inc`, `zout`, the drawn core's `ea_alone` and `hpf_tau`, and the block benches `ea_gain`, `boost_ramp`, `pass_dc`; `model/`, the model bench's block decks |
 | `sescap/` | the measurement code the benches' post steps run (`python -m sescap.measure BENCH`); the model `model.py` and its bench `model_bench.py` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tools/` | the netlister and PNG renderers of the schematics, the GDS fix (EXTBlock over rppd), the layout renderer and the datasheet's curve script |
+| `tools/` | the netlister and PNG renderers of the schematics, the GDS fix (EXTBlock over rppd), the layout renderer, the datasheet's curve script, and the decoder's tools: its testbench runner `trim_tb.sh`, the flow's figures `flow_figures.py` and the routed netlist's converter to ngspice `verilog_to_spice.py` |
 | `tests/` | pytest; `tests/cases/` holds the inputs written here (decks of ideal elements, planted patches) |
 | `docs/` | the datasheet, the review table, the design notes, the datasheet's curves (generated by `make datasheet-png`) and the schematic and layout PNGs (generated by `make schematic-png` and `make layout-png`) |

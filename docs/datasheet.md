@@ -46,10 +46,15 @@ The runs:
 | `vref` | input | 1.0 V reference; the bench drives it through 10 kOhm, and the amplifier's input draws no DC |
 | `vss` | ground | |
 | `en` | input | enable, 1.2 V CMOS levels from the chip's logic: low at most 0.3 V (off), high at least 0.9 V (on); drives gates only (no static current). Off: the bias, amplifier, boost, limit and release path draw no current and the pass gate sits at `vin` |
+| `trim[5:0]` | input | output trim, a static two's complement code, -32 to +31, from the chip's 1.2 V logic (low at most 0.5 V, high at least 0.7 V in the benches); drives the gates of the decoder `sescap_trim` only, which runs on `vout`. Code 0 (all low) is the reset code: the untrimmed divider, 5/6; a higher code gives a higher output (section "Trim"). Every bench of the specification's rows holds it at code 0, tied to `vss` |
 
-The top level `spice/sescap.spice` is the subcircuit `sescap vin vout vref vss en`. Its
-two parameters `lpv` and `lpi` (default 0) are the AC magnitudes of the loop probe in
-series with the pass gate (Tian's method); a user leaves them at 0.
+The top level `spice/sescap.spice` is the subcircuit `sescap vin vout vref vss en trim5
+trim4 trim3 trim2 trim1 trim0` (trim[5:0], msb first). Its two parameters `lpv` and
+`lpi` (default 0) are the AC magnitudes of the loop probe in series with the pass gate
+(Tian's method); a user leaves them at 0. `sescap` holds the decoder at transistor level
+(the OpenROAD flow's routed netlist on the kit's sg13g2 cells); `sescap_dsim`, with the
+same pins, runs the same routed netlist in Icarus through ngspice's d_cosim, for
+transient benches only (section "Trim": which bench runs which).
 
 ## Operating conditions
 

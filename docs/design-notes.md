@@ -420,3 +420,66 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   ss_hot; the phase margin at 5 mA is unchanged (90.25 deg with and without). A sharper
   knee (a larger pair or a small offset in its favour) would give the 6 dB back; not
   done.
+
+## 27. The decoder through d_cosim gave no select line in an operating point
+- **Failed:** a scratch deck with the decoder's gate netlist under ngspice's d_cosim
+  (Icarus, ivlng) and the code 17 on its inputs printed every select line at 0 V after
+  `op`; a `tran` first and then an `op` printed the lines right in the transient and
+  "mismatched XSPICE/co-simulator input counts: 6/0" with "This VVP simulation has
+  already run and can not be reused" in the operating point (ngspice 45, 2026-12-24).
+- **Cause:** the bridge starts Icarus once a process and runs its events in time only:
+  an operating point holds the lines at their initial value, and a second analysis finds
+  the simulation already finished.
+- **Fix:** d_cosim (`sescap_dsim`) only in decks that are one transient; every operating
+  point and AC deck (loop, psr, zout, the model's noise) and the decks that read the
+  decoder's own current or its outputs while the rail rises (iq, startup, startup_slow)
+  run the decoder at transistor level (`sescap`). The datasheet's section "Trim" lists
+  which bench runs which.
+
+## 28. The decoder at transistor level sends every operating point to gmin stepping
+- **Failed:** with the routed decoder's 99 cells in the deck, `benches/loop.sp` took 47 s
+  at tt against 4.4 s with its select lines tied to the reset code's levels, and
+  `psr` 58 s; each operating point fell back on dynamic gmin stepping or source stepping
+  (signoff sim at tt, 2026-12-24). A deck of the decoder alone needs gmin stepping too.
+- **Cause:** the cells' inner nodes (the NAND stacks' middle nodes, lines whose inputs
+  hold them off) have no DC path but a transistor's leakage, and Newton's first run from
+  zero does not settle them; `itl1=1000`, `rshunt` and `gminsteps` did not help.
+- **Fix:** a starting guess of the select lines at the reset code (`benches/sel_code0.inc`,
+  a nodeset only) halved the loop's run to 24 s; the rest of the cost is taken, since the
+  transistor netlist is what those benches must simulate. The transient benches use
+  d_cosim, 8.4 s for `dc` at tt against 22.6 s at transistor level.
+
+## 29. A trim code written as numbers on the top's call line left the inputs floating
+- **Failed:** a scratch deck that set code +31 by writing `0 1.2 1.2 1.2 1.2 1.2` for
+  trim5..trim0 on the `Xdut` line read 1.5601 V at transistor level and the untrimmed
+  1.2015 V through d_cosim.
+- **Cause:** on a subcircuit call every field is a node: `1.2` is a node of that name,
+  left floating, not a voltage.
+- **Fix:** every bench drives a non-zero trim bit from a voltage source of its own; the
+  reset code's `0` fields are ground. With the sources, code +31 read 1.2416 V and code
+  -32 1.1628 V at tt, the same to 0.1 mV at transistor level and through d_cosim.
+
+## 30. The routed decoder had a buffer on nearly every port
+- **Seen:** the first routed decoder held 169 cells, 92 of them `sg13g2_buf_1`, one on
+  each of most of its 70 ports (flow log, 2026-12-24).
+- **Cause:** the flow buffers every port by default; here each select line drives one
+  small PMOS gate beside the block and each trim bit comes from the chip's logic.
+- **Fix:** `DONT_BUFFER_PORTS = 1` in `flow/config.mk`: 99 cells (22 buffers the repair
+  keeps for fanout), 884 um2 of cells against 1392, the same testbench result (0 wrong
+  lines at the RTL and at the gate netlist) and a slack of 18.6 ns (slow) and 19.4 ns
+  (fast) against the 20 ns bound; half the transistors in every transistor-level bench.
+
+## 31. The model bench's check of the divider's noise refused the tap switch's noise
+- **Failed:** `signoff sim signoff/sescap.toml model --corner tt` (2026-12-24) stopped at
+  its check of the kit's rppd noise: the divider's density at fb at 100 kHz read 1.38
+  times 4kT (R_top || R_bottom), outside the check's 0.8 to 1.25.
+- **Cause:** fb now sees the divider through the selected tap switch, an sg13_lv_pmos on
+  with about 1.4 kOhm (the trim scan), whose channel noise adds to the rppd units' own;
+  the check had only the resistors in mind. Before it, on the same bench, the bench
+  also stopped at a "singular matrix" warning that ngspice printed on a source-stepping
+  step that then completed (design notes, 28).
+- **Fix:** the check keeps its lower bound, 0.8 (the rppd noise is there: the kit's
+  trap), and bounds the density at 1.6 times the divider's own, the switch included; a
+  singular-matrix warning counts only when no completed stepping follows it (pytest
+  cases in `tests/test_model.py`). The noise the switch adds is in the model's output
+  noise, since the model reads the divider's density at fb.
