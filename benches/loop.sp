@@ -26,7 +26,7 @@ Ven en 0 1.2
 * trim[5:0]: the code's two's complement bits, u = code mod 64, bit k = floor(u/2^k) mod 2,
 * each from its own source at the chip's 1.2 V logic levels (0 V or 1.2 V); code 0 ties
 * every bit to 0 V, the untrimmed divider. The decoder (on vout) at transistor level
-* (sescap: the flow's netlist on the kit's sg13g2 cells): d_cosim serves transients
+* (sescap_opsup: the flow's netlist on the kit's sg13g2 cells): d_cosim serves transients
 * only, and this deck is an operating point and AC.
 .param trim_u={code - 64*floor(code/64)}
 Vt5 trim5 0 {1.2*(floor(trim_u/32) - 2*floor(trim_u/64))}
@@ -35,7 +35,10 @@ Vt3 trim3 0 {1.2*(floor(trim_u/8) - 2*floor(trim_u/16))}
 Vt2 trim2 0 {1.2*(floor(trim_u/4) - 2*floor(trim_u/8))}
 Vt1 trim1 0 {1.2*(floor(trim_u/2) - 2*floor(trim_u/4))}
 Vt0 trim0 0 {1.2*(trim_u - 2*floor(trim_u/2))}
-Xdut vin vout vref 0 en trim5 trim4 trim3 trim2 trim1 trim0 sescap lpv={lp_v} lpi={lp_i}
+* The decoder's supply from a 1.2 V source of its own (sescap_opsup): on vout the
+* operating point failed at ss_hot (design notes, 32).
+Vdtrim vdtrim 0 1.2
+Xdut vin vout vref 0 en trim5 trim4 trim3 trim2 trim1 trim0 vdtrim sescap_opsup lpv={lp_v} lpi={lp_i}
 * The enable's latch is set on (en_v at the input, enb_v at vss) in the nodeset too, so
 * that the operating point starts from the enabled state (design notes, 25).
 .nodeset v(vout)=1.2 v(xdut.xcore.en_v)={vdd} v(xdut.xcore.enb_v)=0

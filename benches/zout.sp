@@ -18,9 +18,12 @@ Rr vr vref 10k
 * throughout, with the input present from the operating point on.
 Ven en 0 1.2
 * trim[5:0] tied to vss: the reset code 0, the untrimmed divider. The decoder (on vout)
-* at transistor level (sescap: the flow's netlist on the kit's sg13g2 cells): d_cosim
+* at transistor level (sescap_opsup: the flow's netlist on the kit's sg13g2 cells): d_cosim
 * serves transients only, and this deck is an operating point and AC.
-Xdut vin vout vref 0 en 0 0 0 0 0 0 sescap
+* The decoder's supply from a 1.2 V source of its own (sescap_opsup): on vout the
+* operating point failed at ss_hot (design notes, 32).
+Vdtrim vdtrim 0 1.2
+Xdut vin vout vref 0 en 0 0 0 0 0 0 vdtrim sescap_opsup
 * The enable's latch is set on (en_v at the input, enb_v at vss) in the nodeset too, so
 * that the operating point starts from the enabled state (design notes, 25).
 .nodeset v(vout)=1.2 v(xdut.xcore.en_v)={vdd} v(xdut.xcore.enb_v)=0

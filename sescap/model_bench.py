@@ -124,13 +124,17 @@ def singular_outside_stepping(log: str) -> list[str]:
 
     With the decoder at transistor level an operating point falls back on gmin or source
     stepping (design notes, 28), and ngspice warns of a singular matrix on some steps of
-    it; a step that then completes has solved the circuit. A warning after which the
-    next homotopy note is a failure, or none comes, is kept (design notes, 25).
+    it; a stepping that then completes (gmin stepping, or the source stepping that
+    follows a failed one) has solved the circuit. A warning after which the analysis
+    ends, errs or fails before any stepping completes is kept (design notes, 25).
     """
     kept = []
     for m in re.finditer(r"singular matrix[^\n]*", log, re.I):
-        nxt = re.search(r"stepping (completed|failed)", log[m.end():], re.I)
-        if not nxt or nxt.group(1).lower() != "completed":
+        # the operating point's attempt goes on through the next homotopy steps: the
+        # warning is benign if one of them completes before the analysis ends or fails
+        nxt = re.search(r"stepping completed|No\. of Data Rows|could not be simulated|"
+                        r"\berror\b|op failed", log[m.end():], re.I)
+        if not nxt or not nxt.group(0).lower().startswith("stepping completed"):
             kept.append(m.group(0))
     return kept
 

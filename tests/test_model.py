@@ -314,9 +314,19 @@ def test_singular_matrix_inside_completed_stepping_is_not_kept():
     assert singular_outside_stepping(log) == []
 
 
+def test_singular_matrix_in_failed_gmin_then_completed_source_stepping_is_not_kept():
+    """gmin stepping fails after the warning, source stepping then completes: solved."""
+    from sescap.model_bench import singular_outside_stepping
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+           "Note: Source stepping completed\nNo. of Data Rows : 1\n")
+    assert singular_outside_stepping(log) == []
+
+
 @pytest.mark.parametrize("log", [
     "Note: Starting true gmin stepping\nWarning: singular matrix:  check node a\n"
-    "Warning: True gmin stepping failed\n",                       # the step failed after it
+    "Warning: True gmin stepping failed\nWarning: source stepping failed\n"
+    "Error: The operating point could not be simulated successfully.\n",   # every step failed
     "Warning: singular matrix:  check node a\nNo. of Data Rows : 1\n",   # no stepping at all
     "Note: Source stepping completed\nWarning: singular matrix:  check node a\n",  # after the step
 ])

@@ -7,7 +7,9 @@ It supplies the 1.2 V analog rail of a sensor readout chip with 0 to 5 mA from a
 turns a fast output edge into a pulse that drives the error amplifier's class-AB output,
 so the pass gate slews with no standing current. Every other block is plain: a
 symmetrical OTA with an NMOS input pair, an sg13_hv PMOS pass device with an rppd
-divider (5/6) and Miller compensation on cap_cmim, and a constant-gm bias with start-up.
+divider (5/6 at the reset code, trimmed over 64 taps) and Miller compensation on
+cap_cmim, a constant-gm bias with start-up, and the trim's decoder, synthesised from
+SystemVerilog onto the kit's sg13g2 cells through the OpenROAD flow.
 
 ```
                en (1.2 V logic)
@@ -65,6 +67,26 @@ and keep the rail at or under 1.320 V for the sg13_lv circuits it feeds:
   is above its level, drives a sink from `vout` to `vss` (up to about 0.5 mA). It draws
   0.29 uA at rest; it holds the release of the specification's step under 1.31 V at
   every corner (1.34 to 1.40 V before; design notes, 16).
+
+The output trim, `trim[5:0]`, a static two's complement code from the chip's 1.2 V
+logic (-32 to +31, 0 the reset code), moves the output in 64 steps of about 1.25 mV:
+
+- `sescap_pass`'s divider is 36 equal main units (rppd 1 x 5.07 um) with a fine string
+  of 64 short units (rppd 10 x 1.38 um, 1/32 of a main unit each) in place of one main
+  unit at the 5/6 point; an sg13_lv PMOS switch (2/0.13 um, its well at `vout`) joins
+  the selected tap to `fb`, a gate, so no switch carries DC. Code 0 selects the tap at
+  5/6, today's ratio, so the untrimmed output row is met as it was.
+- `sescap_trim` (`rtl/sescap_trim.sv`) turns the code into 64 one-cold select lines;
+  it is static CMOS on the rail it trims, with no clock and no antenna diode, taken
+  through the OpenROAD flow (`flow/`, `make flow`) to a routed block of 99 cells.
+  Until the rail passes 0.2 to 0.6 V every line follows `vout` and every switch is off,
+  so `fb` rests low and the regulator starts as with a fixed divider.
+- The regulator's transient benches run the decoder's routed gate netlist in Icarus
+  through ngspice's d_cosim; the operating-point and AC benches, `iq` and the start-up
+  benches run it at transistor level on the kit's cell SPICE (datasheet, section
+  "Trim"). The `trim_search` bench finds, for each of 30 mismatch samples at each
+  corner, the code that brings the output closest to 1.200 V at 2.5 mA, by bisection
+  in a register of its own, and reads the output at 0 and 5 mA.
 
 The error amplifier and the high-pass network are drawn in Magic (`layout/*.tcl`) and
 simulated as extracted inside the regulator; the bias, the pass device, the enable, the
@@ -140,11 +162,14 @@ failed is on `signoff/pending`, which CI prints: the PSR floor and the ring afte
 release to no load (each missed after three recorded attempts), the undershoot's
 0.5 to 0.8 mV over the drawn core's, the plan's boost budget (missed by design while the
 undershoot row it serves is met), an open weakness of the enable (design notes 24), and
-the trim and the drawing of the remaining leaves, not built yet. Planted faults, each
+the drawing of the remaining leaves, not done yet. Planted faults, each
 caught in its run's `faults` check: a Miller capacitor drawn with one unit instead of
 four (`tests/cases/fault_miller_cap_one_unit.patch`; the pm row fails), the divider's
-top unit drawn 38.1 um long (`tests/cases/fault_divider_digits_swapped.patch`; the vout
-row fails), the limit's replica drawn ten times too wide
+five top units drawn 0.57 um long instead of 5.07 um
+(`tests/cases/fault_divider_digits_swapped.patch`; the output at the reset code,
+`vout_reset`, fails at every corner), two adjacent taps' select lines exchanged in the
+decoder's RTL (`tests/cases/fault_trim_adjacent_swap.patch`; the decoder's testbench row
+fails), the limit's replica drawn ten times too wide
 (`tests/cases/fault_ilim_replica_ten_wide.patch`; the onset row fails at every corner),
 the enable's level shifter losing its pull to the input
 (`tests/cases/fault_en_shifter_no_pull.patch`; the off-current row fails at every

@@ -291,6 +291,96 @@ at the input, design review M5).
   20 mV under vss for a fraction of a microsecond before the start; not examined
   further.
 
+## Trim
+
+`trim[5:0]` sets the divider's tap: a static two's complement code, -32 to +31, tap
+j = code + 32 of a fine string of 64 rppd units (10 x 1.38 um, 42.9 Ohm at tt) that
+stands in for one main unit (1 x 5.07 um, 1373 Ohm) at the 5/6 point of 36 equal main
+units, 49.4 kOhm in all. Code 0, the reset code, selects the tap at 5/6: the untrimmed
+divider, so the specification's output-voltage row holds as before the trim. The main
+string keeps equal units, so that the ratio rests on matching; equal fine units step
+the ratio equally, so the step in millivolts grows with the code (dvout = Vref dbeta /
+beta^2). A higher code gives a higher output.
+
+- **Tap switches:** 64 sg13_lv_pmos, 2/0.13 um, drain at the tap, source at `fb`, well at
+  `vout`: every terminal stays between vss and the rail (at most 1.32 V), within the
+  LV rating. `fb` is the amplifier's input gate, so no switch carries DC but leakage.
+  The selected switch is on with its gate at vss (1.0 V source to gate, 1.0 to 1.7 kOhm
+  over the corners); every other gate sits at `vout`, 0.16 V above its source.
+- **Decoder `sescap_trim`:** `rtl/sescap_trim.sv`, 64 one-cold select lines `sel_n[63:0]`
+  (the plan's `sel[63:0]`, active low here: a line drives a PMOS gate directly), static,
+  no clock. Its supply is the rail it trims, `vout`. Until the rail passes 0.2 V
+  (ff_hot) to 0.6 V (ss_cold) the cells do not resolve the code and every line follows
+  `vout`, at or above the taps, so every switch is off and `fb` rests below its tap: the
+  amplifier holds the pass device on and the regulator starts as with a fixed divider;
+  then the selected line falls to vss (the start-up bench with the decoder at transistor
+  level writes `fb`, `sel_n32` and `sel_n31` beside `vout`: at tt the selected line
+  falls between 0.31 and 0.50 V of rail, at ss_cold between 0.28 and 0.57 V, at ff_hot
+  between 0.05 and 0.21 V; a hand copy of the bench saving the same nodes, 2026-12-24).
+  Through the OpenROAD flow (`flow/`, platform ihp-sg13g2, no antenna diode, no port
+  buffers): 99 cells, 884 um2 of cells in a 150 x 150 um die, no routing violation, no
+  unconnected net, no antenna cell, slack 18.6 ns (slow) and 19.4 ns (fast Liberty
+  corner) against a 20 ns max-delay from `trim` to `sel_n` with a 5 % derate. Its
+  testbench (Icarus, `tests/tb_sescap_trim.sv`) drives every code up and down and the
+  reset code on the RTL and on the routed gate netlist with the kit's cell models: 0
+  wrong select lines and 0 unknown (x or z) lines after a settle from time 0, in each.
+  Its supply current at no load: 7.7 nA at tt (row `iq_decoder`, at most 100 nA).
+- **Which bench runs the decoder how:** d_cosim runs one transient a process and gives
+  no output in an operating point (design notes, 27), so
+
+  | decoder | benches |
+  |---|---|
+  | the routed gate netlist in Icarus through d_cosim (`sescap_dsim`) | dc, load_step, load_step_zero, line, enable, iq_off, ilim_onset, ilim_short, trim_scan, trim_search (with its register) |
+  | transistor level, the routed netlist on the kit's sg13g2 cell SPICE (`sescap`) | loop (and the trim rows' loop runs), psr, zout, iq, startup, startup_slow, the model's noise_reg |
+  | none: the select lines tied at the reset code (`benches/pass_code0.inc`) | the block benches pass_dc and the model's pass, noise and offset decks, which hold `sescap_pass` alone |
+
+Figures from the full run (section "Results" names it), the trim's benches:
+
+| row | limit | tt | over the corners | status |
+|---|---|---|---|---|
+| range, the lesser of +31 and -32 from code 0, 2.5 mA (`trim_range_mv`) | at least 36 mV | 38.71 mV (+40.03 / -38.71) | 38.07 (ss_hot) to 39.51 mV (ff_cold) | met |
+| largest step (`trim_step_mv`) | at most 1.5 mV | 1.333 mV (least 1.174) | 1.308 (ss_hot) to 1.363 mV (ff_cold); least 1.158 mV | met |
+| steps at or below 0 (`trim_monotonic`) | 0 | 0 | 0 at every corner | met |
+| selected switch's source-to-gate voltage, least (`trim_sel_on`) | at least 0.9 V | 1.001 V | 1.000 V (ss_cold) | met |
+| unselected switches' source-to-gate voltage, largest (`trim_sel_off`) | at most -0.1 V | -0.161 V | -0.161 V at every corner | met |
+| off switches' leakage, output shift in least steps (`trim_leak`) | at most 0.1 | 4.3e-5 (4.9 pA) | 0.0080 at ff_hot (1.25 nA, 9.4 uV) | met |
+| phase margin at no load, codes -32 and +31 (`trim_pm`) | at least 45 deg | 55.1 / 57.8 deg | 50.0 deg (ff_hot, -32) | met |
+| fb pole over the crossover, no load, codes -32, 0, +31 (`trim_fb_pole`) | at least 30 | 168 / 150 / 144 | 119 (ff_cold, +31) | met |
+| trimmed output, 30 mismatch samples, worst |vout - 1.200 V| at 0 and 5 mA (`vout_trimmed_mv`) | at most 2 mV | 1.146 mV | 1.348 mV (ss_hot, sample 23) | met |
+| decoder's testbench, RTL and routed gates: wrong and unknown lines (`trim_tb_*`) | 0 | 0 | (no corner) | met |
+| decoder's flow: routing violations, unconnected nets, antenna cells (`trim_drc`, `trim_unconnected`, `trim_antenna_cells`) | 0 | 0 | (no corner) | met |
+| output at the reset code, no mismatch, 0 and 5 mA (`vout_reset`) | 1.164 to 1.236 V | 1.2015 V (0 mA) | VOUT_RESET_RANGE | met |
+
+The step is the output's change between adjacent codes at 2.5 mA, read at the end of
+each code's 10 us hold in `trim_scan` (one transient from -32 to +31); the phase margin
+and the fb pole from `loop` with the code as a parameter. The scan at tt, the output at
+2.5 mA against the code (the trim curve's points):
+
+| code | -32 | -28 | -24 | -20 | -16 | -12 | -8 | -4 | -1 | 0 | +1 | +4 | +8 | +12 | +16 | +20 | +24 | +28 | +31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| vout (V) | 1.1623 | 1.1670 | 1.1718 | 1.1765 | 1.1814 | 1.1862 | 1.1911 | 1.1961 | 1.1998 | 1.2010 | 1.2023 | 1.2061 | 1.2111 | 1.2162 | 1.2214 | 1.2266 | 1.2318 | 1.2371 | 1.2411 |
+
+Trimmed against untrimmed (`trim_search`, 30 fixed-seed mismatch samples at each
+corner; the code found by bisection at 2.5 mA, then the closer of it and its neighbour
+across 1.200 V; an ideal 1.0 V reference):
+
+| corner | untrimmed at 2.5 mA (the samples at code 0) | codes found | trimmed, 0 mA | trimmed, 5 mA | worst |vout - 1.200 V| |
+|---|---|---|---|---|---|
+| tt | 1.1964 to 1.2068 V | -5 to +3 | 1.1999 to 1.2011 V | 1.1992 to 1.2005 V | 1.146 mV |
+| ss_cold | 1.1950 to 1.2056 V | -5 to +4 | 1.1999 to 1.2011 V | 1.1992 to 1.2004 V | 1.090 mV |
+| ss_hot | 1.1952 to 1.2057 V | -5 to +4 | 1.2002 to 1.2013 V | 1.1992 to 1.2004 V | 1.348 mV |
+| ff_cold | 1.1975 to 1.2078 V | -6 to +2 | 1.1999 to 1.2010 V | 1.1994 to 1.2005 V | 1.006 mV |
+| ff_hot | 1.1976 to 1.2077 V | -6 to +2 | 1.2001 to 1.2012 V | 1.1993 to 1.2004 V | 1.183 mV |
+
+The trimmed output's residual is half a step (about 0.62 mV) plus the load's shift
+from 2.5 mA (about +0.6 mV at 0 mA, -0.6 mV at 5 mA). The codes found, -6 to +4, use at
+most about 7.5 mV of the 38 mV each way, which leaves about 30 mV each way for the
+reference's own error on a chip (2 % of 1.0 V is 24 mV at the output). At
+ss_hot sample 23 two codes lie 0.614 and 0.617 mV from 1.200 V, and the search's
+schedule picks the one that reads 1.348 mV at a load end; a run with every window
+three to six times longer picked the other (0.815 mV): either is a closest code. The
+curve "trim" (section "Curves") draws the scan at every corner and these samples.
+
 ## Curves
 
 Drawn by `tools/datasheet_plots.py` from the full run, but for |Zout|, drawn from the
@@ -308,6 +398,7 @@ RUN_FOLDER --out docs`).
 ![output voltage spread](vout-spread.png)
 ![short and recovery](short.png)
 ![start from en](enable.png)
+![trim](trim.png)
 
 The drawn core and the schematics (`make layout-png`, `make schematic-png`):
 

@@ -483,3 +483,23 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   singular-matrix warning counts only when no completed stepping follows it (pytest
   cases in `tests/test_model.py`). The noise the switch adds is in the model's output
   noise, since the model reads the divider's density at fb.
+
+## 32. With the decoder on vout the loop's operating point failed at ss_hot
+- **Failed:** in the clean-clone CI run of 480d39c (2026-12-24) the `pm` row had no value
+  at ss_hot and 50 uA: gmin stepping, source stepping and the transient operating point
+  each failed, the last with every node at NaN; the `model` bench stopped at ss_hot on
+  singular-matrix warnings of the same kind; each such run took up to 30 minutes. The
+  planted Miller fault, aimed at `pm`, then had nothing to catch ("fails without the
+  fault too"), and its fifteen loop runs took 25 minutes in series.
+- **Cause:** the decoder's 99 cells on the rail they trim: with the same deck and the
+  select lines tied at the reset code the point converged at once (1 s), and with the
+  decoder on a 1.2 V source of its own it converged by source stepping (24 s), at the
+  same vout to 1 nV (hand runs of CI's ss_hot deck, 2026-12-24). Newton's steps move
+  vout far from 1.2 V, and the LV cells on it return NaN where the HV devices do not.
+- **Fix:** the operating-point and AC decks (loop, psr, zout, the model's noise_reg) run
+  `sescap_opsup`, the top with the decoder's supply on a pin held at 1.2 V; the
+  transient decks keep it on vout (`sescap`, `sescap_dsim`), so the start-up and the
+  no-load current still see it there. The model bench's check keeps a singular-matrix
+  warning only when no stepping completes after it before the analysis ends. The
+  Miller fault is aimed at the `ring` row (five load-step runs; 71 to 143 mV with the
+  fault against 25 mV, every corner).
