@@ -793,6 +793,23 @@ def plot_enable(run: Path, info: dict, out: Path) -> Path:
     return finish(fig, out, run_foot(info, netlist_views(dirs), "enable bench"))
 
 
+def search_figures(path: Path) -> dict[str, float]:
+    """The trim search's figures from its command.log: 'name = number' lines, beside the
+    command's own notes on stderr, which start with 'trim_search:'; any other line stops."""
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file (the trim search did not run)")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("trim_search:"):
+            continue
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        try:
+            figures[m.group(1)] = float(m.group(2))
+        except (AttributeError, ValueError):
+            raise PlotError(f"{path}: line {number} is not 'name = number': {line.strip()[:60]}") from None
+    return figures
+
+
 def plot_trim(run: Path, info: dict, out: Path) -> Path:
     """Left: the output at 2.5 mA against the trim code at each corner (trim_scan's run,
     the level at the end of each code's hold). Right: each mismatch sample's output,
@@ -835,7 +852,7 @@ def plot_trim(run: Path, info: dict, out: Path) -> Path:
     for path in folder(run / "spec" / "trim_search").iterdir():
         m = ts_pat.fullmatch(path.name)
         if m:
-            f = log_figures(path / "command.log", "trim search")
+            f = search_figures(path / "command.log")
             if "vout_0_v" not in f or "vout_5_v" not in f:
                 raise PlotError(f"{path / 'command.log'}: no vout_0_v and vout_5_v (the search failed)")
             trimmed.setdefault(m.group("corner"), []).extend([f["vout_0_v"], f["vout_5_v"]])
@@ -858,7 +875,7 @@ def plot_trim(run: Path, info: dict, out: Path) -> Path:
     ax2.legend(fontsize=6.5, loc="upper left")
     ax2.grid(True, axis="y", lw=0.4, alpha=0.6)
     ax2.ticklabel_format(axis="y", useOffset=False)
-    return finish(fig, out, run_foot(info, netlist_views(dirs[:1] + [scan["tt"]]), "trim_scan, trim_search, dc"))
+    return finish(fig, out, run_foot(info, netlist_views([scan["tt"]]), "trim_scan, trim_search, dc"))
 
 
 CURVES = [

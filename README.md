@@ -105,48 +105,54 @@ limit and the release path are not drawn yet and are simulated from their schema
 The datasheet, with every row's source and run, the curves and the model's agreement
 with the transistors at each corner: [docs/datasheet.md](docs/datasheet.md).
 
-From the full run: `.ci/run` on a fresh clone of commit 653497e, 2026-12-24 (`make
-test`: `signoff run signoff/core.toml`, then `signoff run signoff/sescap.toml`; its
+From the full run: `.ci/run` on a fresh clone of commit 77c8d20, 2026-12-25 (`make
+test`: the decoder's flow, `signoff run signoff/core.toml`, then `signoff run
+signoff/sescap.toml`; its
 `build/signoff/sescap/spec/values.csv` and `table.md`), the run that made every figure
 below unless a row says otherwise. `sescap_ea` and `sescap_hpf` are simulated as
 extracted from their layouts (Magic, capacitance only); `sescap_bias`, `sescap_pass`,
 `sescap_en`, `sescap_ilim` and `sescap_rel` from their schematics, so the sign-off's own
-table calls every row "met on the schematic". The output voltage is mean -/+ 3 sigma
-of 50 mismatch samples at each corner and load.
+table calls every row "met on the schematic"; the decoder runs as the datasheet's
+section "Trim" lists. The output voltage is mean -/+ 3 sigma of 50 mismatch samples at
+each corner and load, at the reset code (untrimmed).
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| vout, 0 and 5 mA, mean -/+ 3 sigma | 1.164 to 1.236 V | 1.1944 to 1.2097 V (0 mA) | 1.1925 V (ss_cold, 5 mA), 1.2106 V (ff_hot, 0 mA) | met |
+| vout, 0 and 5 mA, mean -/+ 3 sigma, untrimmed | 1.164 to 1.236 V | 1.1944 to 1.2100 V (0 mA) | 1.1923 V (ss_cold, 5 mA), 1.2110 V (ff_hot, 0 mA) | met |
+| vout trimmed at 2.5 mA, read at 0 and 5 mA, 30 mismatch samples (issue 12) | within 2 mV of 1.200 V | 1.15 mV | 1.35 mV (ss_hot) | met |
 | iq, no load | at most 40 uA (tt) | 38.6 uA | | met |
-| pm at 0, 50 uA and 5 mA | at least 45 deg | 56.7 deg (0 mA) | 51.5 deg (ff_hot, 0 mA) | met |
-| undershoot, 50 uA to 5 mA, 500 ns | at most 250 mV | 115.9 mV | 142.9 mV (ss_hot) | met |
-| overshoot, 5 mA to 50 uA, 500 ns | at most 250 mV | 98.0 mV | 106.1 mV (ss_hot) | met (167.4 and 197.7 mV before the release path) |
+| pm at 0, 50 uA and 5 mA | at least 45 deg | 56.3 deg (0 mA) | 51.1 deg (ff_hot, 0 mA) | met |
+| pm at no load, trim codes -32 and +31 | at least 45 deg | 55.0 deg (-32) | 49.8 deg (ff_hot, -32) | met |
+| trim range each way, largest step, at 2.5 mA | at least 36 mV, at most 1.5 mV | 38.7 mV, 1.33 mV | 38.1 mV (ss_hot), 1.36 mV (ff_cold) | met, monotonic at every corner |
+| undershoot, 50 uA to 5 mA, 500 ns | at most 250 mV | 116.6 mV | 143.5 mV (ss_hot) | met |
+| overshoot, 5 mA to 50 uA, 500 ns | at most 250 mV | 98.0 mV | 106.2 mV (ss_hot) | met (167.4 and 197.7 mV before the release path) |
 | psr at 10 kHz, 5 mA | at least 30 dB | 35.0 dB | 32.7 dB (ss_hot) | met |
 | line, 2.0 to 1.5 V at 5 mA | at most 12 mV | 2.55 mV | 2.96 mV (ss_cold) | met |
 | settle, 10 us input ramp, 0 and 5 mA | at most 50 us | 11.4 us (0 mA) | 14.9 us (ss_cold, 0 mA) | met |
-| model undershoot error (model against the transistors) | at most 25 % | 4.6 % | 6.8 % (ff_hot) | met |
-| undershoot at tt (stretch) | at most 120 mV | 115.9 mV | | met |
-| output noise, 100 Hz to 100 kHz (stretch) | at most 60 uVrms | 28.0 uVrms | | met, the model through its own loop (whole regulator's `.noise` 28.0) |
-| ring after either load edge (review D1) | at most 25 mV | 17.4 mV | 22.1 mV (ff_hot) | met |
-| psr floor, 10 Hz to 100 MHz at 5 mA (review D1) | at least 0 dB | -0.71 dB | -0.80 dB (ff_hot) | **missed** (pending, three attempts: design notes 10) |
+| model undershoot error (model against the transistors) | at most 25 % | 5.2 % | 7.6 % (ff_hot) | met |
+| undershoot at tt (stretch) | at most 120 mV | 116.6 mV | | met |
+| output noise, 100 Hz to 100 kHz (stretch) | at most 60 uVrms | 28.1 uVrms | | met, the model through its own loop (whole regulator's `.noise` 28.1) |
+| ring after either load edge (review D1) | at most 25 mV | 17.5 mV | 22.3 mV (ff_hot) | met |
+| psr floor, 10 Hz to 100 MHz at 5 mA (review D1) | at least 0 dB | -0.77 dB | -0.86 dB (ff_hot) | **missed** (pending, three attempts: design notes 10) |
 | boost path at rest, 1 MHz, 30 mismatch samples (review D4) | at most 15 uS | | 0.040 uS (ss_cold) | met |
 | boost path at rest, equivalent capacitance (review D4) | at most 2 pF | | 0.27 fF (ss_cold) | met |
-| rail peak after either edge of the step (review E1) | at most 1.320 V | 1.2989 V | 1.3063 V (ss_hot) | met (1.34 to 1.40 V before) |
-| the same, 10 mismatch samples at ss_hot and ff_hot | at most 1.320 V | | 1.3131 V (ss_hot) | met |
-| release to no load: peak, undershoot (review E1) | 1.320 V, 250 mV | 1.3006 V, 152.5 mV | 1.3079 V, 192.3 mV (ss_hot) | met |
+| rail peak after either edge of the step (review E1) | at most 1.320 V | 1.2989 V | 1.3059 V (ss_hot) | met (1.34 to 1.40 V before) |
+| the same, 10 mismatch samples at ss_hot and ff_hot | at most 1.320 V | | 1.3157 V (ff_hot) | met |
+| release to no load: peak, undershoot (review E1) | 1.320 V, 250 mV | 1.3006 V, 153.6 mV | 1.3075 V, 193.1 mV (ss_hot) | met |
 | release to no load: ring (review E1) | at most 25 mV | 68.4 mV | 90.2 mV (ss_hot) | **missed** (pending, three attempts: design notes 17) |
-| start-up's peak, 10 us and 100 us input ramps (review E2) | at most 1.320 V | 1.2664 V (100 us, 0 mA) | 1.2845 V (ff_hot, 10 us, 0 mA) | met |
+| start-up's peak, 10 us and 100 us input ramps (review E2) | at most 1.320 V | 1.2664 V (100 us, 0 mA) | 1.2846 V (ff_hot, 10 us, 0 mA) | met |
 | input current with en low | 100 nA; 10 nA at tt | 2.48 nA | 56.3 nA (ff_hot) | met |
-| start from en: settle, peak | 50 us, 1.320 V | 5.7 us, 1.2472 V | 8.5 us (ss_cold), 1.2574 V (ff_hot) | met |
-| limit's onset (output 2 % low) | at least 6.5 mA | 8.96 mA | 7.52 mA (ss_hot); 7.16 mA over 10 samples | met |
-| input current in a 1 Ohm short | at most 15 mA | 10.27 mA | 11.72 mA (ff_cold); 12.88 mA over 10 samples | met |
-| after the short: back within 2 %, peak | 50 us, 1.320 V | 6.0 us, 1.2471 V | 8.4 us (ss_cold), 1.2573 V (ff_hot) | met |
+| start from en: settle, peak | 50 us, 1.320 V | 5.7 us, 1.2472 V | 8.5 us (ss_cold), 1.2575 V (ff_hot) | met |
+| limit's onset (output 2 % low) | at least 6.5 mA | 8.96 mA | 7.52 mA (ss_hot); 7.12 mA over 10 samples | met |
+| input current in a 1 Ohm short | at most 15 mA | 10.27 mA | 11.72 mA (ff_cold); 12.39 mA over 10 samples | met |
+| after the short: back within 2 %, peak | 50 us, 1.320 V | 6.0 us, 1.2471 V | 8.3 us (ss_cold), 1.2574 V (ff_hot) | met |
 
 The sign-off table gives every corner's least and greatest figure; the datasheet gives
 each of these rows with its corners, and what is not met with its reason.
 
 No-load current over the corners (`signoff sim -j 7 signoff/sescap.toml iq ... --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 2026-12-24; the row holds at tt only):
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 2026-12-24, before the trim, whose
+decoder draws 7.7 nA more at tt in the full run; the row holds at tt only):
 38.6 uA (tt), 32.4 (ss_cold), 36.5 (ss_hot), 40.9 (ff_cold), 46.0 uA (ff_hot). The
 divider draws 24 uA of it at tt (21.8 to 27.2 uA over the corners, `pass_dc`); the
 limit adds 0.65 uA and the release path 0.29 uA at tt.
@@ -207,12 +213,17 @@ The seven leaves, rendered by `make schematic-png`:
     make schematic-png, make layout-png   the PNGs in docs/
 
 `.ci/run` on a fresh clone with an empty HOME, with the project's shared folder beside
-it, took 34 min 7 s on this machine (8 cores) on 2026-12-24 (commit 653497e), making its
-Python environment first (one measurement, not a timed test); the core's sign-off takes
-about 20 s, the regulator's rows about 7 min (most of it the `model` bench at five
-corners, each with its own block benches and 30 mismatch runs, and the 500 `dc` mismatch
-runs), and its six planted faults about 25 min (the divider's fault reruns the 500 `dc`
-mismatch runs).
+it, took 37 min 13 s on this machine (8 cores) on 2026-12-25 (commit 77c8d20), making its
+Python environment and the decoder's flow (about a minute) first (one measurement, not a
+timed test); the core's sign-off takes about 20 s, the regulator's rows 28 min 12 s and
+its seven planted faults 6 min 34 s. The longest items are the benches that run the
+decoder at transistor level through an operating point: the `model` bench (about 10 min
+a corner at tt in `signoff sim`, its loop runs most of it) and the 30 `loop` runs (up to
+2 min each, at ss_hot), then the trim search's 150 runs (about 10 s each) and the 500
+`dc` mismatch runs. This is over the 30 minutes that CI is held to; the issue on the
+release path and CI's time takes it back under. The run before the trim (653497e) took
+34 min 7 s, 25 min of it the divider's fault rerunning the 500 `dc` runs; that fault is
+now aimed at a row of ten runs.
 
 While designing, `signoff sim signoff/sescap.toml BENCH --corner tt` (or
 `make sim BENCH=load_step CORNER=tt`) runs one bench at one corner;

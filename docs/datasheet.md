@@ -1,8 +1,8 @@
 # Sescap datasheet
 
 Capacitor-less low-dropout regulator for IHP SG13G2 (sg13_hv devices, rppd resistors,
-cap_cmim capacitors), at transistor level. Version of this repository's main branch,
-2026-12-24.
+cap_cmim capacitors; sg13_lv tap switches and the kit's sg13g2 cells for the trim), at
+transistor level. Version of this repository's main branch, 2026-12-25.
 
 Sescap supplies the 1.2 V analog rail of a sensor readout chip with 0 to 5 mA from a 1.5
 to 2.0 V input. It needs no off-chip capacitor: it is stable with 100 pF of on-chip rail
@@ -24,18 +24,21 @@ Every figure below names the run that made it and is labelled by its source:
 
 The runs:
 
-- **full run**: `.ci/run` on a fresh clone of commit 653497e with an empty HOME, on
-  2026-12-24, which runs `make test`: pytest, `signoff run signoff/core.toml` (SIGNOFF
-  PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN: the rows missed, the PSR
-  floor and the ring after a release to no load, are on `signoff/pending`). Every row at
-  every corner; the output voltage from 50 mismatch samples at each corner and load.
-  Unless a figure names another run, it is from this one.
+- **full run**: `.ci/run` on a fresh clone of commit 77c8d20 with an empty HOME, on
+  2026-12-25, which runs `make test`: pytest, the decoder's flow, `signoff run
+  signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN:
+  the rows missed, the PSR floor and the ring after a release to no load, are on
+  `signoff/pending`; every planted fault caught). Every row at every corner; the output
+  voltage from 50 mismatch samples at each corner and load, the trimmed output from 30
+  at each corner. Unless a figure names another run, it is from this one.
 - **corner run**: `signoff sim -j 7 signoff/sescap.toml iq loop load_step psr line startup
   load_step_zero startup_slow iq_off enable ilim_onset ilim_short --corner
-  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 2026-12-24, the same netlists: the
-  no-load current at every corner (the row reads tt only).
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 2026-12-24, before the trim: the
+  no-load current at every corner (the row reads tt only; the decoder adds 7.7 nA at tt
+  in the full run).
 - **zout run**: `signoff sim signoff/sescap.toml zout --corner tt --at
-  iload=50e-6,5e-3`, 2026-12-24, which the curve script runs (the curve of |Zout|).
+  iload=50e-6,5e-3`, 2026-12-25, which the curve script runs (the curve of |Zout|), on
+  the same commit as the full run but for its documents.
 
 ## Pins
 
@@ -145,38 +148,38 @@ is extracted); "model": `sescap/model.py` on block benches of the extracted core
 
 | row | kind | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|---|
-| output voltage, 0 and 5 mA, mean -/+ 3 sigma of 50 mismatch samples, untrimmed | B | 1.164 to 1.236 V | 1.1944 to 1.2097 V (0 mA), 1.1938 to 1.2090 V (5 mA) | 1.1925 V (ss_cold, 5 mA), 1.2106 V (ff_hot, 0 mA) | extracted core | met |
+| output voltage, 0 and 5 mA, mean -/+ 3 sigma of 50 mismatch samples, untrimmed (reset code) | B | 1.164 to 1.236 V | 1.1944 to 1.2100 V (0 mA), 1.1937 to 1.2093 V (5 mA) | 1.1923 V (ss_cold, 5 mA), 1.2110 V (ff_hot, 0 mA) | extracted core | met |
 | no-load quiescent current | B | at most 40 uA at tt | 38.6 uA | (tt only; corners below) | extracted core | met |
-| phase margin at 0, 50 uA and 5 mA | B | at least 45 deg | 56.7 (0 mA), 75.2 (50 uA), 89.7 deg (5 mA) | 51.5 deg (ff_hot, 0 mA) | extracted core | met |
-| undershoot, 50 uA to 5 mA, 500 ns edges | B | at most 250 mV | 115.9 mV | 142.9 mV (ss_hot) | extracted core | met |
-| overshoot, 5 mA to 50 uA, 500 ns edges | B | at most 250 mV | 98.0 mV | 106.1 mV (ss_hot) | extracted core | met |
+| phase margin at 0, 50 uA and 5 mA | B | at least 45 deg | 56.3 (0 mA), 74.8 (50 uA), 89.3 deg (5 mA) | 51.1 deg (ff_hot, 0 mA) | extracted core | met |
+| undershoot, 50 uA to 5 mA, 500 ns edges | B | at most 250 mV | 116.6 mV | 143.5 mV (ss_hot) | extracted core | met |
+| overshoot, 5 mA to 50 uA, 500 ns edges | B | at most 250 mV | 98.0 mV | 106.2 mV (ss_hot) | extracted core | met |
 | PSR at 10 kHz, 5 mA | B | at least 30 dB | 35.0 dB | 32.7 dB (ss_hot) | extracted core | met |
 | line: output fall at 5 mA, input 2.0 to 1.5 V | B | at most 12 mV | 2.55 mV | 2.96 mV (ss_cold) | extracted core | met |
 | settling to 2 % from the start of a 10 us input ramp, 0 and 5 mA | B | at most 50 us | 11.4 us (0 mA), 9.5 us (5 mA) | 14.9 us (ss_cold, 0 mA) | extracted core | met |
-| model undershoot against the transistors | B | at most 25 % | 4.6 % | 6.8 % (ff_hot) | model against extracted core | met |
-| undershoot at typical | S | at most 120 mV | 115.9 mV | (tt only) | extracted core | met |
-| output noise, 100 Hz to 100 kHz, at typical | S | at most 60 uVrms | 28.0 uVrms | (tt only) | model, through its own loop | met |
-| ringing after either load edge (review D1) | P | at most 25 mV | 17.4 mV | 22.1 mV (ff_hot) | extracted core | met |
-| least PSR from 10 Hz to 100 MHz at 5 mA (review D1) | P | at least 0 dB | -0.71 dB | -0.80 dB (ff_hot) | extracted core | **missed** |
+| model undershoot against the transistors | B | at most 25 % | 5.2 % | 7.6 % (ff_hot) | model against extracted core | met |
+| undershoot at typical | S | at most 120 mV | 116.6 mV | (tt only) | extracted core | met |
+| output noise, 100 Hz to 100 kHz, at typical | S | at most 60 uVrms | 28.1 uVrms | (tt only) | model, through its own loop | met |
+| ringing after either load edge (review D1) | P | at most 25 mV | 17.5 mV | 22.3 mV (ff_hot) | extracted core | met |
+| least PSR from 10 Hz to 100 MHz at 5 mA (review D1) | P | at least 0 dB | -0.77 dB | -0.86 dB (ff_hot) | extracted core | **missed** |
 | boost path at rest, conductance at 1 MHz, 30 mismatch samples (review D4) | P | at most 15 uS | | 0.040 uS (ss_cold) | extracted core | met |
 | boost path at rest, equivalent capacitance at 10 kHz, 30 mismatch samples (review D4) | P | at most 2 pF | | 0.27 fF (ss_cold) | extracted core | met |
-| highest output after either edge of the step (review E1) | P | at most 1.320 V | 1.2989 V | 1.3063 V (ss_hot) | extracted core | met |
-| the same, 10 mismatch samples at ss_hot and ff_hot (review E1) | P | at most 1.320 V | | 1.3131 V (ss_hot, sample 3) | extracted core | met |
-| release to no load, 0 to 5 mA to 0: highest output (review E1) | P | at most 1.320 V | 1.3008 V | 1.3079 V (ss_hot) | extracted core | met |
-| release to no load: undershoot (review E1) | P | at most 250 mV | 152.5 mV | 192.3 mV (ss_hot) | extracted core | met |
+| highest output after either edge of the step (review E1) | P | at most 1.320 V | 1.2989 V | 1.3059 V (ss_hot) | extracted core | met |
+| the same, 10 mismatch samples at ss_hot and ff_hot (review E1) | P | at most 1.320 V | | 1.3157 V (ff_hot, sample 8) | extracted core | met |
+| release to no load, 0 to 5 mA to 0: highest output (review E1) | P | at most 1.320 V | 1.3006 V | 1.3075 V (ss_hot) | extracted core | met |
+| release to no load: undershoot (review E1) | P | at most 250 mV | 153.6 mV | 193.1 mV (ss_hot) | extracted core | met |
 | release to no load: ringing (review E1) | P | at most 25 mV | 68.4 mV | 90.2 mV (ss_hot) | extracted core | **missed** |
-| start-up's peak, 10 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2523 V (0 mA) | 1.2845 V (ff_hot, 0 mA) | extracted core | met |
+| start-up's peak, 10 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2523 V (0 mA) | 1.2846 V (ff_hot, 0 mA) | extracted core | met |
 | start-up's peak, 100 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2664 V (0 mA) | 1.2675 V (ff_hot, 0 mA) | extracted core | met |
 | input current with en low | P | at most 100 nA | 2.48 nA | 56.3 nA (ff_hot) | extracted core | met |
 | input current with en low, at typical | P | at most 10 nA | 2.48 nA | (tt only) | extracted core | met |
 | settling from en rising, 0 and 5 mA | P | at most 50 us | 5.7 us (0 mA), 3.8 us (5 mA) | 8.5 us (ss_cold, 0 mA) | extracted core | met |
-| peak during a start from en | P | at most 1.320 V | 1.2472 V (0 mA) | 1.2574 V (ff_hot, 0 mA) | extracted core | met |
+| peak during a start from en | P | at most 1.320 V | 1.2472 V (0 mA) | 1.2575 V (ff_hot, 0 mA) | extracted core | met |
 | current limit's onset, output 2 % low | P | at least 6.5 mA | 8.96 mA | 7.52 mA (ss_hot) | extracted core | met |
-| the same, 10 mismatch samples at ss_hot | P | at least 6.5 mA | | 7.16 mA (sample 7) | extracted core | met |
+| the same, 10 mismatch samples at ss_hot | P | at least 6.5 mA | | 7.12 mA (sample 8) | extracted core | met |
 | input current in a 1 Ohm short, settled, no limit cycle | P | at most 15 mA | 10.27 mA | 11.72 mA (ff_cold) | extracted core | met |
-| the same, 10 mismatch samples at ff_cold | P | at most 15 mA | | 12.88 mA (sample 2) | extracted core | met |
+| the same, 10 mismatch samples at ff_cold | P | at most 15 mA | | 12.39 mA (sample 4) | extracted core | met |
 | back within 2 % after the short's removal, 0 and 5 mA | P | at most 50 us | 6.0 us (0 mA) | 8.4 us (ss_cold, 0 mA) | extracted core | met |
-| highest output after the short's removal | P | at most 1.320 V | 1.2471 V (0 mA) | 1.2573 V (ff_hot, 0 mA) | extracted core | met |
+| highest output after the short's removal | P | at most 1.320 V | 1.2471 V (0 mA) | 1.2574 V (ff_hot, 0 mA) | extracted core | met |
 
 The boost-path rows run at ss_cold, ss_hot and ff_cold, where the boost's dead zone is
 narrowest; the output noise and the typical undershoot are rows at tt only. Each
@@ -184,8 +187,9 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
 
 ### Unmet
 
-- **Least PSR from 10 Hz to 100 MHz** (project row of review D1): -0.60 dB (ss_cold,
-  ss_hot) to -0.80 dB (ff_hot), -0.71 dB at tt; best figure -0.60 dB. Past the loop's
+- **Least PSR from 10 Hz to 100 MHz** (project row of review D1): -0.65 dB (ss_cold,
+  ss_hot) to -0.86 dB (ff_hot), -0.77 dB at tt; best figure -0.65 dB (-0.60 to -0.80 dB
+  before the trim, in the run of 653497e). Past the loop's
   crossover the input reaches the output at about 0 dB through the pass device and the
   Miller loop, and the loop's phase of -100 to -115 deg at 3 to 7 MHz lifts it by 0.6
   to 0.8 dB. Three attempts are recorded (design notes, 10); the first cut was -3.0 dB
@@ -331,7 +335,8 @@ beta^2). A higher code gives a higher output.
   | decoder | benches |
   |---|---|
   | the routed gate netlist in Icarus through d_cosim (`sescap_dsim`) | dc, load_step, load_step_zero, line, enable, iq_off, ilim_onset, ilim_short, trim_scan, trim_search (with its register) |
-  | transistor level, the routed netlist on the kit's sg13g2 cell SPICE (`sescap`) | loop (and the trim rows' loop runs), psr, zout, iq, startup, startup_slow, the model's noise_reg |
+  | transistor level, the routed netlist on the kit's sg13g2 cell SPICE, on `vout` (`sescap`) | iq, startup, startup_slow |
+  | transistor level as above, on a 1.2 V source of its own (`sescap_opsup`; on `vout` the operating point failed at ss_hot, design notes 32) | loop (and the trim rows' loop runs), psr, zout, the model's noise_reg |
   | none: the select lines tied at the reset code (`benches/pass_code0.inc`) | the block benches pass_dc and the model's pass, noise and offset decks, which hold `sescap_pass` alone |
 
 Figures from the full run (section "Results" names it), the trim's benches:
@@ -344,16 +349,20 @@ Figures from the full run (section "Results" names it), the trim's benches:
 | selected switch's source-to-gate voltage, least (`trim_sel_on`) | at least 0.9 V | 1.001 V | 1.000 V (ss_cold) | met |
 | unselected switches' source-to-gate voltage, largest (`trim_sel_off`) | at most -0.1 V | -0.161 V | -0.161 V at every corner | met |
 | off switches' leakage, output shift in least steps (`trim_leak`) | at most 0.1 | 4.3e-5 (4.9 pA) | 0.0080 at ff_hot (1.25 nA, 9.4 uV) | met |
-| phase margin at no load, codes -32 and +31 (`trim_pm`) | at least 45 deg | 55.1 / 57.8 deg | 50.0 deg (ff_hot, -32) | met |
-| fb pole over the crossover, no load, codes -32, 0, +31 (`trim_fb_pole`) | at least 30 | 168 / 150 / 144 | 119 (ff_cold, +31) | met |
+| phase margin at no load, codes -32 and +31 (`trim_pm`) | at least 45 deg | 55.0 / 57.7 deg | 49.8 deg (ff_hot, -32) | met |
+| fb pole over the crossover, no load, codes -32, 0, +31 (`trim_fb_pole`) | at least 30 | 119 / 108 / 105 | 88 (ff_cold, +31) | met |
 | trimmed output, 30 mismatch samples, worst |vout - 1.200 V| at 0 and 5 mA (`vout_trimmed_mv`) | at most 2 mV | 1.146 mV | 1.348 mV (ss_hot, sample 23) | met |
 | decoder's testbench, RTL and routed gates: wrong and unknown lines (`trim_tb_*`) | 0 | 0 | (no corner) | met |
 | decoder's flow: routing violations, unconnected nets, antenna cells (`trim_drc`, `trim_unconnected`, `trim_antenna_cells`) | 0 | 0 | (no corner) | met |
-| output at the reset code, no mismatch, 0 and 5 mA (`vout_reset`) | 1.164 to 1.236 V | 1.2015 V (0 mA) | VOUT_RESET_RANGE | met |
+| output at the reset code, no mismatch, 0 and 5 mA (`vout_reset`) | 1.164 to 1.236 V | 1.2015 V (0 mA), 1.2009 V (5 mA) | 1.1996 V (ss_cold, 5 mA) to 1.2027 V (ff_hot, 0 mA) | met |
 
 The step is the output's change between adjacent codes at 2.5 mA, read at the end of
 each code's 10 us hold in `trim_scan` (one transient from -32 to +31); the phase margin
-and the fb pole from `loop` with the code as a parameter. The scan at tt, the output at
+and the fb pole from `loop` with the code as a parameter, the decoder on its own 1.2 V
+(`sescap_opsup`). There the unselected lines are AC ground and their 63 gates load `fb`;
+on `vout` the lines follow the rail and load it less: in the run of 480d39c, with the
+decoder on `vout`, the fb pole read 119 to 200 times the crossover and the margin 50.0
+deg at worst (ff_hot, -32), so the rows' figures here are the lower of the two. The scan at tt, the output at
 2.5 mA against the code (the trim curve's points):
 
 | code | -32 | -28 | -24 | -20 | -16 | -12 | -8 | -4 | -1 | 0 | +1 | +4 | +8 | +12 | +16 | +20 | +24 | +28 | +31 |
@@ -413,6 +422,13 @@ The drawn core and the schematics (`make layout-png`, `make schematic-png`):
 ![sescap_rel](sescap_rel-schematic.png)
 
 ## Model
+
+The tables of this section are from the full run of commit 653497e (2026-12-24),
+before the trim. In the full run of 77c8d20 the model's undershoot agrees with the
+transistors within 1.3 (ss_cold) to 7.6 % (ff_hot), 5.2 % at tt, its output noise is
+28.09 uVrms against the whole regulator's 28.10 uVrms at tt, and the divider's ratio
+beta it reads at the reset code is 0.83336 at tt; its curve (section "Curves") is
+drawn from that run.
 
 `sescap/model.py` holds one function an effect, each with its equation in its
 docstring; `sescap/model_bench.py` is the `model` bench, which signoff runs once a
@@ -527,6 +543,12 @@ the model also takes the offset with the gate held at its nominal level and adds
 offset and ratio as independent. No run has separated the two. The offset dominates:
 the divider's ratio gives 0.7 mV of sigma against 2.8 mV from the offset.
 
+
+The trim takes this spread out: with the code found at 2.5 mA (section "Trim") every one
+of 30 mismatch samples at each corner lies within 1.35 mV of 1.200 V at 0 and 5 mA
+(1.15 mV at tt), against the untrimmed mean -/+ 3 sigma of 1.1923 to 1.2110 V over the
+corners; the model's (Vref + Vos) / beta sets the code the trim needs, -6 to +4 in the
+full run of 77c8d20, and the residual is half a step plus the load's shift from 2.5 mA.
 ### Loop and output noise: the model against the transistors
 
 From the full run. Model / transistors;

@@ -87,13 +87,13 @@ CI's own decks with one element changed, in a scratch folder, named in the desig
 
 ## The trim (design review, section "Review of the plan for the modes": M1 and the tap switches)
 
-Runs named below, on 2026-12-24: the **full run** is `.ci/run` on a fresh clone of
-commit 480d39c (`make test`), with the decoder `sescap_trim` taken through the OpenROAD
-flow and simulated at transistor level or through d_cosim as the datasheet's section
-"Trim" lists.
+Runs named below: the **full run** is `.ci/run` on a fresh clone of
+commit 77c8d20 (`make test`, 2026-12-25), with the decoder `sescap_trim` taken through
+the OpenROAD flow and simulated at transistor level or through d_cosim as the
+datasheet's section "Trim" lists.
 
 | finding | run or test | status now |
 |---|---|---|
 | M1 a 5-bit trim can't give 30 mV each way in steps of 2 mV | 6 bits, two's complement, code 0 at 5/6 (`rtl/sescap_trim.sv`, `xschem/sescap_pass.sch`: 64 fine units of 1/32 of a main unit); rows `trim_range_mv`, `trim_step_mv`, `trim_monotonic` on `trim_scan` at every corner; `vout_trimmed_mv` on `trim_search`, 30 fixed-seed mismatch samples at every corner; the untrimmed rows `vout` (50 samples) and `vout_reset` (nominal) at code 0; planted fault `trim_adjacent_swap` (two adjacent taps' select lines exchanged in the RTL; the testbench's row `trim_tb_failures` fails); pytest `tests/test_trim_scan.py`, `tests/test_trim_search.py` | met: range 38.07 (ss_hot) to 39.51 mV each way, largest step 1.308 to 1.363 mV, no step at or below 0; trimmed output within 1.006 (ff_cold) to 1.348 mV (ss_hot) of 1.200 V over 150 samples at 0 and 5 mA |
-| Lesser: the tap switches' on-resistance costs margin (fb pole at least 30 times the crossover; well at vout, or LV devices) | sg13_lv_pmos 2/0.13 um with its well at `vout`; rows `trim_pm` (no load, codes -32 and +31) and `trim_fb_pole` (codes -32, 0, +31) on `loop`, `trim_sel_on`, `trim_sel_off` and `trim_leak` on `trim_scan`, at every corner | met: fb pole 119 (ff_cold, +31) to 200 times the crossover; margin 50.0 deg at worst (ff_hot, -32; 51.4 deg at code 0); selected switch 1.0 V source to gate, the others -0.16 V; the off switches' leakage moves the output by 0.008 of a step at ff_hot |
+| Lesser: the tap switches' on-resistance costs margin (fb pole at least 30 times the crossover; well at vout, or LV devices) | sg13_lv_pmos 2/0.13 um with its well at `vout`; rows `trim_pm` (no load, codes -32 and +31) and `trim_fb_pole` (codes -32, 0, +31) on `loop`, `trim_sel_on`, `trim_sel_off` and `trim_leak` on `trim_scan`, at every corner | met: fb pole 88 (ff_cold, +31) to 139 times the crossover; margin 49.8 deg at worst (ff_hot, -32; 51.1 deg at code 0), with the decoder on its own 1.2 V in the loop runs (design notes, 32; on `vout`, in the run of 480d39c, 119 to 200 times and 50.0 deg); selected switch 1.0 V source to gate, the others -0.16 V; the off switches' leakage moves the output by 0.008 of a step at ff_hot |
 | The decoder (architecture, "Beyond the specification": decoder) | command benches `trim_tb` (Icarus, RTL and the routed gate netlist: every code up and down, the reset code, x or z lines after a settle from time 0) and `trim_flow` (the flow's reports) with rows `trim_tb_failures`, `trim_tb_gl_failures`, `trim_tb_unknown`, `trim_tb_gl_unknown`, `trim_drc`, `trim_unconnected`, `trim_antenna_cells`; row `iq_decoder` on `iq` | met: 0 wrong and 0 unknown lines in each; 0 routing violations, 0 unconnected nets, no antenna cell; 99 cells, 884 um2; slack 18.6 and 19.4 ns (slow, fast) against a 20 ns max-delay with a 5 % derate (printed, no row yet: the issue on the enable adds it); 7.7 nA of supply current at tt |
