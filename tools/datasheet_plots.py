@@ -111,13 +111,14 @@ def folder(path: Path) -> Path:
     return path
 
 
-def log_figures(path: Path, who: str) -> dict[str, float]:
-    """The figures in a log of 'name = number' lines (blank lines allowed, nothing else)."""
+def log_figures(path: Path, who: str, notes: str | None = None) -> dict[str, float]:
+    """The figures in a log of 'name = number' lines (blank lines allowed, and lines that
+    start with `notes`, a command's own messages, where given; nothing else)."""
     if not path.is_file():
         raise PlotError(f"{path}: no such file (the {who} did not run)")
     figures = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
+        if not line.strip() or (notes and line.startswith(notes)):
             continue
         m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         try:
@@ -794,20 +795,8 @@ def plot_enable(run: Path, info: dict, out: Path) -> Path:
 
 
 def search_figures(path: Path) -> dict[str, float]:
-    """The trim search's figures from its command.log: 'name = number' lines, beside the
-    command's own notes on stderr, which start with 'trim_search:'; any other line stops."""
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file (the trim search did not run)")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("trim_search:"):
-            continue
-        m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        try:
-            figures[m.group(1)] = float(m.group(2))
-        except (AttributeError, ValueError):
-            raise PlotError(f"{path}: line {number} is not 'name = number': {line.strip()[:60]}") from None
-    return figures
+    """The trim search's figures from its command.log, beside its notes on stderr."""
+    return log_figures(path, "trim search", notes="trim_search:")
 
 
 def plot_trim(run: Path, info: dict, out: Path) -> Path:

@@ -167,8 +167,10 @@ The core's run ends `SIGNOFF PASS`, the regulator's `SIGNOFF OPEN`: everything t
 failed is on `signoff/pending`, which CI prints: the PSR floor and the ring after a
 release to no load (each missed after three recorded attempts), the undershoot's
 0.5 to 0.8 mV over the drawn core's, the plan's boost budget (missed by design while the
-undershoot row it serves is met), an open weakness of the enable (design notes 24), and
-the drawing of the remaining leaves, not done yet. Planted faults, each
+undershoot row it serves is met), an open weakness of the enable (design notes 24), the
+rail over 1.320 V on a release with the trim at code +31 (1.339 to 1.347 V in hand runs;
+design notes 33), the decoder's slack rows, CI's time over 30 minutes, and the drawing
+of the remaining leaves, not done yet. Planted faults, each
 caught in its run's `faults` check: a Miller capacitor drawn with one unit instead of
 four (`tests/cases/fault_miller_cap_one_unit.patch`; the pm row fails), the divider's
 five top units drawn 0.57 um long instead of 5.07 um

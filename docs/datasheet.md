@@ -209,6 +209,12 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
   were cut to K = 5 and 4 to damp the 20 MHz ring, so the dip boost peaks at 5.2 uA
   (ss_cold) to 13.3 uA (ff_hot) (`boost_ramp`). The undershoot rows it serves are met
   at every corner.
+- **The rail at trim code +31** (no row yet; design notes, 33): with the output trimmed
+  40 mV high (code +31, ideal reference) the release of the step peaks at 1.339 (tt) to
+  1.347 V (ss_hot), over the rail's 1.320 V (hand runs, 2026-12-25). It stays on
+  `signoff/pending` (trim-rail-peak) until the release path senses its level at fb.
+- **CI time**: the clean-clone run took 37 min 13 s, over the 30 minutes CI is held to
+  (`signoff/pending`, ci-time).
 
 ### No-load current over the corners
 

@@ -503,3 +503,18 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   warning only when no stepping completes after it before the analysis ends. The
   Miller fault is aimed at the `ring` row (five load-step runs; 71 to 143 mV with the
   fault against 25 mV, every corner).
+
+## 33. Open: at trim code +31 the release takes the rail over 1.320 V
+- **Seen:** hand runs of `load_step` and `load_step_zero` with the trim at +31 (the decks
+  with trim4..trim0 from a 1.2 V source, signoff sim, 2026-12-25): the output settles at
+  1.239 to 1.242 V (ideal 1.0 V reference) and the release peaks at 1.339 (tt) to
+  1.347 V (ss_hot), over the rail's 1.320 V; at code 0 the same rows read at most
+  1.3075 V. The benches' own post refuses those runs (vout before the edge outside
+  1.164 to 1.236 V), so the peaks were read from their raw files.
+- **Cause:** the release path fires on the rail's slope and acts at a level fixed by its
+  own pair, not at a level that follows the trimmed target; the peak rides about 100 mV
+  over the settled output, which code +31 lifts by 40 mV. This is the design review's G3.
+- **Fix:** not built in the trim's issue. The issue on the release path adds a level term
+  sensed at fb against ref (so it follows the trim) and the bench `release_edges` at
+  codes -32 and +31; until then the case stands in `signoff/pending` (trim-rail-peak).
+  On a chip the code that trims the output to 1.200 V leaves the release as at code 0.
