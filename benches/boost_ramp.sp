@@ -30,7 +30,7 @@ Vr r 0 1.0
 * while en is high (the input's domain, present from the operating point on).
 * Xbd's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
 * blocks are not in this bench, and an open PMOS copy carries no current.
-Xbd vdd 0 ibead ibhpd xbd_lim xbd_rel vdd 0 sescap_bias
+Xbd vdd 0 ibead ibhpd xbd_lim xbd_rel vdd 0 xbd_nb sescap_bias
 Vibd ibead ibeadi 0
 Xead vdd 0 r r outd vhpd ibeadi sescap_ea
 Xhd 0 hvd vhpd ibhpd sescap_hpf
@@ -40,7 +40,7 @@ Vgd outd 0 1.0
 * copy r: the rise
 * Xbr's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
 * blocks are not in this bench, and an open PMOS copy carries no current.
-Xbr vdd 0 ibear ibhpr xbr_lim xbr_rel vdd 0 sescap_bias
+Xbr vdd 0 ibear ibhpr xbr_lim xbr_rel vdd 0 xbr_nb sescap_bias
 Vibr ibear ibeari 0
 Xear vdd 0 r r outr vhpr ibeari sescap_ea
 Xhr 0 hvr vhpr ibhpr sescap_hpf

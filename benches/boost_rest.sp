@@ -14,7 +14,7 @@ Vr r 0 1.0
 * while en is high (the input's domain, present from the operating point on).
 * Xb's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
 * blocks are not in this bench, and an open PMOS copy carries no current.
-Xb vdd 0 ibe ibh xb_lim xb_rel vdd 0 sescap_bias
+Xb vdd 0 ibe ibh xb_lim xb_rel vdd 0 xb_nb sescap_bias
 Vib ibe ibei 0
 Xe vdd 0 r r out vhp ibei sescap_ea
 Xh 0 hv vhp ibh sescap_hpf

@@ -1,6 +1,8 @@
 * dc: output voltage at the load {iload}, from a transient that ramps the input
 * The input ramps 0 -> {vdd} in 10 us from 1 us; vout is the mean of the last 5 us
-* of an 80 us run, printed only if vout is quiet within 2 mV peak-to-peak there.
+* of a 40 us run, printed only if vout is quiet within 2 mV peak-to-peak there (the
+* run was 80 us: over the 510 runs of the full run of 2026-12-25 the mean of 35 to
+* 40 us lay within 44 uV of that of 75 to 80 us and was quiet within 0.014 mV p-p).
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 Visink isink 0 {iload}
@@ -26,7 +28,7 @@ Xt2 trim2 vdl vdl logic_inv
 Xt1 trim1 vdl vdl logic_inv
 Xt0 trim0 vdl vdl logic_inv
 .control
-tran 20n 80u 0 50n
+tran 20n 40u 0 50n
 let vout = v(vout)
 let vin = v(vin)
 write tran.raw vout vin

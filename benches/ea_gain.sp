@@ -21,7 +21,7 @@ Vdd vdd 0 {vdd}
 * while en is high (the input's domain, present from the operating point on).
 * Xb's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
 * blocks are not in this bench, and an open PMOS copy carries no current.
-Xb vdd 0 ib_ea ib_hp xb_lim xb_rel vdd 0 sescap_bias
+Xb vdd 0 ib_ea ib_hp xb_lim xb_rel vdd 0 xb_nb sescap_bias
 Vib ib_ea ib_ea_in 0
 Xea vdd 0 ref fb out vhp ib_ea_in sescap_ea
 Xh 0 hvo vhp ib_hp sescap_hpf

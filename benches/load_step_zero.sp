@@ -1,6 +1,6 @@
 * load_step_zero: 0 -> 5 mA -> 0 with 500 ns edges (review E1: the release to no load at all)
 * As load_step, with the sink at 0 A from the operating point: it rises to 5 mA from
-* 20 us to 20.5 us and falls back to 0 from 40 us to 40.5 us; the run ends at 60 us.
+* 10 us to 10.5 us and falls back to 0 from 25 us to 25.5 us; the run ends at 40 us.
 * The rail's only load at rest is then the divider (24 uA at tt), so the pass device
 * must fall deeper into weak inversion than on the specification's step. The post step
 * is load_step's: nothing is printed unless vout is quiet within 1 mV in the 2 us before
@@ -8,7 +8,7 @@
 * output after either edge, undershoot_mv and ring_mv as load_step's.
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
-Visink isink 0 PWL(0 0 20u 0 20.5u 5m 40u 5m 40.5u 0)
+Visink isink 0 PWL(0 0 10u 0 10.5u 5m 25u 5m 25.5u 0)
 Vin vin 0 {vdd}
 Vr vr 0 1.0
 Rr vr vref 10k
@@ -34,7 +34,7 @@ Xt0 trim0 vdl vdl logic_inv
 * that the operating point starts from the enabled state (design notes, 25).
 .nodeset v(vout)=1.2 v(xdut.xcore.en_v)={vdd} v(xdut.xcore.enb_v)=0
 .control
-tran 2n 60u 0 5n
+tran 2n 40u 0 5n
 let vout = v(vout)
 write tran.raw vout
 .endc

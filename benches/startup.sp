@@ -1,7 +1,9 @@
 * startup: settling after a 10 us input ramp, at the load {iload}; the start-up's peak (review E2)
 * The input ramps 0 -> {vdd} in 10 us from 1 us; settle_us runs from the start of the
-* ramp until vout stays within 2% of its final value (mean of the last 5 us of 100 us),
-* printed only if those last 5 us are quiet within 2 mV and lie within 1.164-1.236 V.
+* ramp until vout stays within 2% of its final value (mean of the last 5 us of 60 us),
+* printed only if those last 5 us are quiet within 2 mV and lie within 1.164-1.236 V
+* (the run was 100 us: in the full run of 2026-12-25 the mean of 55 to 60 us lay within
+* 12 uV of that of 95 to 100 us; the row's limit, 50 us, stays inside the run).
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 Visink isink 0 {iload}
@@ -30,7 +32,7 @@ Xt2 trim2 vdl vdl logic_inv
 Xt1 trim1 vdl vdl logic_inv
 Xt0 trim0 vdl vdl logic_inv
 .control
-tran 10n 100u 0 20n
+tran 10n 60u 0 20n
 let vout = v(vout)
 let fb = v(xdut.xcore.fb)
 let sel_n32 = v(xdut.sel_n32)

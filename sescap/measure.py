@@ -11,6 +11,8 @@ SIGNOFF_DIR when it is set, else against the current folder)::
     python -m sescap.measure psr       --ib-design A [--freq 10e3] [--op op.raw] [--ac ac.raw]
     python -m sescap.measure zout      --ib-design A [--op op.raw] [--ac ac.raw]
     python -m sescap.measure load_step --t-up S --t-down S [--edge 500e-9] [--tran tran.raw]
+    python -m sescap.measure release_edges --t-release S --edge S [--code C] [--tran tran.raw]
+    python -m sescap.measure rel_trip [--dc dc.raw]
     python -m sescap.measure line      --t-ramp-start S --t-ramp-end S
                                        [--vin-high 2.0] [--vin-low 1.5] [--tran tran.raw]
     python -m sescap.measure startup   --t-ramp-start S [--ramp 10e-6] [--tran tran.raw]
@@ -696,6 +698,104 @@ def load_step_figures(t: np.ndarray, v: np.ndarray, t_up: float, t_down: float,
     }
 
 
+def release_figures(t: np.ndarray, v: np.ndarray, t_release: float, edge: float,
+                    code: float = 0.0) -> dict[str, float]:
+    """Figures of one release (benches/release_edges.sp): 5 mA to a light load from t_release.
+
+    The load falls over `edge` seconds from t_release; the run must end at
+    least 2 us after the edge. pre: mean of vout over the 2 us before
+    t_release, which must be quiet within 1 mV p-p, as must the last 2 us of
+    the run; both levels must lie within 30 mV of the trim code's nominal
+    output (`trim_code_vout`: the output is regulating at that code, the band
+    of the loop bench's operating-point check), so a dead output or one at
+    another code gives no figure.
+
+    peak_v: the highest vout from t_release to the run's end, in V, an absolute
+    level (the rail feeds sg13_lv circuits: at most 1.320 V at any code).
+    rise_mv: peak_v - pre. ring_mv: the largest swing between turning points
+    after the first recovery (`ring_after_recovery`, as load_step's ring), over
+    the same window. final_v: the mean of the last 2 us.
+    """
+    t_end = float(t[-1])
+    if not edge > 0:
+        raise FigureError(f"--edge {edge!r} is not a positive duration")
+    if not t_release - STEP_WINDOW >= float(t[0]):
+        raise FigureError(f"--t-release {t_release:.6g} s leaves no {STEP_WINDOW * 1e6:g} us window before it")
+    if not t_release + edge + STEP_WINDOW <= t_end:
+        raise FigureError(f"the run ends at {t_end:.6g} s, leaving no {STEP_WINDOW * 1e6:g} us window "
+                          f"after the release ({t_release:.6g} s + {edge:.6g} s)")
+    nominal = trim_code_vout(code)
+    quiet_check(t, v, t_release - STEP_WINDOW, t_release, QUIET_STEP_V, "vout before the release")
+    quiet_check(t, v, t_end - STEP_WINDOW, t_end, QUIET_STEP_V, "vout at the end of the run")
+    pre = time_mean(t, v, t_release - STEP_WINDOW, t_release)
+    final = time_mean(t, v, t_end - STEP_WINDOW, t_end)
+    for level, what in ((pre, "vout before the release"), (final, "vout at the end of the run")):
+        if abs(level - nominal) > VOUT_OP_TOLERANCE:
+            raise FigureError(f"{what} is {level:.6g} V, more than {VOUT_OP_TOLERANCE * 1e3:g} mV from "
+                              f"{nominal:.6g} V, code {code:g}'s nominal output: the output is not regulating")
+    _, vw = window(t, v, t_release, t_end, label="the interval after the release")
+    peak = float(np.max(vw))
+    return {
+        "peak_v": peak,
+        "rise_mv": (peak - pre) * 1e3,
+        "ring_mv": ring_after_recovery(vw) * 1e3,
+        "final_v": final,
+    }
+
+
+REL_TRIP_SINK = 10e-6        # A: the sink at which rel_trip reads the level term's trip point
+REL_DRIVE_STEP = 25e-3       # V of fb past the trip at which rel_trip reads the drive
+REL_REST_RANGE = (0.2e-6, 1.2e-6)   # A: the tail's supply current at fb = ref when the bias runs
+REL_REF = 1.0                # V: the bench's ref
+
+
+def rel_trip_figures(vfb: np.ndarray, isink: np.ndarray, irel: np.ndarray,
+                     ref: float = REL_REF) -> dict[str, float]:
+    """The level term's trip point, drive and rest currents from a DC sweep of fb (benches/rel_trip.sp).
+
+    vfb rising; isink the current sunk from vout, irel the path's supply
+    current, in A. trip_fb_mv: fb - ref where isink first rises through
+    10 uA, interpolated; trip_mv: the same at the output for the reset code
+    (fb is 5/6 of vout there); drive_ua: isink 25 mV of fb past the trip;
+    sink_rest_na and rest_ua: isink and irel at fb = ref (interpolated).
+    FigureError if the sweep is not rising or does not span ref to the drive
+    point, if the sink is already at 10 uA at the sweep's start or at ref, if
+    it never reaches it, or if irel at ref lies outside 0.2 to 1.2 uA (a dead
+    bias reads no trip).
+    """
+    vfb = np.asarray(vfb, dtype=float)
+    isink = np.asarray(isink, dtype=float)
+    irel = np.asarray(irel, dtype=float)
+    if vfb.size < 3 or np.any(np.diff(vfb) <= 0):
+        raise FigureError("fb's sweep is not rising")
+    if not vfb[0] < ref < vfb[-1]:
+        raise FigureError(f"fb's sweep, {vfb[0]:.6g} to {vfb[-1]:.6g} V, does not span ref ({ref:g} V)")
+    rest = float(np.interp(ref, vfb, irel))
+    if not REL_REST_RANGE[0] <= rest <= REL_REST_RANGE[1]:
+        raise FigureError(f"the supply current at fb = ref is {rest:.4g} A, outside "
+                          f"{REL_REST_RANGE[0]:g} to {REL_REST_RANGE[1]:g} A: the bias does not run")
+    sink_rest = float(np.interp(ref, vfb, isink))
+    if isink[0] >= REL_TRIP_SINK or sink_rest >= REL_TRIP_SINK:
+        raise FigureError(f"the sink is at {max(isink[0], sink_rest):.4g} A at or below ref: the level "
+                          f"term is on at rest")
+    above = np.flatnonzero(isink >= REL_TRIP_SINK)
+    if above.size == 0:
+        raise FigureError(f"the sink never reaches {REL_TRIP_SINK * 1e6:g} uA over the sweep")
+    k = int(above[0])
+    frac = (REL_TRIP_SINK - isink[k - 1]) / (isink[k] - isink[k - 1])
+    trip = float(vfb[k - 1] + frac * (vfb[k] - vfb[k - 1]))
+    at = trip + REL_DRIVE_STEP
+    if at > vfb[-1]:
+        raise FigureError(f"the sweep ends at {vfb[-1]:.6g} V, before the drive point {at:.6g} V")
+    return {
+        "trip_fb_mv": (trip - ref) * 1e3,
+        "trip_mv": (trip - ref) * 1e3 * 6 / 5,
+        "drive_ua": float(np.interp(at, vfb, isink)) * 1e6,
+        "sink_rest_na": sink_rest * 1e9,
+        "rest_ua": rest * 1e6,
+    }
+
+
 def line_drop(t: np.ndarray, vin: np.ndarray, vout: np.ndarray, t_ramp_start: float,
               t_ramp_end: float, vin_high: float = 2.0, vin_low: float = 1.5) -> dict[str, float]:
     """drop_mv: the largest |vout(t) - v0| for t >= t_ramp_start, in mV (a rise counts as a fall).
@@ -1321,6 +1421,15 @@ def _parser() -> _Parser:
     p.add_argument("--edge", type=float, default=500e-9, help="edge duration, s (500e-9)")
     p.add_argument("--tran", default="tran.raw", help="raw file: time, vout")
 
+    p = sub.add_parser("release_edges", help="peak_v, rise_mv, ring_mv, final_v: one release from 5 mA at a trim code")
+    p.add_argument("--t-release", type=float, required=True, help="start of the release, s")
+    p.add_argument("--edge", type=float, required=True, help="the release's duration, s")
+    p.add_argument("--code", type=float, default=0.0, help="the trim code, -32 to +31 (0)")
+    p.add_argument("--tran", default="tran.raw", help="raw file: time, vout")
+
+    p = sub.add_parser("rel_trip", help="trip_fb_mv, trip_mv, drive_ua, sink_rest_na, rest_ua: the level term alone")
+    p.add_argument("--dc", default="dc.raw", help="raw file: v(fb)-sweep, vfb, isink, irel")
+
     p = sub.add_parser("line", help="drop_mv: largest output change as the input falls")
     p.add_argument("--t-ramp-start", type=float, required=True, help="start of the input ramp, s")
     p.add_argument("--t-ramp-end", type=float, required=True, help="end of the input ramp, s")
@@ -1376,6 +1485,14 @@ def _tran(path: Path, vectors):
     return raw["time"], [raw[v] for v in vectors]
 
 
+def _dc(path: Path, vectors):
+    """A DC sweep's raw file: real data, at least MIN_TRAN_POINTS points (the scale is not named)."""
+    raw = read_raw(path, vectors, min_points=MIN_TRAN_POINTS)
+    if raw.is_complex:
+        raise RawFileError(path, "complex data in a DC sweep's file")
+    return raw
+
+
 def _ac(path: Path, vectors):
     raw = read_raw(path, vectors, scale="frequency", min_points=MIN_AC_POINTS)
     if not raw.is_complex:
@@ -1394,6 +1511,22 @@ def _op(path: Path, ib_design: float, vout_nominal: float = VOUT_NOMINAL) -> Non
 
 def _figures(args) -> dict[str, float]:
     bench = args.bench
+    if bench == "rel_trip":
+        path = _resolve(args.dc)
+        raw = _dc(path, ["vfb", "isink", "irel"])
+        try:
+            return rel_trip_figures(raw["vfb"], raw["isink"], raw["irel"])
+        except FigureError as exc:
+            raise RawFileError(path, str(exc)) from None
+
+    if bench == "release_edges":
+        path = _resolve(args.tran)
+        t, vecs = _tran(path, ["vout"])
+        try:
+            return release_figures(t, vecs[0], args.t_release, args.edge, args.code)
+        except FigureError as exc:
+            raise RawFileError(path, str(exc)) from None
+
     if bench in ("dc", "iq", "load_step", "line", "startup", "iq_off", "enable", "ilim_onset", "ilim_short"):
         path = _resolve(args.tran)
         names = {"dc": ["vout", "vin"], "iq": ["vout", "iin", "idec", "ien"], "load_step": ["vout"],

@@ -402,7 +402,8 @@ def transistor_step(env: dict) -> dict:
     folder = run_deck("load_step", ROOT / "benches/load_step.sp", **env["deck"])
     r = raw(folder, "tran.raw", ["vout"], scale="time")
     t, v = np.asarray(r["time"]), np.asarray(r["vout"])
-    return {"t": t, "vout": v, **load_step_figures(t, v, 20e-6, 40e-6, 500e-9)}
+    # the deck's edges: 50 uA -> 5 mA from 10 us, back from 25 us, 500 ns each
+    return {"t": t, "vout": v, **load_step_figures(t, v, 10e-6, 25e-6, 500e-9)}
 
 
 # --------------------------------------------------------------------------- the bench

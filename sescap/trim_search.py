@@ -27,8 +27,10 @@ successive-approximation register and the decoder's routed gate netlist, the flo
               2.5 mA, then leaves a slow tail of a few microvolts (6 uV 5 us after the
               first, 20 mV step at ss_hot) that dies over some 20 us
   hold c      the code found (the highest code whose output was at or below 1.200 V), at
-              2.5 mA (6 us), then 0 mA (20 us: no load settles slowest, 10 uV in 18.5 us
-              at ss_hot), then 5 mA (10 us: the recovery from the load edge's undershoot
+              2.5 mA (6 us), then 0 mA (26 us: no load settles slowest; with the
+              release path's level term 30 to 35 uV were left to settle after 20 us in
+              14 of the 30 samples at ss_hot, 20.5 uV after 26 us in the worst of them),
+              then 5 mA (10 us: the recovery from the load edge's undershoot
               overshoots by a few microvolts at 3.5 us at the slow corners); load edges
               of 1 us
   hold c + 1  the neighbour on the other side of 1.200 V (c - 1 for c = +31), applied
@@ -137,7 +139,7 @@ class Timing:
     t_first: float = 30e-6      # first edge: the start settled at the reset code
     t_step: float = 5e-6        # a search step: the output settles after a trial code
     t_w25: float = 6e-6         # a held code at 2.5 mA (the code has just changed)
-    t_w0: float = 20e-6         # at 0 mA (no load settles slowest)
+    t_w0: float = 26e-6         # at 0 mA (no load settles slowest)
     t_w5: float = 10e-6         # at 5 mA (a small overshoot after the undershoot's recovery)
     t_edge: float = 1e-6        # each load edge
     t_max: float = 100e-9       # the transient's largest time step

@@ -37,7 +37,7 @@
 + sel_n56 sel_n57 sel_n58 sel_n59 sel_n60 sel_n61 sel_n62 sel_n63 lpv=0 lpi=0
 vien vin vdd_en 0                     ; ammeter on the enable's supply (its current while on: R1's)
 xen vdd_en vss en gate en_v enb_v sescap_en
-xbias vin vss ib_ea ib_hp ib_lim ib_rel en_v enb_v sescap_bias
+xbias vin vss ib_ea ib_hp ib_lim ib_rel en_v enb_v nb sescap_bias
 vib ib_ea ib_ea_in 0                  ; ammeter on the amplifier's bias branch (operating-point checks)
 xea vin vss vref fb ea_out vhp ib_ea_in sescap_ea
 Vlp ea_out gate DC 0 AC {lpv}
@@ -50,7 +50,7 @@ xpass vin vss gate vout fb sel_n63 sel_n62 sel_n61 sel_n60 sel_n59 sel_n58 sel_n
 + sel_n18 sel_n17 sel_n16 sel_n15 sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7
 + sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0 sescap_pass
 xilim vin vss gate vref ib_lim sescap_ilim    ; over-current limit: current into the gate above about 10 mA
-xrel vin vss vout vhp ib_rel fb vref sescap_rel    ; release path: a rail sink while vout rises fast
+xrel vin vss vout vhp ib_rel fb vref nb sescap_rel    ; release path: a rail sink while vout rises fast or stands high
 .ends
 
 .subckt sescap vin vout vref vss en trim5 trim4 trim3 trim2 trim1 trim0 lpv=0 lpi=0

@@ -25,13 +25,13 @@ REPO = Path(__file__).resolve().parent.parent
 XSCHEM = REPO / "xschem"
 TOOLS = REPO / "tools"
 CELLS = {
-    "sescap_bias": ["vdd", "vss", "ib_ea", "ib_hp", "ib_lim", "ib_rel", "en_v", "enb_v"],
+    "sescap_bias": ["vdd", "vss", "ib_ea", "ib_hp", "ib_lim", "ib_rel", "en_v", "enb_v", "nb"],
     "sescap_ea": ["vdd", "vss", "ref", "fb", "out", "vhp", "ib"],
     "sescap_en": ["vdd", "vss", "en", "gate", "en_v", "enb_v"],
     "sescap_hpf": ["vss", "vout", "vhp", "ib"],
     "sescap_ilim": ["vdd", "vss", "gate", "ref", "ib"],
     "sescap_pass": ["vdd", "vss", "gate", "vout", "fb", *(f"sel_n[{j}]" for j in range(63, -1, -1))],
-    "sescap_rel": ["vdd", "vss", "vout", "vhp", "ith", "fb", "ref"],
+    "sescap_rel": ["vdd", "vss", "vout", "vhp", "ith", "fb", "ref", "nb"],
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim"}
 # Pin offsets of the kit's symbols at rotation 0, no flip (sg13g2_pr/*.sym).

@@ -699,7 +699,7 @@ def plot_model_undershoot(run: Path, info: dict, out: Path) -> Path:
     fig, axes = plt.subplots(2, 3, figsize=FIG_SIZE, sharey=True,
                              gridspec_kw=dict(left=0.08, right=0.98, top=0.9, bottom=0.13,
                                               hspace=0.45, wspace=0.08))
-    t_edge, span = 20e-6, (-0.1e-6, 1.5e-6)
+    t_edge, span = 10e-6, (-0.1e-6, 1.5e-6)   # load_step.sp: the load edge at 10 us
     for ax, corner in zip(axes.flat, lim["corners"]):
         d = runs[corner]
         t, (v,) = tran(d / "load_step", ["vout"])

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {sescap_bias: constant-gm (beta-multiplier) bias on an rppd resistor, with start-up} -40 -440 0 0 0.45 0.45 {}
-T {Start-up: S1 pulls s up while the bias is off; S3 then pulls p down and feeds n1. Once n1 is up, S2 holds s low and S3 is off.
+T {Start-up: S1 pulls s up while the bias is off; S3 then pulls p down and feeds nb. Once nb is up, S2 holds s low and S3 is off.
 Sizes are at the measured bias of about 1.2 uA (tt); s and I(S3) are from a transient of the regulator with a 10 us input ramp.
-Enable (en_v, enb_v from sescap_en, in vdd's domain): while off, S1 is off, E1 holds p at vdd, E2 holds n1 and E3 holds s at vss, so no branch conducts.} -40 -390 0 0 0.25 0.25 {}
+Enable (en_v, enb_v from sescap_en, in vdd's domain): while off, S1 is off, E1 holds p at vdd, E2 holds nb and E3 holds s at vss, so no branch conducts.} -40 -390 0 0 0.25 0.25 {}
 N -40 -320 120 -320 {lab=vdd}
 N 120 -320 800 -320 {lab=vdd}
 N 800 -320 1400 -320 {lab=vdd}
@@ -49,11 +49,11 @@ spiceprefix=X
 }
 N 120 160 120 190 {lab=vss}
 N 120 190 120 400 {lab=vss}
-N 160 160 240 160 {lab=n1}
-N 240 160 240 90 {lab=n1}
-N 240 90 800 90 {lab=n1}
-C {lab_wire.sym} 400 90 0 0 {name=l5 sig_type=std_logic lab=n1}
-T {S2: sense, 4 um / 1 um: mirrors n1 at 0.8 x M1,
+N 160 160 240 160 {lab=nb}
+N 240 160 240 90 {lab=nb}
+N 240 90 800 90 {lab=nb}
+C {lab_wire.sym} 400 90 0 0 {name=l5 sig_type=std_logic lab=nb}
+T {S2: sense, 4 um / 1 um: mirrors nb at 0.8 x M1,
 several times S1's current, so s sits low once
 the bias runs: 4 mV at tt, 2 to 8 mV over
 corners (8 mV at ff_cold; 1.27 V with 2/1)} 260 186 0 0 0.2 0.2 {}
@@ -68,11 +68,11 @@ spiceprefix=X
 N 120 -20 860 -20 {lab=s}
 C {lab_wire.sym} 400 -20 0 0 {name=l4 sig_type=std_logic lab=s}
 N 900 -50 900 -140 {lab=p}
-N 900 10 900 60 {lab=n1}
+N 900 10 900 60 {lab=nb}
 N 900 -20 1000 -20 {lab=vss}
 C {lab_pin.sym} 1000 -20 0 1 {name=l2 sig_type=std_logic lab=vss}
 T {S3: kick, 2 um / 1 um: with s high it pulls
-p down and feeds n1; the regulator settles
+p down and feeds nb; the regulator settles
 9.5 to 12.8 us after the 10 us input ramp
 starts (five corners). Off once running: at
 most 10 fA at every corner (4.4 nA at
@@ -87,9 +87,9 @@ spiceprefix=X
 }
 N 800 -320 800 -250 {lab=vdd}
 N 800 -250 800 -220 {lab=vdd}
-N 800 -190 800 60 {lab=n1}
-N 800 60 800 90 {lab=n1}
-N 800 90 800 130 {lab=n1}
+N 800 -190 800 60 {lab=nb}
+N 800 60 800 90 {lab=nb}
+N 800 90 800 130 {lab=nb}
 T {M3: mirror into the unit side, 1:1;
 L = 2 um for mirror accuracy and
 output resistance} 710 -246 0 1 0.2 0.2 {}
@@ -124,10 +124,10 @@ spiceprefix=X
 }
 N 800 160 800 190 {lab=vss}
 N 800 190 800 400 {lab=vss}
-N 800 60 900 60 {lab=n1}
-N 900 60 900 160 {lab=n1}
-N 840 160 900 160 {lab=n1}
-N 900 160 1360 160 {lab=n1}
+N 800 60 900 60 {lab=nb}
+N 900 60 900 160 {lab=nb}
+N 840 160 900 160 {lab=nb}
+N 900 160 1360 160 {lab=nb}
 T {M1: unit of the multiplier; 10 um
 wide so 1.2 uA is weak inversion
 (gm/I ~ 20); L = 2 um to match M2} 710 134 0 1 0.2 0.2 {}
@@ -252,14 +252,14 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 820 560 820 610 {lab=n1}
-C {lab_pin.sym} 820 560 0 0 {name=l13 sig_type=std_logic lab=n1}
+N 820 560 820 610 {lab=nb}
+C {lab_pin.sym} 820 560 0 0 {name=l13 sig_type=std_logic lab=nb}
 N 820 640 820 670 {lab=vss}
 N 820 670 820 720 {lab=vss}
 C {lab_pin.sym} 820 720 0 0 {name=l14 sig_type=std_logic lab=vss}
 N 780 640 740 640 {lab=enb_v}
 C {lab_pin.sym} 740 640 0 0 {name=l15 sig_type=std_logic lab=enb_v}
-T {E2: holds n1 at vss while off, 1 um / 1 um,
+T {E2: holds nb at vss while off, 1 um / 1 um,
 so M1, M2 and S2 are off and the core
 cannot hold its running state} 860 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 640 0 0 {name=E3
@@ -278,7 +278,7 @@ C {lab_pin.sym} 1320 720 0 0 {name=l17 sig_type=std_logic lab=vss}
 N 1280 640 1240 640 {lab=enb_v}
 C {lab_pin.sym} 1240 640 0 0 {name=l18 sig_type=std_logic lab=enb_v}
 T {E3: holds s at vss while off, 1 um / 1 um,
-so the kick S3 stays off with p and n1
+so the kick S3 stays off with p and nb
 clamped; S1 is off, so this leaks nothing} 1360 740 0 0 0.2 0.2 {}
 C {opin.sym} 2700 -60 0 0 {name=p5 lab=ib_lim}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2480 -220 0 0 {name=M7
@@ -301,3 +301,7 @@ T {M7: about 0.3 uA (tt, 0.21 to 0.40
 over corners) into the current
 limit's tail diode: a quarter copy
 of M4 (W / 4, same L)} 2520 -170 0 0 0.2 0.2 {}
+C {opin.sym} 2400 180 0 0 {name=p8 lab=nb}
+N 2340 180 2400 180 {lab=nb}
+C {lab_pin.sym} 2340 180 0 0 {name=l20 sig_type=std_logic lab=nb}
+T {nb: the bias's NMOS gate line (M1's diode), out to the release path's level term} 2100 220 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -70 -50 70 -50 {}
-L 4 70 -50 70 110 {}
-L 4 70 110 -70 110 {}
-L 4 -70 110 -70 -50 {}
+L 4 70 -50 70 140 {}
+L 4 70 140 -70 140 {}
+L 4 -70 140 -70 -50 {}
 L 4 -70 -20 -90 -20 {}
 B 5 -92.5 -22.5 -87.5 -17.5 {name=vdd dir=inout}
 T {vdd} -65 -26 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {en_v} -65 44 0 0 0.2 0.2 {}
 L 4 -70 80 -90 80 {}
 B 5 -92.5 77.5 -87.5 82.5 {name=enb_v dir=in}
 T {enb_v} -65 74 0 0 0.2 0.2 {}
-T {@symname} -70 115 0 0 0.3 0.3 {}
+L 4 70 110 90 110 {}
+B 5 87.5 107.5 92.5 112.5 {name=nb dir=out}
+T {nb} 65 104 0 1 0.2 0.2 {}
+T {@symname} -70 145 0 0 0.3 0.3 {}
 T {@name} -70 -75 0 0 0.3 0.3 {}

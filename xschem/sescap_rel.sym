@@ -32,5 +32,8 @@ T {fb} -65 -46 0 0 0.2 0.2 {}
 L 4 -70 40 -90 40 {}
 B 5 -92.5 37.5 -87.5 42.5 {name=ref dir=in}
 T {ref} -65 34 0 0 0.2 0.2 {}
+L 4 70 40 90 40 {}
+B 5 87.5 37.5 92.5 42.5 {name=nb dir=in}
+T {nb} 65 34 0 1 0.2 0.2 {}
 T {@symname} -70 55 0 0 0.3 0.3 {}
 T {@name} -70 -75 0 0 0.3 0.3 {}

@@ -23,7 +23,7 @@ Vdd vdd 0 {vdd}
 * while en is high (the input's domain, present from the operating point on).
 * Xba's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
 * blocks are not in this bench, and an open PMOS copy carries no current.
-Xba vdd 0 ibea ibha xba_lim xba_rel vdd 0 sescap_bias
+Xba vdd 0 ibea ibha xba_lim xba_rel vdd 0 xba_nb sescap_bias
 Xea vdd 0 refa fba outa vhpa ibea sescap_ea
 Xha 0 hva vhpa ibha sescap_hpf
 Vhva hva 0 1.2
@@ -35,7 +35,7 @@ Ha sa 0 Voa 1
 * b. amplifier and bias, vhp ideal
 * Xbb's outputs to the limit and the release path (ib_lim, ib_rel) stay open here: those
 * blocks are not in this bench, and an open PMOS copy carries no current.
-Xbb vdd 0 ibeb ibhb xbb_lim xbb_rel vdd 0 sescap_bias
+Xbb vdd 0 ibeb ibhb xbb_lim xbb_rel vdd 0 xbb_nb sescap_bias
 Xeb vdd 0 refb fbb outb vhpb ibeb sescap_ea
 Xhb 0 hvb vhpx ibhb sescap_hpf
 Vhvb hvb 0 1.2

@@ -589,3 +589,53 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   changes of four or more bits dip the output by up to 1.7 mV for under 0.9 us before
   the hold's reading. The bridges are not mended: a deck that steps several bits at
   once through d_cosim must space them (`signoff/pending`, dsim-multibit-steps).
+
+## 39. The release fired on the rail's slope only (review F2, G3): the level term
+- **Failed:** `release_edges` (the new bench: 5 mA to 50 uA and to 0 with edges of 0.5, 1, 2
+  and 5 us, trim codes 0, -32 and +31; signoff sim at the five corners, 2026-12-25) with the
+  release path of note 16 peaked at 1.3808 V (ss_hot, code +31, 2 us to 0) and 1.3405 V at
+  code 0 (ss_hot, 2 us); every code +31 case at ss_hot and ff_hot was over 1.320 V. The
+  specification's step rang 30 to 35 mV in 9 of the 20 fixed-seed mismatch samples
+  (review F2).
+- **Cause:** on a slow release the output rises 45 to 70 mV while the amplifier slews the
+  gate, then shoots up at the edge's end as the pass device falls into weak inversion; the
+  slope sensor fires only then, late, and once its sink has pulled the output down it
+  lets go while the pass device still carries the excess, so the output rises again. At
+  code +31 the settled output is 1.239 to 1.242 V and the same rise of about 100 mV
+  passes 1.320 V.
+- **Attempts** (hand runs of `release_edges` and `load_step` decks, signoff sim run folders
+  with the level term added to the netlist copy, ss_hot code +31 unless named; then
+  `signoff sim` of the final netlists):
+  1. Behavioural level sinks first, to size the need: a sink of g (fb - ref - 36 mV) behind
+     a 50 ns lag held the 0.5 us release at 1.3241 V with 30 mS and 1.3080 V with 100 mS,
+     and the output then stood about 45 mV high for 3 us while the gate slewed; a
+     behavioural pull-up into the gate instead (1 mS) reached 1.3123 V but threw the gate
+     past its final level and the output 45 mV under it.
+  2. A pair on fb and ref (tail 0.24 uA) whose mirror (MLPA twice, three times MLPB) sets
+     the trip, its excess copied into the slope path's tail mirror w (gain 3200): 1.3184 to
+     1.3542 V on the 2 us release, but the loop through the slow w node and R1 chattered
+     at about 3 MHz, 30 to 50 mV.
+  3. The excess into a sink of its own (MNZ and MLS, 300 um): 1.3255 to 1.3436 V on the
+     0.5 us release; with a small copy into w as well (MXW) 1.3237 V.
+  4. Tail 0.48 uA, mirror ratio 2 and a capacitor CF from vout to the mirror's diode, so
+     that a fast rise trips the stage before the level: 1.3192 V at worst over the 120
+     cases, rings up to 42 mV after 5 us releases. Ring against peak: a capacitor on z
+     (0.15 pF) 50 mV; MXW 2 um 35 mV but 1.3203 V; R1 at 300 kOhm 30 mV but 1.3300 V;
+     CF 2.4 pF without MXW 24 mV on the six hardest cases but 1.3229 V; CF 1.2 pF with
+     MXW 2 um, the design below. The trip with mirror ratios 2.2 and 2.5 (the plan's 40 to
+     50 mV at the hot corners) gave 1.3259 and 1.3342 V.
+- **Fix:** the level term in `sescap_rel`: MLA and MLB on fb and ref (4 um / 2 um), tail
+  MLT 0.48 uA from the bias's line nb, mirror MLPA twice MLPB (trip at n Ut ln 2), the
+  excess caught by MX2 and copied 10 times into MNZ and 600 times into the sink MLS
+  (600 um / 0.5 um), twice into w (MXW), CF 1.2 pF from vout to yb. `signoff sim` of the
+  netlists at the five corners (2026-12-25): `release_peak` 1.2096 to 1.3187 V over the
+  120 cases (1.3808 V before); `load_step` ring 12.0 to 18.2 mV and peak 1.268 to 1.278 V;
+  `load_step_zero` ring 12.7 to 18.4 mV (68 to 90 mV before: `zero_ring` is met); the 20
+  mismatch samples ring at most 21.6 mV; no-load current 39.20 uA at tt (38.68 before);
+  `rel_trip` (the block alone): trip 27.4 (ss_cold) to 42.1 mV (ff_hot) above the settled
+  output, 35.0 mV at tt, the level term's supply 0.458 uA at tt.
+- **Left open:** the ring after 5 us releases to no load, 25.3 to 32.3 mV at nine of the 120 cases
+  (`release_ring`), and the trip band: a weak-inversion offset n Ut ln 2 is proportional
+  to absolute temperature and spans 27 to 42 mV over -40 to 85 C, wider than the plan's
+  10 mV band; the ratio was set for the peak row at the hot corners, where the release is
+  worst. Both rows stand in `signoff/pending`.
