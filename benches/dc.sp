@@ -1,8 +1,10 @@
 * dc: output voltage at the load {iload}, from a transient that ramps the input
 * The input ramps 0 -> {vdd} in 10 us from 1 us; vout is the mean of the last 5 us
-* of a 40 us run, printed only if vout is quiet within 2 mV peak-to-peak there (the
+* of a 30 us run, printed only if vout is quiet within 2 mV peak-to-peak there (the
 * run was 80 us: over the 510 runs of the full run of 2026-12-25 the mean of 35 to
-* 40 us lay within 44 uV of that of 75 to 80 us and was quiet within 0.014 mV p-p).
+* 40 us lay within 44 uV of that of 75 to 80 us, and in the clean-clone run of de84180,
+* with runs of 40 us, the mean of 25 to 30 us within 75 uV of that of 35 to 40 us,
+* quiet within 0.09 mV p-p).
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 Visink isink 0 {iload}
@@ -28,7 +30,7 @@ Xt2 trim2 vdl vdl logic_inv
 Xt1 trim1 vdl vdl logic_inv
 Xt0 trim0 vdl vdl logic_inv
 .control
-tran 20n 40u 0 50n
+tran 20n 30u 0 50n
 let vout = v(vout)
 let vin = v(vin)
 write tran.raw vout vin

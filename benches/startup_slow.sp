@@ -1,7 +1,8 @@
 * startup_slow: a 100 us input ramp, at the load {iload} (review E2)
-* The input ramps 0 -> {vdd} in 100 us from 1 us; the run ends at 160 us (it was 200 us:
+* The input ramps 0 -> {vdd} in 100 us from 1 us; the run ends at 135 us (it was 200 us:
 * in the full run of 2026-12-25 the mean of 155 to 160 us lay within 7 uV of that of
-* 195 to 200 us). Read for
+* 195 to 200 us, and in the clean-clone run of de84180, with runs of 160 us, the mean of
+* 130 to 135 us within 14 uV of that of 155 to 160 us). Read for
 * peak_v, the highest output from the ramp's start (the loop leaves dropout as the
 * input passes about 1.3 V, and the output must not pass 1.320 V there); settle_us is
 * printed as startup's, from the ramp's start, and read by no row. Nothing is printed
@@ -32,7 +33,7 @@ Xt2 trim2 vdl vdl logic_inv
 Xt1 trim1 vdl vdl logic_inv
 Xt0 trim0 vdl vdl logic_inv
 .control
-tran 20n 160u 0 50n
+tran 20n 135u 0 50n
 let vout = v(vout)
 write tran.raw vout
 .endc

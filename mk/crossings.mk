@@ -28,12 +28,16 @@ CROSSING_OUT ?= build/crossings
 CROSSING_REF ?= $(wildcard build/signoff/sescap/spec/values.csv build/signoff/core/spec/values.csv)
 CROSSING_JOBS ?= 3
 CROSSING_BENCHES ?= dc iq loop load_step psr line startup ilim_onset enable iq_off \
-  en_ramp en_sweep trim_scan load_step_zero
+  en_ramp en_sweep trim_scan load_step_zero release_edges rel_trip
 CROSSING_CORE_BENCHES ?= ea_alone hpf_tau
 CROSSING_CORNERS ?= tt,$(shell sed -n 's/^name = "\(x_[^"]*\)"$$/\1/p' signoff/crossings.corners.toml | paste -sd, -)
 # The loop bench (about 20 s a run) at no load and 5 mA only, each at the trim codes of
 # the rows trim_pm and trim_fb_pole: six runs a corner.
 CROSSING_AT_loop ?= --at iload=0,5e-3 --at code=-32,0,31
+# The release bench (about 12 s a run) to no load, the harder release, at the reset code
+# and at +31, whose settled output is highest, with edges of 0.5, 2 and 5 us: six runs a
+# corner.
+CROSSING_AT_release_edges ?= --at edge=5e-7,2e-6,5e-6 --at ifinal=0 --at code=0,31
 # The table reads each row at its own points: the rows that set no code at the reset code.
 CROSSING_TABLE_ARGS ?= --default code=0
 
@@ -45,7 +49,7 @@ crossings: venv netlist layout
 	@status=0; start=$$(date +%s); \
 	for spec in $(CROSSING_BENCHES:%=signoff/crossings.toml:%) $(CROSSING_CORE_BENCHES:%=signoff/crossings-core.toml:%); do \
 	  config=$${spec%%:*}; b=$${spec##*:}; t0=$$(date +%s); at=; \
-	  case $$b in loop) at="$(CROSSING_AT_loop)" ;; esac; \
+	  case $$b in loop) at="$(CROSSING_AT_loop)" ;; release_edges) at="$(CROSSING_AT_release_edges)" ;; esac; \
 	  echo "== $$b at $(CROSSING_CORNERS)"; \
 	  signoff sim $$config $$b --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
 	    $$at > $(CROSSING_OUT)/$$b.log 2>&1; rc=$$?; \

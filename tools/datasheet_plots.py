@@ -935,6 +935,72 @@ def plot_trim(run: Path, info: dict, out: Path) -> Path:
     return finish(fig, out, run_foot(info, netlist_views([scan["tt"]]), "trim_scan, trim_search, dc"))
 
 
+def plot_release(run: Path, info: dict, out: Path) -> Path:
+    """Left: vout through the releases to no load of 0.5, 1, 2 and 5 us at code +31 and the
+    corner of the highest peak (release_edges). Right: vout through the specification's
+    step's release in each of the 10 mismatch samples at ss_hot and ff_hot (load_step)."""
+    pat = re.compile(r"(?P<corner>[a-z]+(?:_[a-z]+)?)_code_(?P<code>-?\d+)_edge_(?P<edge>[\d.e+-]+)"
+                     r"_ifinal_(?P<fin>[\d.e+-]+)")
+    runs = {}
+    for path in folder(run / "spec" / "release_edges").iterdir():
+        m = pat.fullmatch(path.name)
+        if m:
+            runs[(m.group("corner"), int(m.group("code")), float(m.group("edge")),
+                  float(m.group("fin")))] = path
+    if len(runs) != 120:
+        raise PlotError(f"{run / 'spec' / 'release_edges'}: {len(runs)} runs, expected 120")
+    peaks = {k: post_figure(d, "peak_v") for k, d in runs.items()}
+    worst = max(peaks, key=peaks.get)
+    corner, code = worst[0], worst[1]
+    edges = sorted({k[2] for k in runs})
+    fig, (ax1, ax2) = plt.subplots(1, 2, figsize=FIG_SIZE,
+                                   gridspec_kw=dict(left=0.07, right=0.99, top=0.91, bottom=0.12,
+                                                    wspace=0.2))
+    dirs = []
+    for k, e in enumerate(edges):
+        d = runs[(corner, code, e, 0.0)]
+        dirs.append(d)
+        t, (v,) = tran(d, ["vout"])
+        found = set(re.findall(r"^\.param\s+trel\s*=\s*(\S+)", deck(d), re.MULTILINE | re.IGNORECASE))
+        if len(found) != 1:
+            raise PlotError(f"{d / 'run.sp'}: the deck sets trel {len(found)} ways, expected one")
+        t_rel = spice_number(found.pop(), f"{d / 'run.sp'}, trel")
+        m = (t >= t_rel - 1e-6) & (t <= t_rel + e + 6e-6)
+        ax1.plot((t[m] - t_rel) * 1e6, v[m], color=f"C{k}", lw=1.0,
+                 label=f"{e * 1e6:g} µs: peak {peaks[(corner, code, e, 0.0)]:.4f} V, "
+                       f"ring {post_figure(d, 'ring_mv'):.1f} mV")
+    lim = limits()["spec"]
+    ax1.axhline(lim["release_peak"]["max"], color="0.5", lw=0.8, ls="--", label="1.320 V")
+    ax1.set_xlabel("time from the release's start (µs)")
+    ax1.set_ylabel("vout (V)")
+    ax1.set_title(f"5 mA → 0 at code {code:+d}, {corner_label(dirs[0], corner)}", fontsize=8.5)
+    ax1.legend(fontsize=6.5, loc="upper right")
+    mc = runs_of(run / "spec" / "load_step", r"(?P<corner>(?:ss_hot|ff_hot)_sample_\d+)")
+    for k, c in enumerate(("ss_hot", "ff_hot")):
+        samples = sorted(n for n in mc if n.startswith(c + "_sample_"))
+        if len(samples) != 10:
+            raise PlotError(f"load_step: {len(samples)} mismatch samples at {c}, expected 10")
+        tp, ip = deck_pwl(mc[samples[0]], "Visink")
+        t_dn = float(tp[np.flatnonzero(np.diff(ip) != 0)[-1]])
+        rings = []
+        for n in samples:
+            d = mc[n]
+            dirs.append(d)
+            t, (v,) = tran(d, ["vout"])
+            m = (t >= t_dn - 0.5e-6) & (t <= t_dn + 5e-6)
+            rings.append(post_figure(d, "ring_mv"))
+            ax2.plot((t[m] - t_dn) * 1e6, v[m], color=f"C{k}", lw=0.6, alpha=0.8,
+                     label=f"{c}, 10 samples: ring {min(rings):.1f} to {max(rings):.1f} mV"
+                     if n == samples[-1] else None)
+    ax2.set_xlabel("time from the release's start (µs)")
+    ax2.set_ylabel("vout (V)")
+    ax2.set_title("The step's release (5 mA → 50 µA, 500 ns), mismatch samples", fontsize=8.5)
+    ax2.legend(fontsize=6.5, loc="upper right")
+    for a in (ax1, ax2):
+        a.grid(True, lw=0.4, alpha=0.6)
+    return finish(fig, out, run_foot(info, netlist_views(dirs), "release_edges, load_step"))
+
+
 CURVES = [
     ("load-step.png", plot_load_step),
     ("loop-gain.png", plot_loop_gain),
@@ -949,6 +1015,7 @@ CURVES = [
     ("enable.png", plot_enable),
     ("en-sweep.png", plot_en_sweep),
     ("trim.png", plot_trim),
+    ("release.png", plot_release),
 ]
 
 

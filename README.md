@@ -14,7 +14,7 @@ SystemVerilog onto the kit's sg13g2 cells through the OpenROAD flow.
 ```
                en (1.2 V logic)
                 │
-          ┌─────▼──────┐ en_v, enb_v ┌─────────────┐ ib_ea, ib_hp, ib_lim, ib_rel
+          ┌─────▼──────┐ en_v, enb_v ┌─────────────┐ ib_ea, ib_hp, ib_lim, ib_rel, nb
  vin ──┬──┤ sescap_en  ├────────────►│ sescap_bias ├──────► every block's bias
        │  │ level shift│             │ const-gm,   │
        │  │ gate pull-up             │ start-up    │
@@ -34,7 +34,7 @@ SystemVerilog onto the kit's sg13g2 cells through the OpenROAD flow.
        │  ┌─────────────┐             ┌─────────────┐ │             │
        └──┤ sescap_ilim ├─► into gate │ sescap_rel  ├─┴── sink ─────┘
           │ replica vs  │             │ vhp sensor, │
-          │ vref / R    │             │ fb/ref pair │
+          │ vref / R    │             │ fb/ref level│
           └─────────────┘             └─────────────┘              (all blocks: vss)
 ```
 
@@ -69,11 +69,16 @@ and keep the rail at or under 1.320 V for the sg13_lv circuits it feeds:
   rppd resistor, compared with `vref` at a gate; above it the excess flows into a diode
   copied 64 times into the pass gate. Onset 7.5 to 10.5 mA, 9.1 to 11.7 mA in a 1 Ohm
   short, so the threshold rests on rppd and `vref`, not on the bias current.
-- `sescap_rel`, the release path: a sensor on `vhp` against 1.3 times its rest current;
-  its excess, steered by a pair on `fb` and `ref` so that it acts only while the output
-  is above its level, drives a sink from `vout` to `vss` (up to about 0.5 mA). It draws
-  0.29 uA at rest; it holds the release of the specification's step under 1.31 V at
-  every corner (1.34 to 1.40 V before; design notes, 16).
+- `sescap_rel`, the release path: a slope term and a level term. The slope term, a
+  sensor on `vhp` against 1.3 times its rest current, drives a sink from `vout` to
+  `vss` (up to about 0.5 mA) through a pair on `fb` and `ref` that passes it only while
+  the output is above its level. The level term, a pair on `fb` and `ref` whose mirror
+  trips at n Ut ln 2 (35 mV above the settled output at tt, at any trim code), holds a
+  sink of its own (about 1 mA at 25 mV past the trip) while the output stands high,
+  starts the slope term's sink with it, and lets go as the output returns. Together they
+  hold every release of 0.5 to 5 us, to 50 uA or to no load, at codes 0, -32 and +31,
+  at or under 1.319 V at every corner (1.381 V with the slope term alone; design notes,
+  16 and 39); 0.29 uA (the sensor) and 0.46 uA (the level term) at rest at tt.
 
 The output trim, `trim[5:0]`, a static two's complement code from the chip's 1.2 V
 logic (-32 to +31, 0 the reset code), moves the output in 64 steps of about 1.25 mV:

@@ -120,12 +120,24 @@ transient benches only (section "Trim": which bench runs which).
   under 1.320 V, but the pass device lags a 5 mA release by tens of microamperes, which
   the 100 pF rail integrates to 140 to 200 mV (design notes, 16). A sensor (2 um / 5 um)
   copies the high-pass network's diode from vhp against 1.3 times its rest current
-  (0.29 uA at tt, the path's only standing current); the excess is copied 400 times into
+  (0.29 uA at tt); the excess is copied 400 times into
   the tail of a pair on fb and ref, which passes it to the sink only while fb is above
   ref, and 80 times more from vout to vss (up to about 0.5 mA). An rppd of 150 kOhm at
-  the sink's gate spreads its onset over about 0.15 us. It only ever sinks, only on a
-  fast rise and only while the output is high, so it cannot push charge into the rail
-  or fight a recovery.
+  the sink's gate spreads its onset over about 0.15 us. That slope term alone fired late
+  on slow releases and let go while the output was still high: 1.381 V after a 2 us
+  release at code +31 (ss_hot), and a ring of 30 to 35 mV in mismatch (design notes,
+  39). The level term holds the sink while the output stands high: a pair on fb and ref
+  (4 um / 2 um each) on a 0.48 uA tail from the bias's gate line nb, whose mirror (MLPA
+  twice MLPB) lets fb's side win only once it carries twice ref's, fb - ref = n Ut ln 2,
+  so that the trip follows the trim code and the reference. The excess is copied 10
+  times into a diode and 600 times into a sink of its own (MLS, 600 um / 0.5 um, about
+  1 mA at 25 mV past the trip), and twice into the slope term's tail mirror, so that
+  its sink starts too; 1.2 pF from vout to the mirror's diode trips the stage early on
+  a fast rise. Sensed at fb, the trip sits 35 mV above the settled output at tt, 27 to
+  42 mV over the corners (n Ut ln 2 rises with temperature). Both terms only ever sink,
+  and the level term is off below its trip, so neither can push charge into the rail
+  or fight a recovery; 0.29 uA (the sensor) and 0.46 uA (the level term) at rest at
+  tt.
 - **Current limit** (`sescap_ilim`): a replica of the pass device (5 um / 0.4 um, 1/640)
   at the pass gate runs into an rppd of about 64 kOhm; an NMOS pair compares that node
   with `vref`, taken at a gate (no DC from its 10 kOhm source), on a 0.3 uA tail from
@@ -218,12 +230,6 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
   to 0.8 dB. Three attempts are recorded (design notes, 10); the first cut was -3.0 dB
   at 18 MHz. It stays on `signoff/pending`. The specification's own PSR row (10 kHz) is
   met.
-- **Ringing after a release to no load** (project row of review E1): 68.5 mV (tt),
-  90.3 mV (ss_hot) and 27.0 mV (ff_hot) against 25 mV; 9.3 mV (ss_cold) and 12.9 mV
-  (ff_cold) meet it; 41 to 76 mV before the release path. After the peak the output
-  sits about 60 mV high for a microsecond while the amplifier lifts the gate its last
-  0.1 V, and a turn of over 1 mV on the way makes the plateau's descent count as ring.
-  Three attempts are recorded (design notes, 17); on `signoff/pending`.
 - **No undershoot above the drawn core's** (a criterion of the issue, not a row): the
   step's undershoot, 93.4 (ff_cold) to 143.6 mV (ss_hot), is 1.4 to 1.5 mV above the
   drawn core's 91.9 to 142.1 mV, from the release path's sensor gate on vhp, the limit's
@@ -233,10 +239,7 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
   were cut to K = 5 and 4 to damp the 20 MHz ring, so the dip boost peaks at 5.2 uA
   (ss_cold) to 13.3 uA (ff_hot) (`boost_ramp`). The undershoot rows it serves are met
   at every corner.
-- **The rail at trim code +31** (no row yet; design notes, 33): with the output trimmed
-  40 mV high (code +31, ideal reference) the release of the step peaks at 1.339 (tt) to
-  1.347 V (ss_hot), over the rail's 1.320 V (hand runs, 2026-12-25). It stays on
-  `signoff/pending` (trim-rail-peak) until the release path senses its level at fb.
+UNMET_RELEASE
 
 ### No-load current over the corners
 

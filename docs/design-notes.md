@@ -304,9 +304,10 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   42 mV, but the specification step then peaked at 1.337 to 1.342 V at ss_hot;
   (c) the tail copied 60 instead of 40 times: 10 to 34 mV, but the specification step
   rang 33.6 mV at ss_hot. Best within every other row: the design of note 16.
-- **Fix:** none yet; the row stands in signoff/pending with its figures. What it needs
-  is a sink that follows vout's level for the microsecond of the plateau without a
-  standing current, or an amplifier that slews its last 0.1 V faster.
+- **Fix:** none in this note; the row stood in signoff/pending with its figures. What it
+  needed was a sink that follows vout's level for the microsecond of the plateau
+  without a standing current: the release path's level term of note 39, with which the
+  row is met (12.7 to 18.4 mV at the five corners).
 
 ## 18. The enable bench read the rail while it was still discharging
 - **Failed:** with `en` first rising at 40 us, the `enable` bench at ss_hot and no load
@@ -504,7 +505,7 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   Miller fault is aimed at the `ring` row (five load-step runs; 71 to 143 mV with the
   fault against 25 mV, every corner).
 
-## 33. Open: at trim code +31 the release takes the rail over 1.320 V
+## 33. At trim code +31 the release took the rail over 1.320 V
 - **Seen:** hand runs of `load_step` and `load_step_zero` with the trim at +31 (the decks
   with trim4..trim0 from a 1.2 V source, signoff sim, 2026-12-25): the output settles at
   1.239 to 1.242 V (ideal 1.0 V reference) and the release peaks at 1.339 (tt) to
@@ -514,10 +515,10 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
 - **Cause:** the release path fires on the rail's slope and acts at a level fixed by its
   own pair, not at a level that follows the trimmed target; the peak rides about 100 mV
   over the settled output, which code +31 lifts by 40 mV. This is the design review's G3.
-- **Fix:** not built in the trim's issue. The issue on the release path adds a level term
-  sensed at fb against ref (so it follows the trim) and the bench `release_edges` at
-  codes -32 and +31; until then the case stands in `signoff/pending` (trim-rail-peak).
-  On a chip the code that trims the output to 1.200 V leaves the release as at code 0.
+- **Fix:** not built in the trim's issue. The issue on the release path added the level
+  term sensed at fb against ref, which follows the trim, and the bench `release_edges` at
+  codes -32 and +31 (design notes, 39): every release of 0.5 to 5 us at code +31 peaks
+  at or under 1.319 V.
 
 ## 34. A MOS pull-up can't hold the enable's first stage off from 0.6 V of input
 - **Seen:** the plan asks the static enable's first stage (pull-down N1 with its gate at
@@ -639,3 +640,18 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   to absolute temperature and spans 27 to 42 mV over -40 to 85 C, wider than the plan's
   10 mV band; the ratio was set for the peak row at the hot corners, where the release is
   worst. Both rows stand in `signoff/pending`.
+
+## 40. The trim search's no-load reading had not settled at ss_hot with the level term
+- **Failed:** in the first full run with the level term (`signoff run signoff/sescap.toml`
+  on the working tree, 2026-12-25), 14 of the 30 trim searches at ss_hot gave no figure:
+  the reading at 0 mA, 20 us after the 2.5 mA load fell away in 1 us, still had 30.0 to
+  35.2 uV to settle (its last three 1 us means), over the search's 30 uV.
+- **Cause:** that release trips the level term at ss_hot, whose copy into the slope
+  path's tail mirror (MXW) leaves the mirror's diode w charged; w then discharges in weak
+  inversion over some 10 us, and the slope path's sink with it, so the output creeps by
+  a few tens of microvolts. Without MXW the release peaks rose over 1.320 V (design
+  notes, 39).
+- **Fix:** the search's no-load window is 26 us (`sescap/trim_search.py`, `t_w0`): the
+  worst of the 14 samples read 20.5 uV of residual with it (its command rerun in a copy
+  of the run folder), and the 30 samples at ss_hot all gave figures (`signoff sim ...
+  trim_search --corner ss_hot --samples 30`, trimmed output at most 1.35 mV from 1.200 V).

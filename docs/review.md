@@ -114,3 +114,17 @@ the design notes, 34 to 37.
 | G4 with en low, the decoder's inputs can feed the rail | `en_ramp` holds trim at all ones from a 1.2 V supply of its own with the decoder at transistor level on vout (`sescap`, the flow's netlist on the kit's cells); the flow's rows `trim_antenna_cells` (no `sg13g2_antennanp`, 0) and `trim_antenna_violations` (0); the decoder's eight cells (sg13g2_and2_1, buf_1, nand2_1, nand3_1, nor2_1, nor2_2, nor2b_2, nor4_2) are MOS devices only in the kit's SPICE, their inputs gates (the kit's one diode, dantenna, is in sg13g2_antennanp) | met: the rail with en low and trim at 1.2 V stays at the figures of F1; in a hand run of the 100 us ramp at tt the trim drivers' supply gave 1.06 nA (the inverters' own leakage) and the decoder's supply current stayed within 0.1 nA either way |
 | F4 benches drive en from an ideal source | `benches/drivers.inc`: en and trim[5:0] from the kit's `sg13g2_inv_1` on a 1.2 V logic supply of its own (1.73 kOhm high, 0.98 kOhm low, 0.08 to 0.13 ns edges at tt, hand run); where a bench sets en at the logic's limits (0.3, 0.9 V) or sweeps it (`iq_off`, `enable`, `en_ramp`, `en_sweep`), an ideal source through 1.7 kOhm with 0.1 ns edges; the datasheet's pins table says which | every bench of the full run; in runs of each bench at tt in a copy of 63a6012 with and without the drivers (signoff sim, 2026-12-25) the figures agreed to the digits printed but the start from en's, 0.7 ns earlier with the 0.1 ns edge; the full run's figures, with the static enable as well, are in the datasheet |
 | The decoder's checks as the specification words them | `trim_tb`'s reset test (select lines x or z after a settle from time 0 with trim at the reset code: rows `trim_tb_unknown`, `trim_tb_gl_unknown`), the flow's rows `trim_slack_slow` and `trim_slack_fast` (worst max-delay slack from trim to sel_n at the slow and fast Liberty corners, extracted parasitics, 5 % derate, at least 0) beside `trim_drc` (0) | met: 0 and 0 unknown lines; slack 18.6 ns (slow) and 19.4 ns (fast); 0 routing violations |
+
+## The release path and CI's time (design review, section "Review of the modes": F2, F3, G3, G5)
+
+Runs named below: the **full run** is `.ci/run` on a fresh clone of commit de84180
+(`make test`, 2026-12-25), with `sescap_rel` simulated from its schematic; **hand runs**
+are the release_edges and load_step decks of `signoff sim` run folders with a trial level
+term added to the copy's netlist (design notes, 39).
+
+| finding | run or test | status now |
+|---|---|---|
+| F2 the release path fires on slope only, late on slow edges, and chatters | the level term in `sescap_rel` (a pair on fb and ref, a sink of its own, a copy into the slope path's tail mirror, CF from vout; design notes, 39); bench `release_edges` (5 mA to 50 uA and to 0, edges of 0.5, 1, 2 and 5 us as an `at` parameter, codes 0, -32 and +31) with rows `release_peak` (at most 1.320 V) and `release_ring` (at most 25 mV), every corner; row `ring_mc` (`load_step.ring_mv` in each of the 10 fixed-seed mismatch samples at ss_hot and ff_hot); rows `ring`, `rail_peak`, `rail_peak_mc`, `zero_peak`, `zero_undershoot`, `zero_ring`, `undershoot`, `overshoot`, `pm`, `psr` re-run; pytest `tests/test_release.py` (known peaks, rise and ring in either order, the code's own level, refusals of a run not quiet, not regulating or too short, bad raw files) | RELEASE_F2 |
+| G3 a level fixed in volts has no threshold that works with the trim | the level is sensed at fb against ref, so the trim code and the reference's error cancel (the trip follows the settled output at every code); `release_peak` at codes -32 and +31; block bench `rel_trip` (the bias, the high-pass network and the release path, vout held at 1.2 V, fb swept) with row `release_trip` (40 to 50 mV above the settled output, every corner); its gate in fb's pole budget, row `trim_fb_pole`; pytest `tests/test_release.py` (rel_trip's known answers and refusals) | RELEASE_G3 |
+| G5 the no-load budget was split over two tables that disagree | one line: the level term's supply at rest, row `release_rest` (at most 0.6 uA at tt, `rel_trip`), within the no-load row `iq` (at most 40 uA at tt; the plan's 39.5 uA in all) | RELEASE_G5 |
+| F3 CI takes 36 minutes, 27 of them one planted fault | every planted fault aimed at a short row (the divider's at `vout_reset`, ten runs, since the trim's issue); the trim search by bisection (since the trim's issue); this issue's cuts: `dc` 80 to 30 us, `load_step` and `load_step_zero` 60 to 40 us, `startup` 100 to 60 us, `startup_slow` 200 to 135 us, `release_edges` 12.5 to 17 us a case, each from the full run of the working tree whose figures they keep (the benches' comments state the differences); `.ci/run` timed on a clean clone | RELEASE_F3 |
