@@ -54,6 +54,12 @@ Xt0 trim0 trim0_in vdl logic_inv
 * The enable's outputs are set on (en_v at the input, enb_v at vss) in the nodeset too, so
 * that the operating point starts from the enabled state (design notes, 25).
 .nodeset v(vout)=1.2 v(xdut.xcore.en_v)={vdd} v(xdut.xcore.enb_v)=0
+* A 1 TOhm shunt from every node to ground for the operating point's Newton runs: the
+* release path's level sink MLS has its gate z held at rest only by the leakage of MP2
+* and MNZ, femtoamperes at -40 C, and at the crossing corner ss, 2.0 V, -40 C no load
+* ngspice found no operating point without it (gmin and source stepping and the
+* transient fallback each failed; design notes, 41); 1 pA per volt at a node.
+.option rshunt=1e12
 * The select lines as the decoder drives them at this code (sel_n[code + 32] at vss, every
 * other line at the rail's 1.2 V), as the operating point's starting guess: at code 0 the
 * same guess as benches/sel_code0.inc, which halved the operating point's time at tt. A

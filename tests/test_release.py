@@ -227,7 +227,7 @@ def test_rel_trip_sweep_not_spanning_ref_fails():
         rel_trip_figures(vfb, np.zeros_like(vfb), np.full_like(vfb, 0.4e-6))
 
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "no_vector"])
+@pytest.mark.parametrize("damage", ["missing", "truncated", "garbled", "no_vector"])
 def test_rel_trip_bad_raw_fails(tmp_path, damage):
     if damage != "missing":
         vfb, isink, irel = _sweep()
@@ -237,5 +237,8 @@ def test_rel_trip_bad_raw_fails(tmp_path, damage):
         path = write_raw(tmp_path / "dc.raw", vectors, plotname="DC transfer characteristic")
         if damage == "truncated":
             path.write_bytes(path.read_bytes()[:-100])
-    words = {"missing": "no such file", "truncated": "truncated", "no_vector": "missing vector"}[damage]
+        elif damage == "garbled":
+            path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:"))
+    words = {"missing": "no such file", "truncated": "truncated", "garbled": "garbled",
+             "no_vector": "missing vector"}[damage]
     assert_refused(measure("rel_trip", tmp_path), "dc.raw", words)

@@ -994,7 +994,7 @@ def plot_release(run: Path, info: dict, out: Path) -> Path:
                      if n == samples[-1] else None)
     ax2.set_xlabel("time from the release's start (µs)")
     ax2.set_ylabel("vout (V)")
-    ax2.set_title("The step's release (5 mA → 50 µA, 500 ns), mismatch samples", fontsize=8.5)
+    ax2.set_title("The step's release, 5 mA → 50 µA in 500 ns", fontsize=8.5)
     ax2.legend(fontsize=6.5, loc="upper right")
     for a in (ax1, ax2):
         a.grid(True, lw=0.4, alpha=0.6)

@@ -117,7 +117,7 @@ limit and the release path are not drawn yet and are simulated from their schema
 The datasheet, with every row's source and run, the curves and the model's agreement
 with the transistors at each corner: [docs/datasheet.md](docs/datasheet.md).
 
-From the full run: `.ci/run` on a fresh clone of commit e2a0dfc, 2026-12-25 (`make
+From the full run: `.ci/run` on a fresh clone of commit e0245e8, 2026-12-25 (`make
 test`: the decoder's flow, `signoff run signoff/core.toml`, then `signoff run
 signoff/sescap.toml`; its
 `build/signoff/sescap/spec/values.csv` and `table.md`), the run that made every figure
@@ -131,54 +131,63 @@ each corner and load, at the reset code (untrimmed).
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | vout, 0 and 5 mA, mean -/+ 3 sigma, untrimmed | 1.164 to 1.236 V | 1.1934 to 1.2105 V (0 mA) | 1.1914 V (ss_cold, 5 mA), 1.2115 V (ff_hot, 0 mA) | met |
-| vout trimmed at 2.5 mA, read at 0 and 5 mA, 30 mismatch samples (issue 12) | within 2 mV of 1.200 V | 1.09 mV | 1.34 mV (ss_hot) | met |
-| iq, no load | at most 40 uA (tt) | 38.7 uA | | met |
-| pm at 0, 50 uA and 5 mA | at least 45 deg | 56.3 deg (0 mA) | 51.1 deg (ff_hot, 0 mA) | met |
-| pm at no load, trim codes -32 and +31 | at least 45 deg | 55.0 deg (-32) | 49.8 deg (ff_hot, -32) | met |
+| vout trimmed at 2.5 mA, read at 0 and 5 mA, 30 mismatch samples (issue 12) | within 2 mV of 1.200 V | 1.10 mV | 1.35 mV (ss_hot) | met |
+| iq, no load | at most 40 uA (tt) | 39.2 uA | | met |
+| pm at 0, 50 uA and 5 mA | at least 45 deg | 56.2 deg (0 mA) | 51.1 deg (ff_hot, 0 mA) | met |
+| pm at no load, trim codes -32 and +31 | at least 45 deg | 54.9 deg (-32) | 49.8 deg (ff_hot, -32) | met |
 | trim range each way, largest step, at 2.5 mA | at least 36 mV, at most 1.5 mV | 38.7 mV, 1.33 mV | 38.1 mV (ss_hot), 1.36 mV (ff_cold) | met, monotonic at every corner |
-| undershoot, 50 uA to 5 mA, 500 ns | at most 250 mV | 116.7 mV | 143.6 mV (ss_hot) | met |
-| overshoot, 5 mA to 50 uA, 500 ns | at most 250 mV | 98.1 mV | 106.2 mV (ss_hot) | met (167.4 and 197.7 mV before the release path) |
+| undershoot, 50 uA to 5 mA, 500 ns | at most 250 mV | 116.8 mV | 143.7 mV (ss_hot) | met |
+| overshoot, 5 mA to 50 uA, 500 ns | at most 250 mV | 69.4 mV | 78.1 mV (ss_hot) | met (98.1 and 106.2 mV with the slope term alone, 167.4 and 197.7 mV before the release path) |
 | psr at 10 kHz, 5 mA | at least 30 dB | 35.0 dB | 32.7 dB (ss_hot) | met |
 | line, 2.0 to 1.5 V at 5 mA | at most 12 mV | 2.55 mV | 2.96 mV (ss_cold) | met |
-| settle, 10 us input ramp, 0 and 5 mA | at most 50 us | 11.4 us (0 mA) | 14.9 us (ss_cold, 0 mA) | met |
-| model undershoot error (model against the transistors) | at most 25 % | 5.2 % | 7.7 % (ff_hot) | met |
-| undershoot at tt (stretch) | at most 120 mV | 116.7 mV | | met |
+| settle, 10 us input ramp, 0 and 5 mA | at most 50 us | 11.5 us (0 mA) | 14.4 us (ss_cold, 0 mA) | met |
+| model undershoot error (model against the transistors) | at most 25 % | 5.3 % | 7.7 % (ff_hot) | met |
+| undershoot at tt (stretch) | at most 120 mV | 116.8 mV | | met |
 | output noise, 100 Hz to 100 kHz (stretch) | at most 60 uVrms | 28.1 uVrms | | met, the model through its own loop (whole regulator's `.noise` 28.1) |
-| ring after either load edge (review D1) | at most 25 mV | 17.5 mV | 22.3 mV (ff_hot) | met |
-| psr floor, 10 Hz to 100 MHz at 5 mA (review D1) | at least 0 dB | -0.77 dB | -0.86 dB (ff_hot) | **missed** (pending, three attempts: design notes 10) |
+| ring after either load edge (review D1) | at most 25 mV | 16.4 mV | 18.2 mV (ff_hot) | met |
+| the same, 10 mismatch samples at ss_hot and ff_hot (review F2) | at most 25 mV | | 22.6 mV (ff_hot) | met (30 to 35 mV in 9 of 20 before the level term) |
+| psr floor, 10 Hz to 100 MHz at 5 mA (review D1) | at least 0 dB | -0.77 dB | -0.87 dB (ff_hot) | **missed** (pending, three attempts: design notes 10) |
 | boost path at rest, 1 MHz, 30 mismatch samples (review D4) | at most 15 uS | | 0.040 uS (ss_cold) | met |
 | boost path at rest, equivalent capacitance (review D4) | at most 2 pF | | 0.27 fF (ss_cold) | met |
-| rail peak after either edge of the step (review E1) | at most 1.320 V | 1.2989 V | 1.3059 V (ss_hot) | met (1.34 to 1.40 V before) |
-| the same, 10 mismatch samples at ss_hot and ff_hot | at most 1.320 V | | 1.3153 V (ss_hot) | met |
-| release to no load: peak, undershoot (review E1) | 1.320 V, 250 mV | 1.3007 V, 153.6 mV | 1.3075 V, 193.2 mV (ss_hot) | met |
-| release to no load: ring (review E1) | at most 25 mV | 68.5 mV | 90.3 mV (ss_hot) | **missed** (pending, three attempts: design notes 17) |
-| start-up's peak, 10 us and 100 us input ramps (review E2) | at most 1.320 V | 1.2664 V (100 us, 0 mA) | 1.2846 V (ff_hot, 10 us, 0 mA) | met |
-| input current with en low | 100 nA; 10 nA at tt | 2.38 nA | 51.6 nA (ff_hot) | met |
-| rail with en low (0, 0.3 V), trim at all ones, input ramped in 100 us and 10 ms (review F1, G4) | at most 0.100 V | 41.6 mV | 67.4 mV (ff_hot) | met (0.66 to 0.70 V with the latch) |
-| the same, 10 us ramps (review G2) | at most 0.300 V | 84.9 mV | 112.8 mV (ff_hot) | met |
-| en swept up, down: where the output turns on, off; crossings of 0.6 V | at most 0.9 V, at least 0.3 V; 2 | 0.619 V, 0.521 V; 2 | 0.720 V (ss_cold), 0.458 V (ff_hot); 2 | met |
+| rail peak after either edge of the step (review E1) | at most 1.320 V | 1.2703 V | 1.2778 V (ss_hot) | met (1.34 to 1.40 V before the release path) |
+| the same, 10 mismatch samples at ss_hot and ff_hot | at most 1.320 V | | 1.2847 V (ss_hot) | met |
+| release to no load: peak, undershoot (review E1) | 1.320 V, 250 mV | 1.2709 V, 153.7 mV | 1.2782 V, 193.2 mV (ss_hot) | met |
+| release to no load: ring (review E1) | at most 25 mV | 16.6 mV | 18.4 mV (ff_hot) | met (68.5 to 90.3 mV with the slope term alone) |
+| releases of 0.5 to 5 us, 5 mA to 50 uA and to 0, codes 0, -32, +31: peak (review F2, G3) | at most 1.320 V | 1.3119 V | 1.3184 V (ss_hot, +31, 0.5 us) | met (1.381 V with the slope term alone) |
+| the same releases: ring (review F2) | at most 25 mV | 30.0 mV | 32.3 mV (ff_hot, -32, 5 us to 0) | **missed** after 5 us releases to no load (pending, three attempts: design notes 39); at most 21.0 mV after 0.5 to 2 us |
+| the level term's trip above the settled output (review G3) | 40 to 50 mV | 35.0 mV | 27.4 mV (ss_cold), 42.1 mV (ff_hot) | **missed** (pending: n Ut ln 2 spans more than the band; design notes 39) |
+| the level term's supply current at rest (review G5) | at most 0.6 uA (tt) | 0.46 uA | | met |
+| start-up's peak, 10 us and 100 us input ramps (review E2) | at most 1.320 V | 1.2517 V (10 us, 0 mA) | 1.2843 V (ff_hot, 10 us, 0 mA) | met |
+| input current with en low | 100 nA; 10 nA at tt | 2.69 nA | 52.4 nA (ff_hot) | met |
+| rail with en low (0, 0.3 V), trim at all ones, input ramped in 100 us and 10 ms (review F1, G4) | at most 0.100 V | 41.7 mV | 67.4 mV (ff_hot) | met (0.66 to 0.70 V with the latch) |
+| the same, 10 us ramps (review G2) | at most 0.300 V | 88.5 mV | 112.7 mV (ff_hot) | met |
+| en swept up, down: where the output turns on, off; crossings of 0.6 V | at most 0.9 V, at least 0.3 V; 2 | 0.619 V, 0.521 V; 2 | 0.719 V (ss_cold), 0.457 V (ff_hot); 2 | met |
 | the enable's current while on | at most 100 nA | 51.4 nA | 87.2 nA (ff_hot) | met |
 | decoder's slack, slow and fast corners, 5 % derate | at least 0 | 18.6, 19.4 ns | (no corner) | met |
-| start from en: settle, peak | 50 us, 1.320 V | 5.7 us, 1.2472 V | 8.6 us (ss_cold), 1.2575 V (ff_hot) | met |
+| start from en: settle, peak | 50 us, 1.320 V | 6.9 us, 1.2307 V | 8.5 us (ss_hot), 1.2382 V (ff_hot) | met |
 | limit's onset (output 2 % low) | at least 6.5 mA | 8.96 mA | 7.52 mA (ss_hot); 7.23 mA over 10 samples | met |
 | input current in a 1 Ohm short | at most 15 mA | 10.27 mA | 11.72 mA (ff_cold); 12.13 mA over 10 samples | met |
-| after the short: back within 2 %, peak | 50 us, 1.320 V | 6.0 us, 1.2471 V | 8.3 us (ss_cold), 1.2574 V (ff_hot) | met |
+| after the short: back within 2 %, peak | 50 us, 1.320 V | 6.1 us, 1.2383 V | 8.2 us (ss_cold), 1.2466 V (ff_hot) | met |
 
 The sign-off table gives every corner's least and greatest figure; the datasheet gives
 each of these rows with its corners, and what is not met with its reason.
 
 No-load current over the corners (`signoff sim signoff/sescap.toml iq --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-25, the tree of e2a0dfc; the row holds at tt
-only): 38.68 uA (tt), 32.48 (ss_cold), 36.72 (ss_hot), 40.71 (ff_cold), 46.35 uA
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-25, the tree of e0245e8; the row holds at tt
+only): 39.20 uA (tt), 32.93 (ss_cold), 37.42 (ss_hot), 41.14 (ff_cold), 47.23 uA
 (ff_hot). The divider draws 24 uA of it at tt (21.8 to 27.2 uA over the corners,
-`pass_dc`); the limit adds 0.65 uA and the release path 0.29 uA at tt (runs of
-2026-12-24), the enable's R1 51 nA and the decoder 7.7 nA (the same runs of iq).
+`pass_dc`); the limit adds 0.65 uA and the release path's sensor 0.29 uA at tt (runs of
+2026-12-24) and its level term 0.46 uA (`rel_trip`), the enable's R1 51 nA and the
+decoder 7.7 nA (the same runs of iq).
 
 At ten crossing corners inside the specification's ranges that the five do not pair
 (slow at 2.0 V, fast at 1.5 V, each process with the other passives, typical at both
-temperatures and both input ends; `make crossings`, outside CI, 2026-12-25) every row
-that the five corners meet is met, and the two pending misses stay within the five
-corners' figures: [docs/crossings.md](docs/crossings.md).
+temperatures and both input ends; `make crossings`, outside CI, 2026-12-25, before the
+release path's level term) every row that the five corners met was met, and the two
+pending misses of that tree stayed within the five corners' figures; with the level
+term only `dc`, `iq`, `load_step`, `psr` and `line` were run there, each row met but the
+pending PSR floor, and `loop` at x_ss_cold_2v0 after the repair of design notes 41:
+[docs/crossings.md](docs/crossings.md).
 
 Output impedance (`signoff sim signoff/sescap.toml zout --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --at iload=50e-6,5e-3`, 2026-12-24, before the limit,
@@ -187,15 +196,14 @@ to 10 MHz, 0.04 to 0.07 Ohm at 10 Hz; at 50 uA 589 to 876 Ohm near 1 MHz, 0.8 to
 at 10 Hz.
 
 The core's run ends `SIGNOFF PASS`, the regulator's `SIGNOFF OPEN`: everything that
-failed is on `signoff/pending`, which CI prints: the PSR floor and the ring after a
-release to no load (each missed after three recorded attempts), the undershoot's
-1.4 to 1.5 mV over the drawn core's, the plan's boost budget (missed by design while the
-undershoot row it serves is met), the rail over 1.320 V on a release with the trim at
-code +31 (1.339 to 1.347 V in hand runs; design notes 33), the
+failed is on `signoff/pending`, which CI prints: the PSR floor, the ring after 5 us
+releases to no load and the level term's trip band (each missed after three recorded
+attempts), the undershoot's 1.5 to 1.6 mV over the drawn core's, the plan's boost budget
+(missed by design while the undershoot row it serves is met), the
 decoder's d_cosim bridges that lose a code whose bits switch picoseconds apart (design
 notes 38), and the drawing of the remaining leaves, not done yet. Planted faults, each
 caught in its run's `faults` check: a Miller capacitor drawn with one unit instead of
-four (`tests/cases/fault_miller_cap_one_unit.patch`; the pm row fails), the divider's
+four (`tests/cases/fault_miller_cap_one_unit.patch`; the ring row fails), the divider's
 five top units drawn 0.57 um long instead of 5.07 um
 (`tests/cases/fault_divider_digits_swapped.patch`; the output at the reset code,
 `vout_reset`, fails at every corner), two adjacent taps' select lines exchanged in the
@@ -238,21 +246,22 @@ The seven leaves, rendered by `make schematic-png`:
     make schematic-png, make layout-png   the PNGs in docs/
 
 `.ci/run` on a fresh clone with an empty HOME, with the project's shared folder beside
-it, took 26 min 33 s on this machine (8 cores, nothing else running) on 2026-12-25
-(commit 4b9fbcf: the circuits and benches of e2a0dfc but for en_sweep's start check;
-every row's tt, least and greatest figure in its values.csv equals that of e2a0dfc's run
-above, to the five digits compared), making its Python environment and the decoder's flow
-(about a minute) first (one measurement, not a timed test): pytest 40 s, the core's
-sign-off about 20 s, the regulator's rows 22 min 32 s and its seven planted faults
-2 min 12 s (the enable's fault reruns the 200 us off-current bench, five runs). The
-longest items are the benches that run the decoder at transistor level through an
-operating point: the `model` bench (about 10 min a corner at tt in `signoff sim`, its
-loop runs most of it) and the 30 `loop` runs (up to 2 min each, at ss_hot), then the
-trim search's 150 runs (about 10 s each), the 500 `dc` mismatch runs and `en_ramp`'s 30
-runs. That is within the 30 minutes that CI is held to. The run of e2a0dfc took 40 min
-0 s with three other simulation jobs beside it, and that of 77c8d20 37 min 13 s. The
-crossing corners are a make target outside CI (`make crossings`, about 47 minutes at
-three jobs; `docs/crossings.md`).
+it, took 28 min 21 s on this machine (8 cores, nothing else running) on 2026-12-25
+(commit e0245e8, with the release path's level term), making its Python environment and
+the decoder's flow (about a minute) first (one measurement, not a timed test): pytest
+53 s, the core's sign-off about 20 s, the regulator's rows 23 min 53 s and its seven
+planted faults 2 min 7 s (each aimed at a short row: the ring on the load step, the
+untrimmed output without mismatch, the off current, the limit's onset, the decoder's
+testbench, two pytest cases). The longest items, in CPU time summed over their runs
+(the run folders' times): the 510 `dc` runs (about 36 min at 4.2 s each), the five
+`model` benches (26 min, up to 6 min each: their own loop and step runs), the trim
+search's 150 bisections (25 min, about 10 s each), the 120 `release_edges` cases
+(19 min), the 30 `loop` runs (16 min, up to 1 min each with the decoder at transistor
+level), the 10 `startup` runs (10 min) and `en_ramp`'s 30 (10 min); the run keeps 8
+jobs busy for most of the rows' 24 minutes. The same command on commit de84180
+(the same circuits; `dc` 40 us and `startup_slow` 160 us long) took 29 min 24 s, and
+that of 4b9fbcf, before the level term, 26 min 33 s. The crossing corners are a make
+target outside CI (`make crossings`; `docs/crossings.md`).
 
 While designing, `signoff sim signoff/sescap.toml BENCH --corner tt` (or
 `make sim BENCH=load_step CORNER=tt`) runs one bench at one corner;

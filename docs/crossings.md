@@ -7,6 +7,27 @@ high input and the low passives (bcs) (specification, "How the rows read the
 specification"). This document holds the runs at the corners that those pairs leave out,
 the crossings, made outside CI (issue 16, item 3).
 
+## With the release path's level term (partial, 2026-12-25)
+
+The set below was made before the level term (design notes, 39). With it, on the tree of
+commit e0245e8, `make crossings CROSSING_JOBS=8` ran `dc`, `iq`, `loop`, `load_step`,
+`psr` and `line` at the eleven corners and was then stopped: the three `loop` runs at
+x_ss_cold_2v0 at no load had found no operating point in 22 minutes (design notes, 41).
+The rest of the set (`startup` onwards, with `release_edges` and `rel_trip`, which the
+make target now holds) was not run with the level term. What ran, from the runs' logs
+(`build/crossings/*.log`), every row met but the pending `psr_floor`:
+
+- `load_step`: undershoot 97.2 to 139.6 mV (x_ss_hot_2v0 highest), overshoot 68.4 to
+  75.7 mV, `rail_peak` 1.2692 to 1.2766 V, `ring` 9.5 to 20.0 mV (x_ss_cold_2v0);
+- `dc` (`vout_reset`, no mismatch): 1.2002 to 1.2021 V; `psr` at least 33.4 dB
+  (x_ss_hot_2v0); `psr_floor` -0.70 to -0.80 dB (missed, as at the five corners); `line`
+  at most 2.96 mV;
+- `loop`, after the deck's repair (`.option rshunt=1e12`, design notes, 41), at
+  x_ss_cold_2v0 and tt only (`signoff sim` of a configuration that includes
+  `signoff/crossings.toml`, codes -32, 0 and +31 at 0 and 5 mA): pm 61.2 to 63.7 deg at
+  no load at x_ss_cold_2v0 (62.5 deg at code 0 before the level term), the fb pole at
+  least 92.5 times the crossover there; tt as in the CI run.
+
 ## Runs of 2026-12-25
 
 - Tree: commit 63a6012 with the working tree's changes of issue 16 (static enable); those

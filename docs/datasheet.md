@@ -24,24 +24,23 @@ Every figure below names the run that made it and is labelled by its source:
 
 The runs:
 
-- **full run**: `.ci/run` on a fresh clone of commit e2a0dfc with an empty HOME, on
-  2026-12-25 (exit 0 in 40 min 0 s, with other simulations running on the machine),
-  which runs `make test`: pytest, the decoder's flow, `signoff run
-  signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/sescap.toml` (SIGNOFF OPEN:
-  the rows missed, the PSR floor and the ring after a release to no load, are on
+- **full run**: `.ci/run` on a fresh clone of commit e0245e8 with an empty HOME, on
+  2026-12-25 (exit 0 in 28 min 21 s on an idle machine), which runs `make test`:
+  pytest, the decoder's flow, `signoff run signoff/core.toml` (SIGNOFF PASS) and
+  `signoff run signoff/sescap.toml` (SIGNOFF OPEN: the rows missed, the PSR floor, the
+  ring after 5 us releases to no load and the level term's trip band, are on
   `signoff/pending`; every planted fault caught). Every row at every corner; the output
   voltage from 50 mismatch samples at each corner and load, the trimmed output from 30
-  at each corner. Unless a figure names another run, it is from this one. The same
-  command on a fresh clone of 4b9fbcf (the same circuits and benches but for
-  en_sweep's start check; 26 min 33 s on an idle machine) gave the same tt, least and
-  greatest figure of every row.
+  at each corner. Unless a figure names another run, it is from this one. The release
+  path's level term is new in it; the figures of the run of e2a0dfc, before it, are
+  named where they are compared.
 - **crossing runs**: `make crossings`, outside CI, 2026-12-25: the short benches at ten
-  corners inside the specification's ranges that the five do not pair
-  (`docs/crossings.md`).
+  corners inside the specification's ranges that the five do not pair, on the tree
+  before the level term; with it a partial set (`docs/crossings.md`, section "With the
+  release path's level term").
 - **zout run**: `signoff sim signoff/sescap.toml zout --corner tt --at
   iload=50e-6,5e-3`, 2026-12-25, which the curve script runs (the curve of |Zout|), on
-  the tree of the full run (e2a0dfc; only the en_sweep bench had changed since, which zout
-  does not use).
+  the tree of the full run (e0245e8, with the figures of this datasheet not yet in it).
 
 ## Pins
 
@@ -176,45 +175,50 @@ is extracted); "model": `sescap/model.py` on block benches of the extracted core
 
 | row | kind | limit | tt | worst (corner) | source | status |
 |---|---|---|---|---|---|---|
-| output voltage, 0 and 5 mA, mean -/+ 3 sigma of 50 mismatch samples, untrimmed (reset code) | B | 1.164 to 1.236 V | 1.1934 to 1.2105 V (0 mA), 1.1927 to 1.2099 V (5 mA) | 1.1914 V (ss_cold, 5 mA), 1.2115 V (ff_hot, 0 mA) | extracted core | met |
-| no-load quiescent current | B | at most 40 uA at tt | 38.7 uA | (tt only; corners below) | extracted core | met |
-| phase margin at 0, 50 uA and 5 mA | B | at least 45 deg | 56.3 (0 mA), 74.8 (50 uA), 89.3 deg (5 mA) | 51.1 deg (ff_hot, 0 mA) | extracted core | met |
-| undershoot, 50 uA to 5 mA, 500 ns edges | B | at most 250 mV | 116.7 mV | 143.6 mV (ss_hot) | extracted core | met |
-| overshoot, 5 mA to 50 uA, 500 ns edges | B | at most 250 mV | 98.1 mV | 106.2 mV (ss_hot) | extracted core | met |
+| output voltage, 0 and 5 mA, mean -/+ 3 sigma of 50 mismatch samples, untrimmed (reset code) | B | 1.164 to 1.236 V | 1.1934 to 1.2105 V (0 mA), 1.1927 to 1.2098 V (5 mA) | 1.1914 V (ss_cold, 5 mA), 1.2115 V (ff_hot, 0 mA) | extracted core | met |
+| no-load quiescent current | B | at most 40 uA at tt | 39.2 uA | (tt only; corners below) | extracted core | met |
+| phase margin at 0, 50 uA and 5 mA | B | at least 45 deg | 56.2 (0 mA), 74.7 (50 uA), 89.3 deg (5 mA) | 51.1 deg (ff_hot, 0 mA) | extracted core | met |
+| undershoot, 50 uA to 5 mA, 500 ns edges | B | at most 250 mV | 116.8 mV | 143.7 mV (ss_hot) | extracted core | met |
+| overshoot, 5 mA to 50 uA, 500 ns edges | B | at most 250 mV | 69.4 mV | 78.1 mV (ss_hot) | extracted core | met |
 | PSR at 10 kHz, 5 mA | B | at least 30 dB | 35.0 dB | 32.7 dB (ss_hot) | extracted core | met |
 | line: output fall at 5 mA, input 2.0 to 1.5 V | B | at most 12 mV | 2.55 mV | 2.96 mV (ss_cold) | extracted core | met |
-| settling to 2 % from the start of a 10 us input ramp, 0 and 5 mA | B | at most 50 us | 11.4 us (0 mA), 9.5 us (5 mA) | 14.9 us (ss_cold, 0 mA) | extracted core | met |
-| model undershoot against the transistors | B | at most 25 % | 5.2 % | 7.7 % (ff_hot) | model against extracted core | met |
-| undershoot at typical | S | at most 120 mV | 116.7 mV | (tt only) | extracted core | met |
+| settling to 2 % from the start of a 10 us input ramp, 0 and 5 mA | B | at most 50 us | 11.5 us (0 mA), 9.5 us (5 mA) | 14.4 us (ss_cold, 0 mA) | extracted core | met |
+| model undershoot against the transistors | B | at most 25 % | 5.3 % | 7.7 % (ff_hot) | model against extracted core | met |
+| undershoot at typical | S | at most 120 mV | 116.8 mV | (tt only) | extracted core | met |
 | output noise, 100 Hz to 100 kHz, at typical | S | at most 60 uVrms | 28.1 uVrms | (tt only) | model, through its own loop | met |
-| ringing after either load edge (review D1) | P | at most 25 mV | 17.5 mV | 22.3 mV (ff_hot) | extracted core | met |
-| least PSR from 10 Hz to 100 MHz at 5 mA (review D1) | P | at least 0 dB | -0.77 dB | -0.86 dB (ff_hot) | extracted core | **missed** |
+| ringing after either load edge (review D1) | P | at most 25 mV | 16.4 mV | 18.2 mV (ff_hot) | extracted core | met |
+| the same, every one of 10 fixed-seed mismatch samples at ss_hot and ff_hot (review F2) | P | at most 25 mV | | 22.6 mV (ff_hot, sample 10) | extracted core | met |
+| least PSR from 10 Hz to 100 MHz at 5 mA (review D1) | P | at least 0 dB | -0.77 dB | -0.87 dB (ff_hot) | extracted core | **missed** |
 | boost path at rest, conductance at 1 MHz, 30 mismatch samples (review D4) | P | at most 15 uS | | 0.040 uS (ss_cold) | extracted core | met |
 | boost path at rest, equivalent capacitance at 10 kHz, 30 mismatch samples (review D4) | P | at most 2 pF | | 0.27 fF (ss_cold) | extracted core | met |
-| highest output after either edge of the step (review E1) | P | at most 1.320 V | 1.2989 V | 1.3059 V (ss_hot) | extracted core | met |
-| the same, 10 mismatch samples at ss_hot and ff_hot (review E1) | P | at most 1.320 V | | 1.3153 V (ss_hot, sample 9) | extracted core | met |
-| release to no load, 0 to 5 mA to 0: highest output (review E1) | P | at most 1.320 V | 1.3007 V | 1.3075 V (ss_hot) | extracted core | met |
-| release to no load: undershoot (review E1) | P | at most 250 mV | 153.6 mV | 193.2 mV (ss_hot) | extracted core | met |
-| release to no load: ringing (review E1) | P | at most 25 mV | 68.5 mV | 90.3 mV (ss_hot) | extracted core | **missed** |
-| start-up's peak, 10 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2523 V (0 mA) | 1.2846 V (ff_hot, 0 mA) | extracted core | met |
-| start-up's peak, 100 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2664 V (0 mA) | 1.2676 V (ff_hot, 0 mA) | extracted core | met |
-| input current with en low | P | at most 100 nA | 2.38 nA | 51.6 nA (ff_hot) | extracted core | met |
-| input current with en low, at typical | P | at most 10 nA | 2.38 nA | (tt only) | extracted core | met |
-| output with en low (0 and 0.3 V), trim at all ones, input ramped up and down in 100 us and 10 ms (review F1, G4) | P | at most 0.100 V | 41.6 mV (100 us), 2.1 mV (10 ms) | 67.4 mV (ff_hot, 100 us, en 0.3 V) | extracted core | met |
-| the same, input ramped in 10 us (review G2) | P | at most 0.300 V | 84.9 mV | 112.8 mV (ff_hot, en 0.3 V) | extracted core | met |
-| en's level where the output turns on, en swept up in 200 us | P | at most 0.9 V | 0.619 V | 0.720 V (ss_cold) | extracted core | met |
-| en's level where the output turns off, en swept down in 200 us | P | at least 0.3 V | 0.521 V | 0.458 V (ff_hot) | extracted core | met |
+| highest output after either edge of the step (review E1) | P | at most 1.320 V | 1.2703 V | 1.2778 V (ss_hot) | extracted core | met |
+| the same, 10 mismatch samples at ss_hot and ff_hot (review E1) | P | at most 1.320 V | | 1.2847 V (ss_hot, sample 4) | extracted core | met |
+| release to no load, 0 to 5 mA to 0: highest output (review E1) | P | at most 1.320 V | 1.2709 V | 1.2782 V (ss_hot) | extracted core | met |
+| release to no load: undershoot (review E1) | P | at most 250 mV | 153.7 mV | 193.2 mV (ss_hot) | extracted core | met |
+| release to no load: ringing (review E1) | P | at most 25 mV | 16.6 mV | 18.4 mV (ff_hot) | extracted core | met |
+| highest output after a release from 5 mA to 50 uA and to 0, edges of 0.5, 1, 2 and 5 us, codes 0, -32 and +31 (review F2, G3) | P | at most 1.320 V | 1.3119 V (code +31, 0.5 us, to 0) | 1.3184 V (ss_hot, code +31, 0.5 us, to 0) | extracted core | met |
+| ringing after those releases (review F2) | P | at most 25 mV | 30.0 mV (code -32, 5 us, to 0) | 32.3 mV (ff_hot, code -32, 5 us, to 0) | extracted core | **missed** |
+| the level term's trip above the settled output (rel_trip, review G3) | P | 40 to 50 mV | 35.0 mV | 27.4 mV (ss_cold), 42.1 mV (ff_hot) | extracted core | **missed** |
+| the level term's supply current at rest (rel_trip, review G5) | P | at most 0.6 uA at tt | 0.46 uA | (tt only) | extracted core | met |
+| start-up's peak, 10 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2517 V (0 mA) | 1.2843 V (ff_hot, 0 mA) | extracted core | met |
+| start-up's peak, 100 us input ramp, 0 and 5 mA (review E2) | P | at most 1.320 V | 1.2500 V (0 mA) | 1.2564 V (ff_hot, 0 mA) | extracted core | met |
+| input current with en low | P | at most 100 nA | 2.69 nA | 52.4 nA (ff_hot) | extracted core | met |
+| input current with en low, at typical | P | at most 10 nA | 2.69 nA | (tt only) | extracted core | met |
+| output with en low (0 and 0.3 V), trim at all ones, input ramped up and down in 100 us and 10 ms (review F1, G4) | P | at most 0.100 V | 41.7 mV (100 us), 2.1 mV (10 ms) | 67.4 mV (ff_hot, 100 us, en 0.3 V) | extracted core | met |
+| the same, input ramped in 10 us (review G2) | P | at most 0.300 V | 88.5 mV | 112.7 mV (ff_hot, en 0.3 V) | extracted core | met |
+| en's level where the output turns on, en swept up in 200 us | P | at most 0.9 V | 0.619 V | 0.719 V (ss_cold) | extracted core | met |
+| en's level where the output turns off, en swept down in 200 us | P | at least 0.3 V | 0.521 V | 0.457 V (ff_hot) | extracted core | met |
 | crossings of 0.6 V by the output over the sweep up and down | P | exactly 2 | 2 | 2 at every corner | extracted core | met |
-| highest output during the en sweep's slow start (row `en_sweep_peak`, added after the full run; read from its en_sweep raw files by the amended post step) | P | at most 1.320 V | 1.2473 V | 1.2578 V (ff_hot) | extracted core | met |
+| highest output during the en sweep's slow start | P | at most 1.320 V | 1.2303 V | 1.2376 V (ff_hot) | extracted core | met |
 | the enable's current while on, no load | P | at most 100 nA | 51.4 nA | 87.2 nA (ff_hot) | extracted core | met |
-| settling from en rising, 0 and 5 mA | P | at most 50 us | 5.7 us (0 mA), 3.8 us (5 mA) | 8.6 us (ss_cold, 0 mA) | extracted core | met |
-| peak during a start from en | P | at most 1.320 V | 1.2472 V (0 mA) | 1.2575 V (ff_hot, 0 mA) | extracted core | met |
+| settling from en rising, 0 and 5 mA | P | at most 50 us | 6.9 us (0 mA), 3.9 us (5 mA) | 8.5 us (ss_hot, 0 mA) | extracted core | met |
+| peak during a start from en | P | at most 1.320 V | 1.2307 V (0 mA) | 1.2382 V (ff_hot, 0 mA) | extracted core | met |
 | current limit's onset, output 2 % low | P | at least 6.5 mA | 8.96 mA | 7.52 mA (ss_hot) | extracted core | met |
 | the same, 10 mismatch samples at ss_hot | P | at least 6.5 mA | | 7.23 mA (sample 6) | extracted core | met |
 | input current in a 1 Ohm short, settled, no limit cycle | P | at most 15 mA | 10.27 mA | 11.72 mA (ff_cold) | extracted core | met |
 | the same, 10 mismatch samples at ff_cold | P | at most 15 mA | | 12.13 mA (sample 3) | extracted core | met |
-| back within 2 % after the short's removal, 0 and 5 mA | P | at most 50 us | 6.0 us (0 mA) | 8.3 us (ss_cold, 0 mA) | extracted core | met |
-| highest output after the short's removal | P | at most 1.320 V | 1.2471 V (0 mA) | 1.2574 V (ff_hot, 0 mA) | extracted core | met |
+| back within 2 % after the short's removal, 0 and 5 mA | P | at most 50 us | 6.1 us (0 mA) | 8.2 us (ss_cold, 0 mA) | extracted core | met |
+| highest output after the short's removal | P | at most 1.320 V | 1.2383 V (0 mA) | 1.2466 V (ff_hot, 0 mA) | extracted core | met |
 
 The boost-path rows run at ss_cold, ss_hot and ff_cold, where the boost's dead zone is
 narrowest; the output noise and the typical undershoot are rows at tt only. Each
@@ -223,7 +227,7 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
 ### Unmet
 
 - **Least PSR from 10 Hz to 100 MHz** (project row of review D1): -0.65 dB (ss_cold,
-  ss_hot) to -0.86 dB (ff_hot), -0.77 dB at tt; best figure -0.65 dB (-0.60 to -0.80 dB
+  ss_hot) to -0.87 dB (ff_hot), -0.77 dB at tt; best figure -0.65 dB (-0.60 to -0.80 dB
   before the trim, in the run of 653497e). Past the loop's
   crossover the input reaches the output at about 0 dB through the pass device and the
   Miller loop, and the loop's phase of -100 to -115 deg at 3 to 7 MHz lifts it by 0.6
@@ -231,7 +235,7 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
   at 18 MHz. It stays on `signoff/pending`. The specification's own PSR row (10 kHz) is
   met.
 - **No undershoot above the drawn core's** (a criterion of the issue, not a row): the
-  step's undershoot, 93.4 (ff_cold) to 143.6 mV (ss_hot), is 1.4 to 1.5 mV above the
+  step's undershoot, 93.4 (ff_cold) to 143.7 mV (ss_hot), is 1.5 to 1.6 mV above the
   drawn core's 91.9 to 142.1 mV, from the release path's sensor gate on vhp, the limit's
   replica and the trim's tap switch; on `signoff/pending`.
 - **The plan's boost budget** (design review R2: at least 40 uA out of the gate within
@@ -239,38 +243,67 @@ corner's figure of every row is in the run's `build/signoff/sescap/spec/values.c
   were cut to K = 5 and 4 to damp the 20 MHz ring, so the dip boost peaks at 5.2 uA
   (ss_cold) to 13.3 uA (ff_hot) (`boost_ramp`). The undershoot rows it serves are met
   at every corner.
-UNMET_RELEASE
+- **Ringing after the 5 us releases to no load** (project row `release_ring`, review
+  F2): 25.3 to 32.3 mV in nine of the 120 cases of `release_edges`, all of them releases
+  of 5 us to no load (ss_hot, ff_cold, ff_hot and tt; 32.3 mV at ff_hot, code -32),
+  against 25 mV; at most 21.0 mV after every release of 0.5 to 2 us. After the rise at
+  the edge's end the level term and the slope term's sink take turns two or three times
+  before the output settles (curve "release", left). Three attempts are recorded
+  (design notes, 39); on `signoff/pending`.
+- **The level term's trip point** (project row `release_trip`, the plan's 40 to 50 mV
+  above the settled output, review G3): 35.0 mV at tt, 27.4 (ss_cold) to 42.1 mV
+  (ff_hot) over the corners (`rel_trip`). The trip is a weak-inversion offset,
+  n Ut ln 2, which rises with absolute temperature across a span wider than the band;
+  it was set for the peak row at the hot corners, where releases are worst: the mirror
+  ratios 2.2 and 2.5 took `release_peak` to 1.3259 and 1.3342 V (design notes, 39). On
+  `signoff/pending`.
 
 ### No-load current over the corners
 
 The row holds at tt only; over the corners (`signoff sim signoff/sescap.toml iq --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-25, the tree of e2a0dfc; the enable's and the
+tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-25, the tree of e0245e8; the enable's and the
 decoder's shares from the same runs):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| no-load current | 38.68 uA | 32.48 uA | 36.72 uA | 40.71 uA | 46.35 uA |
+| no-load current | 39.20 uA | 32.93 uA | 37.42 uA | 41.14 uA | 47.23 uA |
 | of it, the enable (R1) | 51.4 nA | 29.4 nA | 39.2 nA | 65.4 nA | 87.2 nA |
 | of it, the decoder | 7.7 nA | 0.95 nA | 5.7 nA | 11.7 nA | 250 nA |
 
-At ff_cold and ff_hot the no-load current is 40.7 and 46.4 uA, over the 40 uA that the
+At ff_cold and ff_hot the no-load current is 41.1 and 47.2 uA, over the 40 uA that the
 specification sets at typical only. The divider draws 24 uA of it at tt (21.8 to 27.2 uA
 over the corners, `pass_dc`), the bias cell, the amplifier and its boost sensors most of
-the rest; the limit adds 0.65 uA and the release path 0.29 uA at tt (runs of the same
-bench before and after each, 2026-12-24).
+the rest; the limit adds 0.65 uA and the release path's slope sensor 0.29 uA at tt (runs
+of the same bench before and after each, 2026-12-24), its level term 0.46 uA (`rel_trip`;
+38.68 uA at tt before it, 39.20 uA with it).
 
 ### The release path, the limit and the enable at each corner
 
-From the full run. The release path (rows `rail_peak`, `ring`, and on `load_step_zero`
-`zero_peak`, `zero_undershoot`, `zero_ring`):
+From the full run. The release path on the specification's step and on the release to
+no load (rows `rail_peak`, `ring`, and on `load_step_zero` `zero_peak`,
+`zero_undershoot`, `zero_ring`), and on the releases of `release_edges` (rows
+`release_peak` and `release_ring`: 5 mA to 50 uA and to 0 with edges of 0.5, 1, 2 and 5 us,
+the highest of each code's eight cases), with the level term's trip above the settled
+output (`rel_trip`, the block alone):
 
-| corner | step: peak (V) | step: ring (mV) | to no load: peak (V) | to no load: undershoot (mV) | to no load: ring (mV) |
-|---|---|---|---|---|---|
-| tt | 1.2989 | 17.5 | 1.3007 | 153.6 | 68.5 |
-| ss_cold | 1.3012 | 8.0 | 1.3031 | 147.0 | 9.3 |
-| ss_hot | 1.3059 | 15.8 | 1.3075 | 193.2 | 90.3 |
-| ff_cold | 1.2980 | 8.6 | 1.3001 | 120.0 | 12.9 |
-| ff_hot | 1.3044 | 22.3 | 1.3060 | 162.1 | 27.0 |
+| corner | step: peak (V) | step: ring (mV) | to no load: peak (V) | to no load: undershoot (mV) | to no load: ring (mV) | releases, code 0 / -32 / +31: peak (V) | releases: ring (mV) | trip (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2703 | 16.4 | 1.2709 | 153.7 | 16.6 | 1.2708 / 1.2312 / 1.3118 | 30.0 | 34.9 |
+| ss_cold | 1.2741 | 12.5 | 1.2746 | 147.1 | 13.2 | 1.2745 / 1.2353 / 1.3131 | 19.8 | 27.4 |
+| ss_hot | 1.2778 | 17.4 | 1.2782 | 193.2 | 17.5 | 1.2780 / 1.2391 / 1.3184 | 25.5 | 41.9 |
+| ff_cold | 1.2681 | 12.0 | 1.2690 | 120.1 | 12.7 | 1.2690 / 1.2284 / 1.3110 | 26.8 | 27.8 |
+| ff_hot | 1.2753 | 18.2 | 1.2760 | 162.1 | 18.4 | 1.2760 / 1.2358 / 1.3176 | 32.3 | 42.1 |
+
+The rail holds 1.320 V on every release from 5 mA to 50 uA or to no load with edges of
+0.5 to 5 us, at codes 0, -32 and +31, at every corner; the highest peak is the fastest
+release at code +31 (settled output 1.239 to 1.242 V), 1.3184 V at ss_hot. The slope term
+alone (the release path before the level term) peaked at 1.381 V on the 2 us release at
+code +31 and 1.3405 V at code 0 (ss_hot; design notes, 39). The ring after the releases
+of 0.5 to 2 us is at most 21.0 mV; after the 5 us releases to no load it is 25.3 to
+32.3 mV in nine of the 30 cases (unmet, below). Over the 10 fixed-seed mismatch samples
+at ss_hot and ff_hot the specification's step rings 15.6 to 22.6 mV (row `ring_mc`;
+30 to 35 mV in 9 of the 20 before the level term, design review F2) and peaks at most
+1.2847 V (curve "release").
 
 The current limit (`ilim_onset`: a load ramp, the load at which the output is 2 % under
 its 0 mA level, at the corner's input; `ilim_short`: 1 Ohm to vss for 20 us, the input
@@ -325,16 +358,18 @@ at the input, design review M5).
   5 mA a broad maximum of 42.7 Ohm at 7.9 MHz at tt (38 to 47 Ohm at 7 to 10 MHz over
   the corners in the README's run of 2026-12-24), 0.049 Ohm at 10 Hz; at 50 uA 740 Ohm
   at 1.26 MHz at tt, 1.17 Ohm at 10 Hz.
-- **Loop at tt** (full run, `loop`): crossover 480 kHz at no load, 560 kHz at 50 uA,
+- **Loop at tt** (full run, `loop`): crossover 478 kHz at no load, 560 kHz at 50 uA,
   581 kHz at 5 mA; DC loop gain 81 to 91 dB.
 - **Start-up** (full run, `startup`, 10 us input ramp): the output rises past its final
-  level to 1.252 V at tt and no load (1.285 V at ff_hot, the row `startup_peak`) as the
-  ramp ends, and settles in 9.5 to 14.9 us from the ramp's start over the corners.
-  Near the end of a start the release path's pair, in strong inversion at a few hundred
-  microamperes, still passes part of its sink while fb is 0.1 to 0.2 V under ref; the
-  amplifier opens the pass device against it and the output overshoots as it lets go:
-  a start from en peaks at 1.247 V at tt against 1.204 V with the release path removed
-  (hand run of `enable`, design notes, 16). Every start's peak is under 1.320 V.
+  level to 1.252 V at tt and no load (1.284 V at ff_hot, the row `startup_peak`) as the
+  ramp ends, and settles in 9.5 to 14.4 us from the ramp's start over the corners.
+  Near the end of a start the release path's slope pair, in strong inversion at a few
+  hundred microamperes, still passes part of its sink while fb is 0.1 to 0.2 V under
+  ref; the amplifier opens the pass device against it and the output overshoots as it
+  lets go: a start from en peaked at 1.247 V at tt in the run of e2a0dfc against 1.204 V
+  with the release path removed (hand run of `enable`, design notes, 16); with the level
+  term, which sinks once the overshoot passes its trip, 1.231 V at tt and at most
+  1.238 V (ff_hot). Every start's peak is under 1.320 V.
 - **Start of a short** (no row): the input current peaks at about 430 mA (ff_cold) for
   the first microseconds and stays above 15 mA for 2.9 to 10.1 us in the ff_cold
   mismatch samples before the limit out-pulls the amplifier and the dip boost (the
@@ -397,9 +432,9 @@ Figures from the full run (section "Results" names it), the trim's benches:
 | selected switch's source-to-gate voltage, least (`trim_sel_on`) | at least 0.9 V | 1.001 V | 1.000 V (ss_cold) | met |
 | unselected switches' source-to-gate voltage, largest (`trim_sel_off`) | at most -0.1 V | -0.161 V | -0.161 V at every corner | met |
 | off switches' leakage, output shift in least steps (`trim_leak`) | at most 0.1 | 4.3e-5 (4.9 pA) | 0.0080 at ff_hot (1.25 nA, 9.4 uV) | met |
-| phase margin at no load, codes -32 and +31 (`trim_pm`) | at least 45 deg | 55.0 / 57.7 deg | 49.8 deg (ff_hot, -32) | met |
-| fb pole over the crossover, no load, codes -32, 0, +31 (`trim_fb_pole`) | at least 30 | 119 / 108 / 105 | 88 (ff_cold, +31) | met |
-| trimmed output, 30 mismatch samples, worst |vout - 1.200 V| at 0 and 5 mA (`vout_trimmed_mv`) | at most 2 mV | 1.091 mV | 1.340 mV (ss_hot, sample 25) | met |
+| phase margin at no load, codes -32 and +31 (`trim_pm`) | at least 45 deg | 54.9 / 57.6 deg | 49.8 deg (ff_hot, -32) | met |
+| fb pole over the crossover, no load, codes -32, 0, +31 (`trim_fb_pole`) | at least 30 | 114 / 104 / 100 (119 / 108 / 105 before the level term's gate on fb) | 84 (ff_cold, +31; 88 before) | met |
+| trimmed output, 30 mismatch samples, worst |vout - 1.200 V| at 0 and 5 mA (`vout_trimmed_mv`) | at most 2 mV | 1.098 mV | 1.353 mV (ss_hot, sample 25) | met |
 | decoder's testbench, RTL and routed gates: wrong and unknown lines (`trim_tb_*`) | 0 | 0 | (no corner) | met |
 | decoder's flow: routing violations, unconnected nets, antenna violations and cells (`trim_drc`, `trim_unconnected`, `trim_antenna_violations`, `trim_antenna_cells`) | 0 | 0 | (no corner) | met |
 | decoder's flow: worst slack from trim to sel_n, 5 % derate, slow and fast Liberty corners (`trim_slack_slow`, `trim_slack_fast`) | at least 0 | 18.6 / 19.4 ns | (no corner) | met |
@@ -424,11 +459,11 @@ across 1.200 V; an ideal 1.0 V reference):
 
 | corner | untrimmed at 2.5 mA (the samples at code 0) | codes found | trimmed, 0 mA | trimmed, 5 mA | worst |vout - 1.200 V| |
 |---|---|---|---|---|---|
-| tt | 1.1942 to 1.2084 V | -7 to +5 | 1.1999 to 1.2011 V | 1.1993 to 1.2004 V | 1.091 mV (sample 24) |
-| ss_cold | 1.1930 to 1.2074 V | -6 to +6 | 1.1999 to 1.2011 V | 1.1992 to 1.2003 V | 1.054 mV (sample 24) |
-| ss_hot | 1.1931 to 1.2073 V | -6 to +6 | 1.2003 to 1.2013 V | 1.1993 to 1.2004 V | 1.340 mV (sample 25) |
-| ff_cold | 1.1952 to 1.2094 V | -7 to +4 | 1.1999 to 1.2010 V | 1.1994 to 1.2005 V | 1.005 mV (sample 2) |
-| ff_hot | 1.1952 to 1.2093 V | -7 to +4 | 1.2000 to 1.2012 V | 1.1993 to 1.2004 V | 1.202 mV (sample 7) |
+| tt | 1.1942 to 1.2084 V | -7 to +5 | 1.1999 to 1.2011 V | 1.1993 to 1.2004 V | 1.098 mV (sample 24) |
+| ss_cold | 1.1930 to 1.2074 V | -6 to +6 | 1.2000 to 1.2011 V | 1.1992 to 1.2003 V | 1.059 mV (sample 24) |
+| ss_hot | 1.1931 to 1.2073 V | -6 to +6 | 1.2003 to 1.2014 V | 1.1993 to 1.2004 V | 1.353 mV (sample 25) |
+| ff_cold | 1.1952 to 1.2094 V | -7 to +4 | 1.1999 to 1.2010 V | 1.1994 to 1.2005 V | 1.007 mV (sample 2) |
+| ff_hot | 1.1952 to 1.2093 V | -7 to +4 | 1.2000 to 1.2012 V | 1.1993 to 1.2004 V | 1.206 mV (sample 7) |
 
 The trimmed output's residual is half a step (about 0.62 mV) plus the load's shift
 from 2.5 mA (about +0.6 mV at 0 mA, -0.6 mV at 5 mA). The codes found, -7 to +6, use at
@@ -459,6 +494,7 @@ RUN_FOLDER --out docs`).
 ![start from en](enable.png)
 ![en sweep and the rail with en low](en-sweep.png)
 ![trim](trim.png)
+![release](release.png)
 
 The drawn core and the schematics (`make layout-png`, `make schematic-png`):
 
@@ -474,12 +510,11 @@ The drawn core and the schematics (`make layout-png`, `make schematic-png`):
 
 ## Model
 
-The tables of this section are from the full run of commit 653497e (2026-12-24),
-before the trim. In the full run (e2a0dfc) the model's undershoot agrees with the
-transistors within 1.3 (ss_cold) to 7.7 % (ff_hot), 5.2 % at tt, its output noise is
-28.09 uVrms against the whole regulator's 28.10 uVrms at tt, and the divider's ratio
-beta it reads at the reset code is 0.83336 at tt; its curve (section "Curves") is
-drawn from that run.
+The tables of this section are from the full run (e0245e8): the model's undershoot
+agrees with the transistors within 1.4 (ss_cold) to 7.7 % (ff_hot), 5.3 % at tt, its
+output noise is 28.09 uVrms against the whole regulator's 28.11 uVrms at tt, and the
+divider's ratio beta it reads at the reset code is 0.83336 at tt; its curve (section
+"Curves") is drawn from that run.
 
 `sescap/model.py` holds one function an effect, each with its equation in its
 docstring; `sescap/model_bench.py` is the `model` bench, which signoff runs once a
@@ -546,27 +581,27 @@ The four effects:
 
 | corner | beta | Rdiv (kOhm) | CL (pF) | Cc = Cz (pF) | Rz (kOhm) | alpha | tau_hp (ns) | vhp_rest (V) | tau_ea (ns) | dip boost peak, table / transistors (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.8333 | 49.4 | 99.9 | 8.02 | 3.67 | 0.941 | 550 | 0.679 | 11.1 | 8.97 / 9.02 |
-| ss_cold | 0.8333 | 53.9 | 109.8 | 8.81 | 3.99 | 0.946 | 660 | 0.751 | 18.8 | 5.17 / 5.19 |
-| ss_hot | 0.8333 | 54.9 | 109.9 | 8.82 | 4.07 | 0.948 | 669 | 0.680 | 12.1 | 9.49 / 9.63 |
-| ff_cold | 0.8333 | 44.1 | 89.9 | 7.22 | 3.28 | 0.932 | 447 | 0.673 | 10.2 | 7.49 / 7.51 |
+| tt | 0.8334 | 49.4 | 99.9 | 8.02 | 3.67 | 0.941 | 550 | 0.679 | 11.1 | 8.97 / 9.02 |
+| ss_cold | 0.8334 | 53.8 | 109.8 | 8.81 | 3.99 | 0.946 | 660 | 0.751 | 18.8 | 5.17 / 5.19 |
+| ss_hot | 0.8337 | 54.5 | 109.9 | 8.82 | 4.07 | 0.948 | 669 | 0.680 | 12.1 | 9.49 / 9.63 |
+| ff_cold | 0.8330 | 44.5 | 89.9 | 7.22 | 3.28 | 0.932 | 447 | 0.673 | 10.2 | 7.49 / 7.51 |
 | ff_hot | 0.8333 | 45.1 | 89.9 | 7.22 | 3.34 | 0.934 | 455 | 0.608 | 7.3 | 13.14 / 13.33 |
 
 ### Undershoot: the model against the transistors
 
 | corner | model (mV) | transistors, extracted core (mV) | error |
 |---|---|---|---|
-| tt | 110.6 | 115.9 | 4.6 % |
-| ss_cold | 109.3 | 110.4 | 1.0 % |
-| ss_hot | 137.3 | 142.9 | 4.0 % |
-| ff_cold | 87.6 | 92.7 | 5.5 % |
-| ff_hot | 115.6 | 124.0 | 6.8 % |
+| tt | 110.6 | 116.8 | 5.3 % |
+| ss_cold | 109.3 | 110.9 | 1.4 % |
+| ss_hot | 137.1 | 143.7 | 4.6 % |
+| ff_cold | 87.6 | 93.4 | 6.2 % |
+| ff_hot | 115.6 | 125.3 | 7.7 % |
 
 Within 25 % at every corner (row `model_undershoot`). The waveforms overlay through
 the edge, the dip and the recovery (curve "model against transistors" above). The model
-reads 1.0 to 6.8 % low at every corner, and the gap grows as the fitted delay tau_ea
-falls (18.8 ns and 1.0 % at ss_cold, 7.3 ns and 6.8 % at ff_hot, in that order at
-every corner between). The model's amplifier is its DC table
+reads 1.4 to 7.7 % low at every corner, and the gap grows as the fitted delay tau_ea
+falls (18.8 ns and 1.4 % at ss_cold, 7.3 ns and 7.7 % at ff_hot; tt at 11.1 ns reads
+5.3 % and ss_hot at 12.1 ns 4.6 %, so the order holds but for those two). The model's amplifier is its DC table
 with one pole on its inputs, fitted on `boost_ramp` with the gate held; the amplifier's
 internal nodes and the gate's own swing during the dip are not in that one pole, and
 the dip's first minimum, where the gap sits, is where the boost's timing matters most.
@@ -574,21 +609,21 @@ This is the known simplification; no run has separated its share of the gap.
 
 ### DC error: the model against the output-voltage row
 
-| corner | model vout, 0 / 5 mA (V) | row's mean, 0 / 5 mA (V) | model 3 sigma (mV) | row's 3 sigma (mV) |
+| corner | model vout, 0 / 5 mA (V) | row's mean, 0 / 5 mA (V) | model 3 sigma (mV) | row's 3 sigma, 0 / 5 mA (mV) |
 |---|---|---|---|---|
-| tt | 1.2016 / 1.2009 | 1.2021 / 1.2014 | 8.7 | 7.6 |
-| ss_cold | 1.2004 / 1.1997 | 1.2009 / 1.2002 | 8.8 | 7.7 |
-| ss_hot | 1.2011 / 1.2002 | 1.2016 / 1.2007 | 8.7 | 7.7 |
-| ff_cold | 1.2019 / 1.2014 | 1.2023 / 1.2018 | 8.7 | 7.6 |
-| ff_hot | 1.2026 / 1.2018 | 1.2031 / 1.2023 | 8.6 | 7.6 |
+| tt | 1.2015 / 1.2009 | 1.2019 / 1.2013 | 8.7 | 8.6 / 8.6 |
+| ss_cold | 1.2003 / 1.1996 | 1.2008 / 1.2000 | 8.8 | 8.7 / 8.7 |
+| ss_hot | 1.2006 / 1.1997 | 1.2010 / 1.2000 | 8.7 | 8.6 / 8.6 |
+| ff_cold | 1.2024 / 1.2019 | 1.2028 / 1.2023 | 8.6 | 8.6 / 8.6 |
+| ff_hot | 1.2026 / 1.2019 | 1.2030 / 1.2022 | 8.6 | 8.5 / 8.5 |
 
 The row's figures are the mean and half the width of mean -/+ 3 sigma over 50
 mismatch samples of the whole regulator. The model's vout is its rest point from the
 nominal tables, equal to (Vref + Vos) / beta to the printed digits; its 3 sigma comes
-from 30 samples of the offset and the ratio (sigma_Vos 2.33 to 2.38 mV, sigma_beta 550
-to 552 ppm of beta). The means agree within 0.5 mV; the model's 3 sigma is 113 to 115 %
-of the row's at every corner (85 % in the drawn core's run: the new leaves move every
-fixed-seed draw, so both samples changed). Thirty and fifty samples estimate a sigma
+from 30 samples of the offset and the ratio (sigma_Vos 2.33 to 2.38 mV, sigma_beta 516
+to 526 ppm of beta). The means agree within 0.5 mV; the model's 3 sigma is 100 to 102 %
+of the row's at every corner (113 to 115 % in the run of e2a0dfc and 85 % in the drawn
+core's run: the new devices move the fixed-seed draws, so both samples changed). Thirty and fifty samples estimate a sigma
 within about 13 and 10 % (one standard error), so sampling may account for the gap;
 the model also takes the offset with the gate held at its nominal level and adds
 offset and ratio as independent. No run has separated the two. The offset dominates:
@@ -596,8 +631,8 @@ the divider's ratio gives 0.7 mV of sigma against 2.8 mV from the offset.
 
 
 The trim takes this spread out: with the code found at 2.5 mA (section "Trim") every one
-of 30 mismatch samples at each corner lies within 1.34 mV of 1.200 V at 0 and 5 mA
-(1.09 mV at tt), against the untrimmed mean -/+ 3 sigma of 1.1914 to 1.2115 V over the
+of 30 mismatch samples at each corner lies within 1.36 mV of 1.200 V at 0 and 5 mA
+(1.10 mV at tt), against the untrimmed mean -/+ 3 sigma of 1.1914 to 1.2115 V over the
 corners; the model's (Vref + Vos) / beta sets the code the trim needs, -7 to +6 in the
 full run, and the residual is half a step plus the load's shift from 2.5 mA.
 ### Loop and output noise: the model against the transistors
@@ -609,21 +644,22 @@ corner, their noise the whole regulator's `.noise` (`model/noise_reg`), 100 Hz t
 
 | corner | pm, 0 mA (deg) | fc, 0 mA (kHz) | pm, 5 mA (deg) | fc, 5 mA (kHz) | noise (uVrms) |
 |---|---|---|---|---|---|
-| tt | 59.3 / 56.7 | 483 / 479 | 92.5 / 89.7 | 581 / 581 | 27.99 / 28.00 |
-| ss_cold | 65.3 / 63.8 | 407 / 405 | 91.5 / 90.3 | 444 / 445 | 26.04 / 26.05 |
-| ss_hot | 56.5 / 54.3 | 370 / 367 | 92.6 / 90.3 | 441 / 440 | 32.67 / 32.69 |
-| ff_cold | 63.4 / 60.2 | 641 / 636 | 92.1 / 88.8 | 738 / 737 | 23.11 / 23.12 |
-| ff_hot | 54.6 / 51.5 | 566 / 561 | 92.8 / 88.7 | 726 / 725 | 29.28 / 29.29 |
+| tt | 59.3 / 56.2 | 483 / 478 | 92.5 / 89.3 | 581 / 581 | 28.09 / 28.11 |
+| ss_cold | 65.3 / 63.4 | 407 / 404 | 91.5 / 89.9 | 444 / 445 | 26.14 / 26.15 |
+| ss_hot | 56.7 / 54.1 | 371 / 367 | 92.6 / 89.9 | 441 / 441 | 32.78 / 32.80 |
+| ff_cold | 63.3 / 59.5 | 640 / 634 | 92.1 / 88.3 | 737 / 736 | 23.20 / 23.20 |
+| ff_hot | 54.6 / 51.1 | 566 / 560 | 92.8 / 88.2 | 726 / 725 | 29.38 / 29.39 |
 
 The crossovers agree within 1 % at every corner and load, and the DC loop gains within
-0.3 dB but in two places: at ff_hot with no load (79.2 against 76.2 dB: the gate rests
+0.3 dB but in two places: at ff_hot with no load (79.2 against 75.6 dB: the gate rests
 there at 1.689 V, past the amplifier's table, which ends at vdd - 0.35 V = 1.65 V, so
-go_ea is extrapolated), and at ss_hot at 5 mA (79.3 against 73.3 dB). The second is the
+go_ea is extrapolated), and at ss_hot at 5 mA (79.4 against 73.4 dB). The second is the
 current limit, which the model does not hold: at 1.5 V in and 5 mA, 2.5 mA under its
 onset, its pair already feeds the pass gate; the `loop` deck at ss_hot and 5 mA with
 the limit's instance removed reads 79.5 dB (hand run, 2026-12-24). The line and output
-rows hold with it (design notes, 26). The model's phase margin reads 1.2 to 4.1 deg high, more as tau_ea
-falls (1.2 to 1.4 deg at ss_cold, tau_ea 18.8 ns; 3.3 to 4.1 deg at ff_hot, 7.3 ns).
+rows hold with it (design notes, 26). The model's phase margin reads 1.6 to 4.6 deg high, more as tau_ea
+falls (1.6 to 1.9 deg at ss_cold, tau_ea 18.8 ns; 3.4 to 4.6 deg at ff_hot, 7.3 ns; 1.2
+to 4.1 deg in the run of e2a0dfc, before the level term's gate on fb).
 The model gives the amplifier one pole, tau_ea, fitted on the boost path
 (`boost_ramp`); the signal path from fb through the input pair and the mirrors lags
 more. A hand run at tt (the amplifier, its bias and its high-pass network as in
@@ -642,13 +678,13 @@ where the model's density is 1 to 8 % below `.noise` from 300 kHz to 5 MHz and 8
 
 | corner | model (uVrms) | whole regulator's `.noise` (uVrms) | amplifier alone | divider | reference's 10 kOhm | bias | boost path |
 |---|---|---|---|---|---|---|---|
-| tt | 27.99 | 28.00 | 27.24 | 4.22 | 4.86 | 0.14 | 0 |
-| ss_cold | 26.04 | 26.05 | 25.39 | 3.90 | 4.27 | 0.17 | 0 |
-| ss_hot | 32.67 | 32.68 | 31.88 | 4.79 | 5.28 | 0.19 | 0 |
-| ff_cold | 23.11 | 23.12 | 22.43 | 3.59 | 4.29 | 0.12 | 0 |
-| ff_hot | 29.28 | 29.29 | 28.46 | 4.39 | 5.32 | 0.14 | 0 |
+| tt | 28.09 | 28.11 | 27.24 | 4.85 | 4.86 | 0.14 | 0 |
+| ss_cold | 26.14 | 26.15 | 25.39 | 4.49 | 4.26 | 0.17 | 0 |
+| ss_hot | 32.78 | 32.80 | 31.87 | 5.60 | 5.28 | 0.19 | 0 |
+| ff_cold | 23.20 | 23.20 | 22.44 | 4.02 | 4.29 | 0.12 | 0 |
+| ff_hot | 29.38 | 29.39 | 28.46 | 4.99 | 5.32 | 0.14 | 0 |
 
-The same run. 100 Hz to 100 kHz at 5 mA; the stretch row reads tt, 28.0 uVrms against
+The same run. 100 Hz to 100 kHz at 5 mA; the stretch row reads tt, 28.1 uVrms against
 at most 60. The shares are each source through the model's closed loop, integrated
 alone; the bias's and the boost path's are the quadrature differences of circuits with
 and without them (the boost path at rest adds nothing to the printed digits: its
@@ -660,12 +696,8 @@ leaves out the pass device's and Rz's own noise.
 ### The model's planted fault
 
 `tests/cases/fault_divider_digits_swapped.patch`, a deliberate test bug that the
-sign-off applies to a copy (`[[fault]] divider_digits_swapped`): the divider's top unit
-R1 drawn 38.1 um long instead of 31.8 um. The ratio beta that the model reads from its
-pass bench falls from 0.8333 to 0.8069 at tt, and the output row fails at every corner
-and load: in the full run's fault check the row's 20 figures (mean -/+ 3 sigma at five
-corners and two loads) lie at 1.2315 to 1.2502 V, and each of the ten upper figures is
-over 1.236 V. In a run of the patched copy
-at tt (`signoff sim signoff/sescap.toml dc` and `model`, 2026-12-24) the row read
-1.2318 to 1.2498 V against the model's (1 V + Vos) / beta = 1.241 V, and the model
-bench stopped at its check that the whole regulator's output lies in 1.164 to 1.236 V.
+sign-off applies to a copy (`[[fault]] divider_digits_swapped`): the divider's five top
+units RA[4:0] drawn 0.57 um long instead of 5.07 um. The ratio beta that the model reads
+from its pass bench rises from 0.833 to about 0.94, and the untrimmed output falls by
+about 140 mV: in the full run's fault check the row `vout_reset` (no mismatch, five
+corners, two loads) reads 1.058 to 1.063 V, under 1.164 V at every corner and load.

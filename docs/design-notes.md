@@ -628,11 +628,11 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
 - **Fix:** the level term in `sescap_rel`: MLA and MLB on fb and ref (4 um / 2 um), tail
   MLT 0.48 uA from the bias's line nb, mirror MLPA twice MLPB (trip at n Ut ln 2), the
   excess caught by MX2 and copied 10 times into MNZ and 600 times into the sink MLS
-  (600 um / 0.5 um), twice into w (MXW), CF 1.2 pF from vout to yb. `signoff sim` of the
-  netlists at the five corners (2026-12-25): `release_peak` 1.2096 to 1.3187 V over the
-  120 cases (1.3808 V before); `load_step` ring 12.0 to 18.2 mV and peak 1.268 to 1.278 V;
+  (600 um / 0.5 um), twice into w (MXW), CF 1.2 pF from vout to yb. The clean-clone CI
+  run of e0245e8 (2026-12-25): `release_peak` 1.2096 to 1.3184 V over the 120 cases
+  (1.3808 V before); `load_step` ring 12.0 to 18.2 mV and peak 1.268 to 1.278 V;
   `load_step_zero` ring 12.7 to 18.4 mV (68 to 90 mV before: `zero_ring` is met); the 20
-  mismatch samples ring at most 21.6 mV; no-load current 39.20 uA at tt (38.68 before);
+  mismatch samples ring 15.6 to 22.6 mV; no-load current 39.20 uA at tt (38.68 before);
   `rel_trip` (the block alone): trip 27.4 (ss_cold) to 42.1 mV (ff_hot) above the settled
   output, 35.0 mV at tt, the level term's supply 0.458 uA at tt.
 - **Left open:** the ring after 5 us releases to no load, 25.3 to 32.3 mV at nine of the 120 cases
@@ -655,3 +655,25 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   worst of the 14 samples read 20.5 uV of residual with it (its command rerun in a copy
   of the run folder), and the 30 samples at ss_hot all gave figures (`signoff sim ...
   trim_search --corner ss_hot --samples 30`, trimmed output at most 1.35 mV from 1.200 V).
+
+## 41. No operating point of the loop bench at ss, 2.0 V, -40 C with the level term
+- **Failed:** in `make crossings` on e0245e8's tree (2026-12-25), the three `loop` runs at
+  no load at x_ss_cold_2v0 found no operating point: dynamic and true gmin stepping,
+  source stepping and the transient fallback each failed ("trouble with node vout"), and
+  the runs were stopped after 22 minutes. The five sign-off corners converged.
+- **Cause:** at rest the level sink's gate z is held only by the leakage of MP2 (off) and
+  MNZ (a diode at no current), femtoamperes at -40 C, while MLS, 600 um wide, hangs on it
+  from vout; Newton's steps move z by tenths of a volt and the sink's current with it.
+  With MLS removed, or with a keeper MKZ from z to vss, the deck converged (hand runs of
+  the stopped deck).
+- **Attempts:** a keeper costs the release its margin, since MP2 must first exceed it: a
+  0.5 um / 20 um NMOS from nb (about 6 nA) took `release_peak` to 1.3208 V at ss_hot and
+  `release_ring` to 35.1 mV (`signoff sim` at the five corners); 0.5 um / 100 um gave
+  1.3197 V and 0.5 um / 50 um 1.3203 V in the worst case; an rhigh of 2.2 or 8.8 MOhm
+  1.3264 and 1.3290 V (its capacitance slows z). Nodesets of y, z, fb and the gate did not
+  help the deck.
+- **Fix:** the circuit is left as in note 39; the loop deck sets `.option rshunt=1e12`
+  (1 TOhm from every node to ground, 1 pA per volt) for its Newton runs, and converged at
+  x_ss_cold_2v0 with it (hand run of the stopped deck, then `signoff sim` of the loop
+  bench at x_ss_cold_2v0 and tt). On a chip z rests where MP2's leakage meets MNZ's, a
+  few tenths of a volt at most, and MLS then carries about 600 times that leakage.

@@ -78,7 +78,7 @@ CI's own decks with one element changed, in a scratch folder, named in the desig
 
 | finding | run or test | status now |
 |---|---|---|
-| E1 every release took the rail over 1.32 V | the release path `sescap_rel` (design notes, 16); rows `rail_peak` (`load_step.peak_v`, every corner), `rail_peak_mc` (10 fixed-seed mismatch samples at ss_hot and ff_hot), and on the new bench `load_step_zero` (0 to 5 mA to 0): `zero_peak`, `zero_undershoot`, `zero_ring`; the specification's `undershoot` and the project's `ring` rows; pytest cases of peak_v on known waveforms (`tests/test_transient.py`) | met but one: `rail_peak` 1.2975 to 1.3063 V (from 1.34 to 1.40 V), 1.2886 to 1.3131 V over the 20 mismatch samples; `zero_peak` 1.2995 to 1.3079 V (from 1.36 to 1.42 V); `zero_undershoot` 118.9 to 192.3 mV; `ring` 8.1 to 22.1 mV. **Missed:** `zero_ring` 68.4 (tt), 90.2 (ss_hot) and 26.8 mV (ff_hot) after three recorded attempts (design notes, 17; 41 to 76 mV before the release path), in signoff/pending. The step's undershoot rose 0.5 to 0.8 mV (92.7 to 142.9 mV against 91.9 to 142.1), also in signoff/pending |
+| E1 every release took the rail over 1.32 V | the release path `sescap_rel` (design notes, 16); rows `rail_peak` (`load_step.peak_v`, every corner), `rail_peak_mc` (10 fixed-seed mismatch samples at ss_hot and ff_hot), and on the new bench `load_step_zero` (0 to 5 mA to 0): `zero_peak`, `zero_undershoot`, `zero_ring`; the specification's `undershoot` and the project's `ring` rows; pytest cases of peak_v on known waveforms (`tests/test_transient.py`) | met but one: `rail_peak` 1.2975 to 1.3063 V (from 1.34 to 1.40 V), 1.2886 to 1.3131 V over the 20 mismatch samples; `zero_peak` 1.2995 to 1.3079 V (from 1.36 to 1.42 V); `zero_undershoot` 118.9 to 192.3 mV; `ring` 8.1 to 22.1 mV. **Missed** then: `zero_ring` 68.4 (tt), 90.2 (ss_hot) and 26.8 mV (ff_hot) after three recorded attempts (design notes, 17; 41 to 76 mV before the release path); met since the level term, 12.7 to 18.4 mV (section "The release path and CI's time" below). The step's undershoot rose 0.5 to 0.8 mV (92.7 to 142.9 mV against 91.9 to 142.1), also in signoff/pending |
 | E2 no row read the start-up's peak | rows `startup_peak` (`startup.peak_v`, 10 us ramp) and `startup_peak_slow` (new bench `startup_slow`, 100 us ramp), 0 and 5 mA, every corner; pytest `test_startup_peak_known_answer` | met: 1.2037 to 1.2845 V (10 us, worst ff_hot no load) and 1.208 to 1.2675 V (100 us) |
 | E3 the model's noise used the regulator's own loop gain | `sescap/model.py` `loop_gain`: a nodal solve of the gate, gz, rail and amplifier-output nodes from the block parameters, broken where the probe breaks it; the `model` bench prints its margin and crossover at 0 and 5 mA beside the `loop` bench's and takes the noise through it; pytest cases (a two-pole loop in closed form, the Miller pole split with Rz, Tian's two runs on the same network in ngspice) | built: the model reads 1.2 to 4.1 deg more margin than the bench, crossover within 1 % (design notes, 23), and the noise agrees within 0.05 %; datasheet, section "Model" |
 | M2 a threshold from the bias current spends the limit's window | `sescap_ilim`: replica 1/640 into an rppd resistor against vref at a gate; rows `ilim_onset`, `ilim_short`, `ilim_recover`, `ilim_recover_peak` at every corner, `ilim_onset_mc` (ss_hot) and `ilim_short_mc` (ff_cold) in 10 mismatch samples; planted fault `ilim_replica_ten_wide`; pytest `tests/test_ilim.py` | met: onset 7.52 to 10.45 mA (7.16 mA least over the samples), short 9.12 to 11.72 mA (12.88 mA most), recovery 2.39 to 8.36 us, recovery peak 1.2035 to 1.2573 V |
@@ -117,14 +117,14 @@ the design notes, 34 to 37.
 
 ## The release path and CI's time (design review, section "Review of the modes": F2, F3, G3, G5)
 
-Runs named below: the **full run** is `.ci/run` on a fresh clone of commit de84180
-(`make test`, 2026-12-25), with `sescap_rel` simulated from its schematic; **hand runs**
+Runs named below: the **full run** is `.ci/run` on a fresh clone of commit e0245e8
+(`make test`, 2026-12-25; exit 0 in 28 min 21 s), with `sescap_rel` simulated from its schematic; **hand runs**
 are the release_edges and load_step decks of `signoff sim` run folders with a trial level
 term added to the copy's netlist (design notes, 39).
 
 | finding | run or test | status now |
 |---|---|---|
-| F2 the release path fires on slope only, late on slow edges, and chatters | the level term in `sescap_rel` (a pair on fb and ref, a sink of its own, a copy into the slope path's tail mirror, CF from vout; design notes, 39); bench `release_edges` (5 mA to 50 uA and to 0, edges of 0.5, 1, 2 and 5 us as an `at` parameter, codes 0, -32 and +31) with rows `release_peak` (at most 1.320 V) and `release_ring` (at most 25 mV), every corner; row `ring_mc` (`load_step.ring_mv` in each of the 10 fixed-seed mismatch samples at ss_hot and ff_hot); rows `ring`, `rail_peak`, `rail_peak_mc`, `zero_peak`, `zero_undershoot`, `zero_ring`, `undershoot`, `overshoot`, `pm`, `psr` re-run; pytest `tests/test_release.py` (known peaks, rise and ring in either order, the code's own level, refusals of a run not quiet, not regulating or too short, bad raw files) | RELEASE_F2 |
-| G3 a level fixed in volts has no threshold that works with the trim | the level is sensed at fb against ref, so the trim code and the reference's error cancel (the trip follows the settled output at every code); `release_peak` at codes -32 and +31; block bench `rel_trip` (the bias, the high-pass network and the release path, vout held at 1.2 V, fb swept) with row `release_trip` (40 to 50 mV above the settled output, every corner); its gate in fb's pole budget, row `trim_fb_pole`; pytest `tests/test_release.py` (rel_trip's known answers and refusals) | RELEASE_G3 |
-| G5 the no-load budget was split over two tables that disagree | one line: the level term's supply at rest, row `release_rest` (at most 0.6 uA at tt, `rel_trip`), within the no-load row `iq` (at most 40 uA at tt; the plan's 39.5 uA in all) | RELEASE_G5 |
-| F3 CI takes 36 minutes, 27 of them one planted fault | every planted fault aimed at a short row (the divider's at `vout_reset`, ten runs, since the trim's issue); the trim search by bisection (since the trim's issue); this issue's cuts: `dc` 80 to 30 us, `load_step` and `load_step_zero` 60 to 40 us, `startup` 100 to 60 us, `startup_slow` 200 to 135 us, `release_edges` 12.5 to 17 us a case, each from the full run of the working tree whose figures they keep (the benches' comments state the differences); `.ci/run` timed on a clean clone | RELEASE_F3 |
+| F2 the release path fires on slope only, late on slow edges, and chatters | the level term in `sescap_rel` (a pair on fb and ref, a sink of its own, a copy into the slope path's tail mirror, CF from vout; design notes, 39); bench `release_edges` (5 mA to 50 uA and to 0, edges of 0.5, 1, 2 and 5 us as an `at` parameter, codes 0, -32 and +31) with rows `release_peak` (at most 1.320 V) and `release_ring` (at most 25 mV), every corner; row `ring_mc` (`load_step.ring_mv` in each of the 10 fixed-seed mismatch samples at ss_hot and ff_hot); rows `ring`, `rail_peak`, `rail_peak_mc`, `zero_peak`, `zero_undershoot`, `zero_ring`, `undershoot`, `overshoot`, `pm`, `psr` re-run; pytest `tests/test_release.py` (known peaks, rise and ring in either order, the code's own level, refusals of a run not quiet, not regulating or too short, bad raw files) | met but the ring after 5 us releases: `release_peak` 1.2096 to 1.3184 V over the 120 cases (worst ss_hot, code +31, 0.5 us to no load; 1.381 V with the slope term alone, 2 us at code +31, ss_hot); `ring_mc` 15.6 to 22.6 mV (30 to 35 mV in 9 of 20 before); `ring` 12.0 to 18.2 mV; `rail_peak` 1.2681 to 1.2778 V and in mismatch at most 1.2847 V; `zero_peak` at most 1.2782 V; `zero_undershoot` at most 193.2 mV; `zero_ring` 12.7 to 18.4 mV, met (68.5 to 90.3 mV before; it leaves `signoff/pending`); undershoot 93.4 to 143.7 mV, overshoot 66.2 to 78.1 mV (98.1 mV at tt and 106.2 mV at ss_hot before); pm at least 51.1 deg; PSR at least 32.7 dB. **Missed:** `release_ring` 25.3 to 32.3 mV in nine of the 120 cases, all 5 us releases to no load (at most 21.0 mV after 0.5 to 2 us), after three recorded attempts (design notes, 39), on `signoff/pending` |
+| G3 a level fixed in volts has no threshold that works with the trim | the level is sensed at fb against ref, so the trim code and the reference's error cancel (the trip follows the settled output at every code); `release_peak` at codes -32 and +31; block bench `rel_trip` (the bias, the high-pass network and the release path, vout held at 1.2 V, fb swept) with row `release_trip` (40 to 50 mV above the settled output, every corner); its gate in fb's pole budget, row `trim_fb_pole`; pytest `tests/test_release.py` (rel_trip's known answers and refusals) | met but the trip band: `release_peak` at code +31 (settled output 1.239 to 1.242 V) at most 1.3184 V and at -32 at most 1.2391 V, where a level fixed in volts would sit on at rest or too high; `trim_fb_pole` at least 84 times the crossover (88 before the level term's gate on fb). **Missed:** `release_trip` 35.0 mV at tt, 27.4 (ss_cold) to 42.1 mV (ff_hot): the weak-inversion offset n Ut ln 2 spans more than the 10 mV band over -40 to 85 C; the ratios that centre it in the band at the hot corners took `release_peak` over 1.320 V (design notes, 39); on `signoff/pending` |
+| G5 the no-load budget was split over two tables that disagree | one line: the level term's supply at rest, row `release_rest` (at most 0.6 uA at tt, `rel_trip`), within the no-load row `iq` (at most 40 uA at tt; the plan's 39.5 uA in all) | met: the level term 0.46 uA at tt (`release_rest`; 0.32 to 0.63 uA over the corners in the same run's `rel_trip`), the no-load current 39.20 uA at tt (38.68 uA before), within the plan's 39.5 uA and the specification's 40 uA |
+| F3 CI takes 36 minutes, 27 of them one planted fault | every planted fault aimed at a short row (the divider's at `vout_reset`, ten runs, since the trim's issue); the trim search by bisection (since the trim's issue); this issue's cuts: `dc` 80 to 30 us, `load_step` and `load_step_zero` 60 to 40 us, `startup` 100 to 60 us, `startup_slow` 200 to 135 us, `release_edges` 12.5 to 17 us a case, each from the full run of the working tree whose figures they keep (the benches' comments state the differences); `.ci/run` timed on a clean clone | met: the full run took 28 min 21 s on 8 cores (the run of de84180, before the cuts to `dc` and `startup_slow`, 29 min 24 s); the regulator's rows 23 min 53 s, its seven planted faults 2 min 7 s, pytest 53 s; the longest items in CPU time: `dc` (510 runs), the trim search (150), the `model` bench (five, up to 6 min each), `loop` (30), `release_edges` (120) |
