@@ -1,14 +1,18 @@
-* dc: output voltage at the load {iload}, from a transient that ramps the input
-* The input ramps 0 -> {vdd} in 10 us from 1 us; vout is the mean of the last 5 us
-* of a 30 us run, printed only if vout is quiet within 2 mV peak-to-peak there (the
-* run was 80 us: over the 510 runs of the full run of 2026-12-25 the mean of 35 to
-* 40 us lay within 44 uV of that of 75 to 80 us, and in the clean-clone run of de84180,
-* with runs of 40 us, the mean of 25 to 30 us within 75 uV of that of 35 to 40 us,
-* quiet within 0.09 mV p-p).
+* dc: output voltage at the load {iload}, from a transient that starts at the operating
+* point with the input present
+* The input sits at {vdd} from the operating point on; vout is the mean of the last 5 us
+* of an 8 us run, printed only if vout is quiet within 2 mV peak-to-peak there and the
+* input steady (40 samples at the five corners and both loads read within 0.1 mV, the
+* printed digits, of the ramped start's in the clean-clone run of 31df8b6, the same
+* seeds, quiet within 0.16 mV p-p; signoff sim, 2026-12-25). The decoder's select lines sit at their initial level in the operating
+* point and take the reset code's at the run's first event (design notes, 27), so the
+* output settles in the first microseconds (as in release_edges, quiet within 0.4 mV
+* from 2 us on). The bench ramped the input 0 -> vdd in 10 us and ran 80 us, then
+* 30 us; the start on a ramp is startup's. The figure is the settled output only.
 .include $ROOT/spice/sescap.spice
 .include $ROOT/benches/rail.inc
 Visink isink 0 {iload}
-Vin vin 0 PWL(0 0 1u 0 11u {vdd})
+Vin vin 0 {vdd}
 Vr vr 0 1.0
 Rr vr vref 10k
 * trim[5:0] at the reset code 0 (below), the untrimmed divider. The decoder (on vout)
@@ -19,8 +23,8 @@ Xdut vin vout vref 0 en trim5 trim4 trim3 trim2 trim1 trim0 sescap_dsim
 * drivers are called after Xdut, so that the regulator's mismatch draws are as before.
 .include $ROOT/benches/drivers.inc
 Vdl vdl 0 1.2
-* en high: the chip's 1.2 V logic supply is up before the input ramps, so en sits at
-* 1.2 V from the start and the regulator starts with its input, as before the enable.
+* en high: the chip's 1.2 V logic supply is up, so en sits at 1.2 V throughout, with the
+* input present from the operating point on.
 Xen en 0 vdl logic_inv                ; its input at 0: en at vdl
 * trim[5:0] at 0, the reset code: each inverter's input at vdl.
 Xt5 trim5 vdl vdl logic_inv
@@ -29,8 +33,11 @@ Xt3 trim3 vdl vdl logic_inv
 Xt2 trim2 vdl vdl logic_inv
 Xt1 trim1 vdl vdl logic_inv
 Xt0 trim0 vdl vdl logic_inv
+* The enable's outputs are set on (en_v at the input, enb_v at vss) in the nodeset too, so
+* that the operating point starts from the enabled state (design notes, 25).
+.nodeset v(vout)=1.2 v(xdut.xcore.en_v)={vdd} v(xdut.xcore.enb_v)=0
 .control
-tran 20n 30u 0 50n
+tran 20n 8u 0 50n
 let vout = v(vout)
 let vin = v(vin)
 write tran.raw vout vin

@@ -259,8 +259,11 @@ search's 150 bisections (25 min, about 10 s each), the 120 `release_edges` cases
 (19 min), the 30 `loop` runs (16 min, up to 1 min each with the decoder at transistor
 level), the 10 `startup` runs (10 min) and `en_ramp`'s 30 (10 min); the run keeps 8
 jobs busy for most of the rows' 24 minutes. The same command on commit de84180
-(the same circuits; `dc` 40 us and `startup_slow` 160 us long) took 29 min 24 s, and
-that of 4b9fbcf, before the level term, 26 min 33 s. The crossing corners are a make
+(the same circuits; `dc` 40 us and `startup_slow` 160 us long) took 29 min 24 s, that
+of 31df8b6 (e0245e8's circuits and benches but for the loop deck's rshunt) 30 min 56 s,
+over the 30 minutes, with every bench about a tenth slower than in e0245e8's run; `dc`
+then starts from the operating point with the input present instead of ramping it (8 us
+a run instead of 30). That of 4b9fbcf, before the level term, took 26 min 33 s. The crossing corners are a make
 target outside CI (`make crossings`; `docs/crossings.md`).
 
 While designing, `signoff sim signoff/sescap.toml BENCH --corner tt` (or

@@ -51,7 +51,7 @@ The runs:
 | `vref` | input | 1.0 V reference; the bench drives it through 10 kOhm, and the amplifier's input draws no DC |
 | `vss` | ground | |
 | `en` | input | enable, 1.2 V CMOS levels from the chip's logic: low at most 0.3 V (off), high at least 0.9 V (on); drives gates only (no static current). In the benches: at 1.2 V from the kit's `sg13g2_inv_1` on a 1.2 V logic supply of its own (1.73 kOhm high, 0.98 kOhm low, 0.08 to 0.13 ns edges at tt; `benches/drivers.inc`), except where a bench sets the logic's limits of 0.3 and 0.9 V or sweeps it (`iq_off`, `enable`, `en_ramp`, `en_sweep`): there an ideal source through 1.7 kOhm with 0.1 ns edges. Off: the bias, amplifier, boost, limit and release path draw no current and the pass gate sits at `vin` |
-| `trim[5:0]` | input | output trim, a static two's complement code, -32 to +31, from the chip's 1.2 V logic (low at most 0.5 V, high at least 0.7 V in the benches); drives the gates of the decoder `sescap_trim` only, which runs on `vout`. Code 0 (all low) is the reset code: the untrimmed divider, 5/6; a higher code gives a higher output (section "Trim"). In the benches each bit comes from the kit's `sg13g2_inv_1` on the 1.2 V logic supply; every bench of the specification's rows holds code 0, `loop` takes the code as a parameter, `trim_scan` steps -32 to +31 with the bits switching 5 ns apart (bit 0 first; design notes, 38), `en_ramp` holds all ones with en low (review G4), and the trim search's bits come from its register inside the digital model |
+| `trim[5:0]` | input | output trim, a static two's complement code, -32 to +31, from the chip's 1.2 V logic (low at most 0.5 V, high at least 0.7 V in the benches); drives the gates of the decoder `sescap_trim` only, which runs on `vout`. Code 0 (all low) is the reset code: the untrimmed divider, 5/6; a higher code gives a higher output (section "Trim"). In the benches each bit comes from the kit's `sg13g2_inv_1` on the 1.2 V logic supply; every bench of the specification's rows holds code 0, `loop` and `release_edges` take the code as a parameter (release_edges at 0, -32 and +31), `trim_scan` steps -32 to +31 with the bits switching 5 ns apart (bit 0 first; design notes, 38), `en_ramp` holds all ones with en low (review G4), and the trim search's bits come from its register inside the digital model |
 
 The top level `spice/sescap.spice` is the subcircuit `sescap vin vout vref vss en trim5
 trim4 trim3 trim2 trim1 trim0` (trim[5:0], msb first). Its two parameters `lpv` and
