@@ -263,7 +263,7 @@ jobs busy for most of the rows' 24 minutes. The same command on commit de84180
 of 31df8b6 (e0245e8's circuits and benches but for the loop deck's rshunt) 30 min 56 s,
 over the 30 minutes, with every bench about a tenth slower than in e0245e8's run; `dc`
 then starts from the operating point with the input present instead of ramping it (8 us
-a run instead of 30). That of 4b9fbcf, before the level term, took 26 min 33 s. The crossing corners are a make
+a run instead of 30), and the run of b363a52 took 26 min 40 s (the regulator's rows 22 min 33 s, the faults 1 min 41 s; the same three rows open, every fault caught). That of 4b9fbcf, before the level term, took 26 min 33 s. The crossing corners are a make
 target outside CI (`make crossings`; `docs/crossings.md`).
 
 While designing, `signoff sim signoff/sescap.toml BENCH --corner tt` (or

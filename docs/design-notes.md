@@ -677,3 +677,15 @@ unless said otherwise; hand runs used the same models through a small ngspice ha
   x_ss_cold_2v0 with it (hand run of the stopped deck, then `signoff sim` of the loop
   bench at x_ss_cold_2v0 and tt). On a chip z rests where MP2's leakage meets MNZ's, a
   few tenths of a volt at most, and MLS then carries about 600 times that leakage.
+
+## 42. CI took 30 min 56 s on the final tree's first run
+- **Failed:** `.ci/run` on a clean clone of 31df8b6 (2026-12-25) took 30 min 56 s, over
+  the 30 minutes, where e0245e8's, with the same benches but for the loop deck's rshunt,
+  had taken 28 min 21 s: every bench ran about a tenth slower (`dc`'s 510 runs 39.9 CPU
+  minutes against 35.5, from the run folders' times), so the margin of the earlier run
+  was within the machine's own spread.
+- **Fix:** `dc`, the largest item, starts from the operating point with the input present
+  and runs 8 us instead of ramping the input over 30 us: about 2.6 s a run instead of
+  4.2 (single runs at tt), its 40 checked samples within the printed digits of the
+  ramped start's (benches/dc.sp); the start on a ramp remains `startup`'s. CI's time of
+  the tree with it is in the README.

@@ -127,4 +127,4 @@ term added to the copy's netlist (design notes, 39).
 | F2 the release path fires on slope only, late on slow edges, and chatters | the level term in `sescap_rel` (a pair on fb and ref, a sink of its own, a copy into the slope path's tail mirror, CF from vout; design notes, 39); bench `release_edges` (5 mA to 50 uA and to 0, edges of 0.5, 1, 2 and 5 us as an `at` parameter, codes 0, -32 and +31) with rows `release_peak` (at most 1.320 V) and `release_ring` (at most 25 mV), every corner; row `ring_mc` (`load_step.ring_mv` in each of the 10 fixed-seed mismatch samples at ss_hot and ff_hot); rows `ring`, `rail_peak`, `rail_peak_mc`, `zero_peak`, `zero_undershoot`, `zero_ring`, `undershoot`, `overshoot`, `pm`, `psr` re-run; pytest `tests/test_release.py` (known peaks, rise and ring in either order, the code's own level, refusals of a run not quiet, not regulating or too short, bad raw files) | met but the ring after 5 us releases: `release_peak` 1.2096 to 1.3184 V over the 120 cases (worst ss_hot, code +31, 0.5 us to no load; 1.381 V with the slope term alone, 2 us at code +31, ss_hot); `ring_mc` 15.6 to 22.6 mV (30 to 35 mV in 9 of 20 before); `ring` 12.0 to 18.2 mV; `rail_peak` 1.2681 to 1.2778 V and in mismatch at most 1.2847 V; `zero_peak` at most 1.2782 V; `zero_undershoot` at most 193.2 mV; `zero_ring` 12.7 to 18.4 mV, met (68.5 to 90.3 mV before; it leaves `signoff/pending`); undershoot 93.4 to 143.7 mV, overshoot 66.2 to 78.1 mV (98.1 mV at tt and 106.2 mV at ss_hot before); pm at least 51.1 deg; PSR at least 32.7 dB. **Missed:** `release_ring` 25.3 to 32.3 mV in nine of the 120 cases, all 5 us releases to no load (at most 21.0 mV after 0.5 to 2 us), after three recorded attempts (design notes, 39), on `signoff/pending` |
 | G3 a level fixed in volts has no threshold that works with the trim | the level is sensed at fb against ref, so the trim code and the reference's error cancel (the trip follows the settled output at every code); `release_peak` at codes -32 and +31; block bench `rel_trip` (the bias, the high-pass network and the release path, vout held at 1.2 V, fb swept) with row `release_trip` (40 to 50 mV above the settled output, every corner); its gate in fb's pole budget, row `trim_fb_pole`; pytest `tests/test_release.py` (rel_trip's known answers and refusals) | met but the trip band: `release_peak` at code +31 (settled output 1.239 to 1.242 V) at most 1.3184 V and at -32 at most 1.2391 V, where a level fixed in volts would sit on at rest or too high; `trim_fb_pole` at least 84 times the crossover (88 before the level term's gate on fb). **Missed:** `release_trip` 35.0 mV at tt, 27.4 (ss_cold) to 42.1 mV (ff_hot): the weak-inversion offset n Ut ln 2 spans more than the 10 mV band over -40 to 85 C; the ratios that centre it in the band at the hot corners took `release_peak` over 1.320 V (design notes, 39); on `signoff/pending` |
 | G5 the no-load budget was split over two tables that disagree | one line: the level term's supply at rest, row `release_rest` (at most 0.6 uA at tt, `rel_trip`), within the no-load row `iq` (at most 40 uA at tt; the plan's 39.5 uA in all) | met: the level term 0.46 uA at tt (`release_rest`; 0.32 to 0.63 uA over the corners in the same run's `rel_trip`), the no-load current 39.20 uA at tt (38.68 uA before), within the plan's 39.5 uA and the specification's 40 uA |
-| F3 CI takes 36 minutes, 27 of them one planted fault | every planted fault aimed at a short row (the divider's at `vout_reset`, ten runs, since the trim's issue); the trim search by bisection (since the trim's issue); this issue's cuts: `dc` 80 to 30 us, `load_step` and `load_step_zero` 60 to 40 us, `startup` 100 to 60 us, `startup_slow` 200 to 135 us, `release_edges` 12.5 to 17 us a case, each from the full run of the working tree whose figures they keep (the benches' comments state the differences); `.ci/run` timed on a clean clone | met: the full run took 28 min 21 s on 8 cores (the run of de84180, before the cuts to `dc` and `startup_slow`, 29 min 24 s); the regulator's rows 23 min 53 s, its seven planted faults 2 min 7 s, pytest 53 s; the longest items in CPU time: `dc` (510 runs), the trim search (150), the `model` bench (five, up to 6 min each), `loop` (30), `release_edges` (120) |
+| F3 CI takes 36 minutes, 27 of them one planted fault | every planted fault aimed at a short row (the divider's at `vout_reset`, ten runs, since the trim's issue); the trim search by bisection (since the trim's issue); this issue's cuts: `dc` from an 80 us run that ramped the input to an 8 us run from the operating point, `load_step` and `load_step_zero` 60 to 40 us, `startup` 100 to 60 us, `startup_slow` 200 to 135 us, `release_edges` 12.5 to 17 us a case, each from the full run of the working tree whose figures they keep (the benches' comments state the differences); `.ci/run` timed on a clean clone | met: the full run took 28 min 21 s on 8 cores (the run of de84180, before the cuts to `dc` and `startup_slow`, 29 min 24 s; that of 31df8b6 30 min 56 s, over, so `dc` was cut again, design notes, 42: the run of b363a52 26 min 40 s); the regulator's rows 23 min 53 s, its seven planted faults 2 min 7 s, pytest 53 s; the longest items in CPU time: `dc` (510 runs), the trim search (150), the `model` bench (five, up to 6 min each), `loop` (30), `release_edges` (120) |
